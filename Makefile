@@ -1,0 +1,34 @@
+PYTHON ?= python3
+CORNER ?= tt
+BLOCK_DECKS := $(wildcard benches/*_tt.sp) $(wildcard benches/*_dc.sp) $(wildcard benches/*_ac.sp)
+
+.PHONY: all test lane blocks sizing channel tap-sweep eye-plot signoff clean
+
+all: test
+
+test:
+	$(PYTHON) -m pytest -q
+	cat signoff/pending
+	@for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
+		echo "== signoff run $$config"; signoff run $$config || exit 1; done
+
+lane:
+	signoff sim signoff/lane.toml lane --corner $(CORNER)
+
+channel:
+	$(PYTHON) -m model.channel
+
+sizing:
+	$(PYTHON) benches/sizing.py
+
+blocks:
+	@for deck in $(BLOCK_DECKS); do echo "== $$deck"; benches/run.sh $$deck $(CORNER) || exit 1; done
+
+tap-sweep:
+	$(PYTHON) -m benches.tap_sweep
+
+eye-plot:
+	$(PYTHON) -m benches.eye_plot build/signoff/lane.sim.lane/spec/lane/$(CORNER) doc/lane_eye_$(CORNER).png
+
+clean:
+	rm -rf build

@@ -1,0 +1,49 @@
+#!/usr/bin/env python3
+"""Write the model header of one corner for a design run outside signoff."""
+import os
+import sys
+import tomllib
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+LIMITS = ROOT / "signoff" / "lane.limits.toml"
+
+PROCESS_LIB = {"tt": "tt", "ss": "ss", "ff": "ff"}
+SPREAD_LIB = {"typ": "typ", "wcs": "wcs", "bcs": "bcs"}
+
+
+def corner_table():
+    with open(LIMITS, "rb") as handle:
+        return {c["name"]: c for c in tomllib.load(handle)["corner"]}
+
+
+def header(name):
+    corners = corner_table()
+    if name not in corners:
+        raise SystemExit(f"unknown corner {name!r}; known: {', '.join(corners)}")
+    corner = corners[name]
+    models = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models"
+    process = PROCESS_LIB[corner["process"]]
+    res = SPREAD_LIB[corner.get("res", "typ")]
+    cap = SPREAD_LIB[corner.get("cap", "typ")]
+    hbt = SPREAD_LIB[corner.get("hbt", "typ")]
+    lines = [
+        f"* {name}",
+        f".lib {models}/cornerMOSlv.lib mos_{process}",
+        f".lib {models}/cornerMOShv.lib mos_{process}",
+        f".lib {models}/cornerRES.lib res_{res}",
+        f".lib {models}/cornerCAP.lib cap_{cap}",
+        f".lib {models}/cornerHBT.lib hbt_{hbt}",
+        f".lib {models}/cornerDIO.lib dio_{process}",
+        f".include {models}/sg13g2_bondpad.lib",
+        f".temp {corner['temp']}",
+        f".param vdd={corner['vdd']}",
+    ]
+    lines += [f".param {key}={value}" for key, value in corner.get("params", {}).items()]
+    return "\n".join(lines) + "\n"
+
+
+if __name__ == "__main__":
+    if len(sys.argv) != 2:
+        raise SystemExit("usage: header.py CORNER")
+    sys.stdout.write(header(sys.argv[1]))

@@ -1,0 +1,341 @@
+import argparse
+import os
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from benches import measure, op_report
+
+ROOT = Path(__file__).resolve().parent.parent
+KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
+
+# LINE RATE AND CLOCKS
+BITRATE = 8.5e9
+UI = 1.0 / BITRATE
+PERIOD_CKI = 4 * UI
+PERIOD_CK1G = 8 * UI
+PERIOD_CK531 = 16 * UI
+PERIOD_CK265 = 32 * UI
+
+# BENCH TIMING
+# First rising edge of each bench clock. Each stage of the tree takes inputs that change a quarter
+# of its own period before its rising edge, so every clock rises a quarter period after the slower
+# one. The lanes change on both edges of ck1g, and cki rises half a lane bit later.
+CK265_RISE = 0.4e-9
+CK531_RISE = CK265_RISE + PERIOD_CK531 / 4
+CK1G_RISE = CK531_RISE + PERIOD_CK1G / 4
+DATA_CHANGE = CK265_RISE + 0.75 * PERIOD_CK265
+CKI_RISE = CK1G_RISE + PERIOD_CKI / 2
+EDGE_0_100 = 50e-12
+CML_SWING = 0.4
+SETTLE = 13e-9
+COMPARED_BITS = 140
+
+# CODES
+BIAS_CODE = 15
+DCC_CODE = 16
+MOD_TARGET_MA = 12.0
+TAP_FILE = ROOT / "benches" / "tap_code.txt"
+TAIL_LEVEL = 0.6
+PAD_LEVEL = 2.0
+
+
+class LaneError(RuntimeError):
+    pass
+
+
+def environment():
+    names = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_CORNER", "SIGNOFF_VDD", "SIGNOFF_VCC"]
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise LaneError(f"not run by signoff: {', '.join(missing)} unset")
+    return {
+        "header": Path(os.environ["SIGNOFF_HEADER"]),
+        "netlist": Path(os.environ["SIGNOFF_NETLIST"]),
+        "dir": Path(os.environ["SIGNOFF_DIR"]),
+        "corner": os.environ["SIGNOFF_CORNER"],
+        "vdd": float(os.environ["SIGNOFF_VDD"]),
+        "vcc": float(os.environ["SIGNOFF_VCC"]),
+    }
+
+
+def tap_code():
+    for line in TAP_FILE.read_text().splitlines():
+        if line.strip() and not line.startswith("#"):
+            code = int(line.split()[0])
+            if not 0 <= code <= 7:
+                raise LaneError(f"tap code {code} out of range in {TAP_FILE}")
+            return code
+    raise LaneError(f"no tap code in {TAP_FILE}")
+
+
+def bits_of(value, width):
+    return [(value >> index) & 1 for index in range(width)]
+
+
+def includes(env):
+    lines = [
+        f".include {env['header']}",
+        f".include {KIT}/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice",
+        f".include {env['netlist']}",
+    ]
+    return "\n".join(lines)
+
+
+def run_ngspice(deck, folder, name):
+    path = folder / f"{name}.sp"
+    path.write_text(deck)
+    log = folder / f"{name}.log"
+    environment_vars = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=str(KIT.parent))
+    with open(log, "w") as handle:
+        result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, stdout=handle,
+                                stderr=subprocess.STDOUT, env=environment_vars)
+    text = log.read_text(errors="replace")
+    if result.returncode != 0:
+        raise LaneError(f"ngspice failed on {path} (exit {result.returncode}), see {log}")
+    fatal = [line for line in text.splitlines()
+             if re.match(r"\s*(error|fatal)", line, re.IGNORECASE) or "simulation(s) aborted" in line
+             or "timestep too small" in line.lower()]
+    if fatal:
+        raise LaneError(f"ngspice reported a failure in {path}: {fatal[0].strip()}")
+    return text
+
+
+# DC RUN OF THE CURRENT DACS
+
+def dac_deck(env, codes, tail_level, pad_level):
+    lines = [f"* lane current DACs {env['corner']}", includes(env), "",
+             "vvcc vcc 0 {vcc}", "vvdd vdd 0 {vdd}", "iiref vdd iref 100u",
+             "Xbias iref ibn_lvl0 ibn_lvl1 ibn_lvl2 ibn_lvl3 ibn_muxm ibn_muxt ibn_dff ibn_dcci ibn_dccq",
+             "+ ibn_tail ibn_bias ibq_prem ibq_pret ibq_out ibp_dcci ibp_dccq vcc vdd gnd bias_gen",
+             "Xtail mod0 mod1 mod2 mod3 tap0 tap1 tap2 tmain ttap ibn_tail vdd gnd tail_dac",
+             "Xbdac bias0 bias1 bias2 bias3 bias_en pad ibn_bias vcc vdd gnd bias_dac",
+             f"vtmain tmain 0 {tail_level[0]:.4f}", f"vttap ttap 0 {tail_level[1]:.4f}",
+             f"vpad pad 0 {pad_level:.4f}"]
+    for index in range(4):
+        lines.append(f"vmod{index} mod{index} 0 0")
+        lines.append(f"vbias{index} bias{index} 0 {env['vdd'] * bits_of(BIAS_CODE, 4)[index]}")
+    for index in range(3):
+        lines.append(f"vtap{index} tap{index} 0 0")
+    lines.append(f"vbias_en bias_en 0 {env['vdd']}")
+    lines += [".control", "set num_threads=1"]
+    for code in codes:
+        for index, bit in enumerate(bits_of(code, 4)):
+            lines.append(f"alter vmod{index} dc = {env['vdd'] * bit}")
+        lines += ["op", f"echo \"dac_code {code}\"", "print i(vtmain) i(vttap) i(vpad)"]
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def parse_dac(text, codes):
+    values = {}
+    current = None
+    for line in text.splitlines():
+        match = re.match(r"\s*dac_code (\d+)\s*$", line)
+        if match:
+            current = int(match.group(1))
+            values[current] = {}
+            continue
+        match = re.match(r"\s*i\((vtmain|vttap|vpad)\)\s*=\s*(\S+)", line)
+        if match and current is not None:
+            values[current][match.group(1)] = float(match.group(2))
+    result = {}
+    for code in codes:
+        found = values.get(code, {})
+        if set(found) != {"vtmain", "vttap", "vpad"}:
+            raise LaneError(f"DAC run gave no currents for code {code}")
+        result[code] = {"imod": -(found["vtmain"] + found["vttap"]), "ibias": -found["vpad"]}
+    return result
+
+
+def choose_mod_code(env, folder):
+    codes = list(range(16))
+    text = run_ngspice(dac_deck(env, codes, (TAIL_LEVEL, TAIL_LEVEL), PAD_LEVEL), folder, "dac_sweep")
+    currents = parse_dac(text, codes)
+    code = min(codes, key=lambda c: (abs(currents[c]["imod"] * 1e3 - MOD_TARGET_MA), c))
+    return code, currents
+
+
+# TRANSIENT LANE
+
+def pwl(times, levels):
+    points = []
+    for time, level in zip(times, levels):
+        points.append(f"{time * 1e12:.3f}p {level:.4f}")
+    return "PWL(" + " ".join(points) + ")"
+
+
+def data_source(bits, start, period, high, edge):
+    times = [0.0]
+    levels = [high * bits[0]]
+    for index in range(1, len(bits)):
+        change = start + index * period
+        if bits[index] != bits[index - 1]:
+            times += [change, change + edge]
+            levels += [high * bits[index - 1], high * bits[index]]
+    return pwl(times, levels)
+
+
+def clock(name, first, second, period, edge):
+    delay = edge % period
+    width = period / 2 - EDGE_0_100
+    return [f"v{name} {name}_src 0 PULSE({first} {second} {delay * 1e12:.3f}p {EDGE_0_100 * 1e12:.1f}p "
+            f"{EDGE_0_100 * 1e12:.1f}p {width * 1e12:.3f}p {period * 1e12:.3f}p)",
+            f"r{name} {name}_src {name} 50"]
+
+
+def lane_deck(env, sent, mod_code, tap, stop):
+    vdd, vcc = env["vdd"], env["vcc"]
+    lines = [f"* lane {env['corner']}", includes(env),
+             f".include {ROOT}/circuits/ser_tree.sp",
+             f".include {ROOT}/circuits/tx_slice.sp",
+             f".include {ROOT}/benches/channel_ladder.sp", "",
+             "* SUPPLIES",
+             "vvcc vcc 0 {vcc}", "vvdd vdd 0 {vdd}", "vbench bench 0 {vdd}",
+             "iiref vdd iref 100u", ""]
+
+    lines.append("* STATIC CODES")
+    codes = {"mod": bits_of(mod_code, 4), "tap": bits_of(tap, 3), "bias": bits_of(BIAS_CODE, 4),
+             "dcci": bits_of(DCC_CODE, 5), "dccq": bits_of(DCC_CODE, 5), "thr": bits_of(32, 6)}
+    for bus, values in codes.items():
+        for index, bit in enumerate(values):
+            lines.append(f"v{bus}{index} {bus}{index} 0 {vdd * bit}")
+    lines += [f"vbias_en bias_en 0 {vdd}", ""]
+
+    lines.append("* DATA WORDS THROUGH KIT BUFFERS")
+    words = len(sent) // 32
+    for index in range(32):
+        stream = [int(sent[32 * word + index]) for word in range(words)]
+        lines.append(f"vdr{index} dr{index} 0 {data_source(stream, DATA_CHANGE, PERIOD_CK265, vdd, EDGE_0_100)}")
+        lines.append(f"Xdbuf{index} d{index} dr{index} bench gnd sg13g2_buf_2")
+    lines.append("")
+
+    lines.append("* CLOCKS THROUGH 50 OHM")
+    lines += clock("ck265", 0, vdd, PERIOD_CK265, CK265_RISE)
+    lines += clock("ck531", 0, vdd, PERIOD_CK531, CK531_RISE)
+    lines += clock("ck1g", 0, vdd, PERIOD_CK1G, CK1G_RISE)
+    lines += clock("ckw", 0, vdd, 2 * PERIOD_CK265, CK265_RISE)
+    low = vcc - CML_SWING
+    lines += clock("cki_p", low, vcc, PERIOD_CKI, CKI_RISE)
+    lines += clock("cki_n", vcc, low, PERIOD_CKI, CKI_RISE)
+    lines += clock("ckq_p", low, vcc, PERIOD_CKI, CKI_RISE + PERIOD_CKI / 4)
+    lines += clock("ckq_n", vcc, low, PERIOD_CKI, CKI_RISE + PERIOD_CKI / 4)
+    lines.append("")
+
+    lines.append("* SLICE")
+    ports = (["vcc", "vdd", "gnd", "iref"] + [f"d{index}" for index in range(32)]
+             + ["ck265", "ck531", "ck1g", "cki_p", "cki_n", "ckq_p", "ckq_n", "ckw"]
+             + [f"mod{index}" for index in range(4)] + [f"tap{index}" for index in range(3)]
+             + [f"bias{index}" for index in range(4)] + ["bias_en"]
+             + [f"dcci{index}" for index in range(5)] + [f"dccq{index}" for index in range(5)]
+             + [f"thr{index}" for index in range(6)] + ["outp", "outn", "cmp"])
+    lines.append("Xslice " + " ".join(ports) + " tx_slice")
+    lines += ["rcmp cmp gnd 1meg", ""]
+
+    lines += ["* CHANNEL AND FAR END",
+              "Xflexp outp farp gnd flex50", "Xflexn outn farn gnd flex50",
+              "Xesdfarp farp vcc gnd pad_esd", "Xesdfarn farn vcc gnd pad_esd",
+              "rfarp farp vcc 50", "rfarn farn vcc 50", ""]
+
+    lines += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+              "op", "wrdata lane_op.txt all", "listing e > lane_listing.txt",
+              "save v(farp) v(farn) v(outp) v(outn) i(vvcc) i(vvdd) v(xslice.tmain) v(xslice.ttap)",
+              f"tran 1p {stop * 1e9:.4f}n",
+              "wrdata lane_wave.txt v(farp) v(farn) v(outp) v(outn) i(vvcc) i(vvdd) v(xslice.tmain) v(xslice.ttap)",
+              "echo \"lane_transient_done\"", ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def run_lane(env, folder, mod_code, tap):
+    words = int(np.ceil((SETTLE + (COMPARED_BITS + 8) * UI) / PERIOD_CK265)) + 1
+    sent = measure.prbs7(32 * words)
+    stop = SETTLE + (COMPARED_BITS + 4) * UI
+    text = run_ngspice(lane_deck(env, sent, mod_code, tap, stop), folder, "lane")
+    if "lane_transient_done" not in text:
+        raise LaneError("lane transient did not finish")
+    names = ["time", "v(farp)", "v(farn)", "v(outp)", "v(outn)", "i(vvcc)", "i(vvdd)",
+             "v(xslice.tmain)", "v(xslice.ttap)"]
+    wave = measure.read_wrdata(folder / "lane_wave.txt", names)
+    return sent, wave
+
+
+def evaluate(env, sent, wave, ibias):
+    time = wave["time"]
+    far = wave["v(farp)"] - wave["v(farn)"]
+    eye = measure.eye(time, far, UI, SETTLE, COMPARED_BITS)
+    received = measure.decide(time, far, UI, SETTLE, COMPARED_BITS, eye.phase, eye.threshold)
+    errors, bits, lag = measure.compare(received, sent)
+    stop = SETTLE + COMPARED_BITS * UI
+    energy = measure.energy_pj_per_bit(time, wave["i(vvcc)"], wave["i(vvdd)"], env["vcc"], env["vdd"],
+                                       ibias, BITRATE, SETTLE, stop)
+    window = (time >= SETTLE) & (time < stop)
+    levels = {name: float(np.mean(wave[name][window]))
+              for name in ("v(xslice.tmain)", "v(xslice.ttap)", "v(outp)")}
+    return {"eye": eye, "errors": errors, "bits": bits, "lag": lag, "energy": energy, "levels": levels,
+            "far": far}
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="transistor lane of the transmit slice")
+    parser.add_argument("--tap", type=int, help="tap code instead of the recorded one")
+    args = parser.parse_args(argv)
+
+    env = environment()
+    folder = env["dir"]
+    folder.mkdir(parents=True, exist_ok=True)
+    shutil.copy(KIT / "libs.tech" / "ngspice" / ".spiceinit", folder / ".spiceinit")
+
+    mod_code, sweep = choose_mod_code(env, folder)
+    tap = tap_code() if args.tap is None else args.tap
+    sent, wave = run_lane(env, folder, mod_code, tap)
+
+    first = evaluate(env, sent, wave, sweep[mod_code]["ibias"])
+    levels = first["levels"]
+    tails = (levels["v(xslice.tmain)"], levels["v(xslice.ttap)"] if tap else levels["v(xslice.tmain)"])
+    text = run_ngspice(dac_deck(env, [mod_code], tails, levels["v(outp)"]), folder, "dac_eye")
+    at_eye = parse_dac(text, [mod_code])[mod_code]
+    result = evaluate(env, sent, wave, at_eye["ibias"])
+
+    devices = op_report.read_devices(folder / "lane_listing.txt")
+    voltages = op_report.read_voltages(folder / "lane_op.txt")
+    operating = op_report.report(devices, voltages)
+    missing = [name for name, (device, _) in operating.items() if device is None]
+    if missing:
+        raise LaneError(f"operating-point report has no device for {', '.join(missing)}")
+    (folder / "lane_op_report.txt").write_text("\n".join(op_report.table(devices, voltages)) + "\n")
+    window = (wave["time"] >= SETTLE) & (wave["time"] < SETTLE + COMPARED_BITS * UI)
+
+    np.savetxt(folder / "lane_far.txt", np.column_stack([wave["time"], result["far"]]),
+               header="time far_differential (generated by benches/lane.py)")
+    print(f"mod_code = {mod_code}")
+    print(f"tap_code = {tap}")
+    print(f"bias_code = {BIAS_CODE}")
+    print(f"dcc_code = {DCC_CODE}")
+    print(f"imod_ma = {at_eye['imod'] * 1e3:.4f}")
+    print(f"ibias_ma = {at_eye['ibias'] * 1e3:.4f}")
+    print(f"tail_main_v = {levels['v(xslice.tmain)']:.4f}")
+    print(f"tail_main_min_v = {np.min(wave['v(xslice.tmain)'][window]):.4f}")
+    for name, (device, value) in operating.items():
+        print(f"op_{name} = {value:.4f}")
+        print(f"op_{name}_device: {device}")
+    print(f"threshold_mv = {result['eye'].threshold * 1e3:.3f}")
+    print(f"sample_phase_ui = {result['eye'].phase:.4f}")
+    print(f"prbs_lag = {result['lag']}")
+    print(f"prbs_errors = {result['errors']}")
+    print(f"prbs_bits = {result['bits']}")
+    print(f"eye_height_mv = {result['eye'].height * 1e3:.3f}")
+    print(f"eye_width_ui = {result['eye'].width:.4f}")
+    print(f"energy_pj_per_bit = {result['energy']:.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (LaneError, ValueError, OSError) as problem:
+        print(f"lane failed: {problem}", file=sys.stderr)
+        sys.exit(1)
