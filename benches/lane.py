@@ -22,17 +22,23 @@ PERIOD_CK531 = 16 * UI
 PERIOD_CK265 = 32 * UI
 
 # BENCH TIMING
-# First rising edge of each bench clock. Each stage of the tree takes inputs that change a quarter
-# of its own period before its rising edge, so every clock rises a quarter period after the slower
-# one. The lanes change on both edges of ck1g, and cki rises half a lane bit later.
-CK265_RISE = 0.4e-9
-CK531_RISE = CK265_RISE + PERIOD_CK531 / 4
-CK1G_RISE = CK531_RISE + PERIOD_CK1G / 4
-DATA_CHANGE = CK265_RISE + 0.75 * PERIOD_CK265
-CKI_RISE = CK1G_RISE + PERIOD_CKI / 2
+# Edges are 50 % points of the bench sources. The tree's phases follow its sampling margins:
+# ck531 rises 0.61 ns after every ck265 edge, ck1g 0.99 ns after every ck265 edge, and the data
+# word changes 0.88 ns before a rising edge of ck265. The lanes then change about 0.31 ns after
+# each ck1g edge. mux4 retimes on the falling edge of Q and wants the lane edges 176 ps after a
+# rising edge of cki, the middle of its window.
+CK265_RISE = 1.0e-9
+CK531_RISE = CK265_RISE + 0.61e-9
+CK1G_RISE = CK265_RISE + 0.99e-9
+DATA_CHANGE = CK265_RISE - 0.88e-9
+LANE_DELAY = 0.31e-9
+LANE_AFTER_CKI = 0.176e-9
+CKI_RISE = CK1G_RISE + LANE_DELAY - LANE_AFTER_CKI
 EDGE_0_100 = 50e-12
 CML_SWING = 0.4
 SETTLE = 13e-9
+TIME_STEP = 2e-12
+MAX_STEP = 5e-12
 COMPARED_BITS = 140
 
 # CODES
@@ -108,7 +114,7 @@ def run_ngspice(deck, folder, name):
 # DC RUN OF THE CURRENT DACS
 
 def dac_deck(env, codes, tail_level, pad_level):
-    lines = [f"* lane current DACs {env['corner']}", includes(env), "",
+    lines = [f"* lane current DACs {env['corner']}", includes(env), "", ".options rshunt=1e7",
              "vvcc vcc 0 {vcc}", "vvdd vdd 0 {vdd}", "iiref vdd iref 100u",
              "Xbias iref ibn_lvl0 ibn_lvl1 ibn_lvl2 ibn_lvl3 ibn_muxm ibn_muxt ibn_dff ibn_dcci ibn_dccq",
              "+ ibn_tail ibn_bias ibq_prem ibq_pret ibq_out ibp_dcci ibp_dccq vcc vdd gnd bias_gen",
@@ -173,7 +179,7 @@ def data_source(bits, start, period, high, edge):
     times = [0.0]
     levels = [high * bits[0]]
     for index in range(1, len(bits)):
-        change = start + index * period
+        change = start + index * period - edge / 2
         if bits[index] != bits[index - 1]:
             times += [change, change + edge]
             levels += [high * bits[index - 1], high * bits[index]]
@@ -181,7 +187,7 @@ def data_source(bits, start, period, high, edge):
 
 
 def clock(name, first, second, period, edge):
-    delay = edge % period
+    delay = (edge - EDGE_0_100 / 2) % period
     width = period / 2 - EDGE_0_100
     return [f"v{name} {name}_src 0 PULSE({first} {second} {delay * 1e12:.3f}p {EDGE_0_100 * 1e12:.1f}p "
             f"{EDGE_0_100 * 1e12:.1f}p {width * 1e12:.3f}p {period * 1e12:.3f}p)",
@@ -194,6 +200,12 @@ def lane_deck(env, sent, mod_code, tap, stop):
              f".include {ROOT}/circuits/ser_tree.sp",
              f".include {ROOT}/circuits/tx_slice.sp",
              f".include {ROOT}/benches/channel_ladder.sp", "",
+             "* Gear integration: the trapezoidal rule stops with 'timestep too small' at the first",
+             "* edge into the output stage.",
+             ".options method=gear",
+             "* A 10 Mohm shunt on every node lets the operating point through gmin stepping; without",
+             "* it the HBT self-heating sees NaN on the way and every stepping method fails.",
+             ".options rshunt=1e7", "",
              "* SUPPLIES",
              "vvcc vcc 0 {vcc}", "vvdd vdd 0 {vdd}", "vbench bench 0 {vdd}",
              "iiref vdd iref 100u", ""]
@@ -244,7 +256,7 @@ def lane_deck(env, sent, mod_code, tap, stop):
     lines += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
               "op", "wrdata lane_op.txt all", "listing e > lane_listing.txt",
               "save v(farp) v(farn) v(outp) v(outn) i(vvcc) i(vvdd) v(xslice.tmain) v(xslice.ttap)",
-              f"tran 1p {stop * 1e9:.4f}n",
+              f"tran {TIME_STEP * 1e12:g}p {stop * 1e9:.4f}n 0 {MAX_STEP * 1e12:g}p",
               "wrdata lane_wave.txt v(farp) v(farn) v(outp) v(outn) i(vvcc) i(vvdd) v(xslice.tmain) v(xslice.ttap)",
               "echo \"lane_transient_done\"", ".endc", ".end", ""]
     return "\n".join(lines)
@@ -300,7 +312,7 @@ def main(argv=None):
     at_eye = parse_dac(text, [mod_code])[mod_code]
     result = evaluate(env, sent, wave, at_eye["ibias"])
 
-    devices = op_report.read_devices(folder / "lane_listing.txt")
+    devices = op_report.inside(op_report.read_devices(folder / "lane_listing.txt"), "xslice")
     voltages = op_report.read_voltages(folder / "lane_op.txt")
     operating = op_report.report(devices, voltages)
     missing = [name for name, (device, _) in operating.items() if device is None]

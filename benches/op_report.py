@@ -10,6 +10,11 @@ MOS_LINE = re.compile(r"^\s*\d+\s*:\s*(n\.\S+\.nsg13_lv_([np])mos)\s+(\S+)\s+(\S
 HBT_LINE = re.compile(r"^\s*\d+\s*:\s*(q\.\S+\.qnpn13g2(v?))\s+(\S+)\s+(\S+)\s+(\S+)\s")
 
 
+# An HBT below this Vbe carries a few uA per Nx at most, too little for a Vce limit (an idle tap
+# pair or the off side of a latch).
+CONDUCTING_VBE = 0.75
+
+
 @dataclass
 class Device:
     name: str
@@ -60,6 +65,13 @@ def node_voltage(voltages, node):
     return voltages[key]
 
 
+def inside(devices, instance):
+    chosen = [device for device in devices if device.name.split(".")[1] == instance]
+    if not chosen:
+        raise ValueError(f"no device inside instance {instance}")
+    return chosen
+
+
 def report(devices, voltages):
     worst_lv = (None, -1.0)
     vce_low = (None, np.inf)
@@ -75,6 +87,8 @@ def report(devices, voltages):
             continue
         collector, base, emitter = levels
         vce = collector - emitter
+        if base - emitter < CONDUCTING_VBE:
+            continue
         if device.kind == "npn13g2v":
             if vce > cascode_high[1]:
                 cascode_high = (device.name, vce)

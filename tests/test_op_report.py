@@ -2,7 +2,7 @@ from pathlib import Path
 
 import pytest
 
-from benches.op_report import read_devices, read_voltages, report, table
+from benches.op_report import inside, read_devices, read_voltages, report, table
 
 CASES = Path(__file__).resolve().parent / "cases"
 
@@ -45,3 +45,15 @@ def test_missing_and_garbled_inputs(tmp_path):
     unknown.write_text(" vcc a\n 2.5 1.6\n")
     with pytest.raises(ValueError):
         report(read_devices(CASES / "op_listing.txt"), read_voltages(unknown))
+
+
+def test_scope_and_idle_devices(tmp_path):
+    devices = read_devices(CASES / "op_listing.txt")
+    assert inside(devices, "x1") == devices
+    with pytest.raises(ValueError):
+        inside(devices, "xslice")
+    idle = tmp_path / "nodes.txt"
+    idle.write_text(" vcc a b vdd x1.e x1.c2 x1.b2 x1.b3\n 2.5 1.0 1.2 1.2 0.8 1.4 1.58 2.2\n")
+    figures = report(devices, read_voltages(idle))
+    assert figures["npn_vce_min_v"] == ("q.x1.xq2.qnpn13g2", pytest.approx(0.6))
+    assert figures["npn_vce_max_v"] == ("q.x1.xq2.qnpn13g2", pytest.approx(0.6))

@@ -1,0 +1,32 @@
+.subckt output_stage mp mn tp tn tmain ttap outp outn ibq vcc gnd
+
+* MAIN AND TAP SWITCH PAIRS
+* A high mp pulls outp down. tp pulls outn down, so the tap subtracts.
+xqmp xp mp tmain gnd npn13G2 Nx=10               $ Nx=10: 13 mA at 1.3 mA/Nx, near peak fT with a low Vbe for tail headroom
+xqmn xn mn tmain gnd npn13G2 Nx=10               $ matches xqmp
+xqtp xn tp ttap gnd npn13G2 Nx=5                 $ Nx=5: 6.7 mA at 1.3 mA/Nx, same density as the main pair
+xqtn xp tn ttap gnd npn13G2 Nx=5                 $ matches xqtp
+
+* CASCODES
+xqcp outp vcb xp gnd npn13G2v Nx=10              $ Nx=10: 13 mA at 1.3 mA/Nx, below the npn13G2v fT roll-off
+xqcn outn vcb xn gnd npn13G2v Nx=10              $ matches xqcp
+
+* BACK TERMINATION
+xrtp vcc outp gnd rppd w=24u l=4.35u b=0         $ 50 ohm, 24 um wide for up to 24 mA with the bias current
+xrtn vcc outn gnd rppd w=24u l=4.35u b=0         $ matches xrtp
+
+* CASCODE BASE LEVEL
+* vcb is taken straight from the rppd divider. A follower would cost a Vbe and leave the switch
+* pair below 0.4 V Vce at slow_cold.
+xqref ibq ibq eref gnd npn13G2 Nx=1              $ Nx=1: 100 uA reference
+xrref eref gnd gnd rppd w=1u l=9.4u b=0          $ 2.5 kohm, 0.25 V drop
+xqb y ibq eb gnd npn13G2 Nx=1                    $ Nx=1: 200 uA level current
+xrb eb gnd gnd rppd w=1u l=4.2u b=0              $ 1.15 kohm: twice the reference current
+xrlev vcc vcb gnd rppd w=1u l=5.5u b=0           $ 1.5 kohm: vcb sits 0.3 V below vcc
+xrdrop vcb y gnd rppd w=1u l=19u b=0             $ 5 kohm: holds xqb's collector near 1.2 V so its Vce stays below 1.6 V
+xcvcb vcb gnd cap_cmim w=26u l=26u               $ 1 pF: holds vcb through the cascode base current steps
+
+Cwire_vcb vcb gnd 5f                             $ estimated wire, 50 um
+Cwire_outp outp gnd 15f                          $ estimated wire to the pad, 150 um
+Cwire_outn outn gnd 15f                          $ estimated wire to the pad, 150 um
+.ends output_stage

@@ -1,0 +1,31 @@
+Tail DAC design failures
+========================
+
+Slice current followed the tail voltage
+---------------------------------------
+
+The first slices were composite pairs with a short upper device (lower 120 µm / 3 µm, upper
+320 µm / 0.5 µm). From 0.3 to 1.1 V on the tail nodes the total current at code 15 rose from
+13.4 to 14.3 mA at typical, 7 % against the 1 % we aimed for. At fast_cold code 0 reached
+4.2 mA at 1.1 V, above the specification's 4 mA. Plain single devices were worse: even at
+L = 16 µm they moved by about 8 % over the same range, because a device that must saturate at
+0.3 V runs in weak or moderate inversion, where drain-induced barrier lowering dominates.
+
+Fix:
+
+- The upper device is now 1280 µm / 2 µm over a 160 µm / 4 µm lower one. The longer upper
+  device has less barrier lowering, and the pair still saturates by 0.3 V with no extra bias
+  level.
+- The current now moves by about 3 % from 0.3 to 1.1 V (code 15 at typical: 12.85, 13.05 and
+  13.23 mA at 0.3, 0.6 and 1.1 V). The 1 % aim is not met.
+- The price is load on the tail nodes: about 19 pF on tmain and 5 pF on ttap at 1 GHz.
+
+Reference mirror moved the gain over corners
+--------------------------------------------
+
+With a plain device copying ibn into the PMOS diode, the law at 0.6 V came out 8 % higher at
+fast_cold than at the slow corners. That copy works across the difference between the PMOS
+diode's level and the ibn diode's, which grows with vdd.
+
+Fix: the copy is a composite pair, like the PMOS code sources. Code 15 at 0.6 V now spans
+12.77 mA (slow_hot) to 13.17 mA (fast_cold).
