@@ -1,8 +1,9 @@
 PYTHON ?= python3
 CORNER ?= tt
-BLOCK_DECKS := $(wildcard benches/*_tt.sp) $(wildcard benches/*_dc.sp) $(wildcard benches/*_ac.sp)
+BLOCK_DECKS := $(wildcard benches/*_tt.sp) $(filter-out benches/dac_pad_dc.sp,$(wildcard benches/*_dc.sp)) \
+	$(wildcard benches/*_ac.sp) benches/dcc_headroom.sp
 
-.PHONY: all test lane blocks sizing channel tap-sweep eye-plot signoff clean
+.PHONY: all test lane blocks dac-pad sizing channel tap-sweep eye-plot clean
 
 all: test
 
@@ -23,6 +24,9 @@ sizing:
 
 blocks:
 	@for deck in $(BLOCK_DECKS); do echo "== $$deck"; benches/run.sh $$deck $(CORNER) || exit 1; done
+
+dac-pad:
+	$(PYTHON) -m benches.dac_pad --corner $(CORNER)
 
 tap-sweep:
 	$(PYTHON) -m benches.tap_sweep

@@ -7,9 +7,9 @@
 .include ../circuits/bias_dac.sp
 .include ../circuits/pad_esd.sp
 
-* A 10 Mohm shunt on every node lets the operating point through gmin stepping; without it the
+* A 1 Gohm shunt on every node lets the operating point through gmin stepping; without it the
 * HBT self-heating sees NaN on the way and every stepping method fails.
-.options rshunt=1e7
+.options rshunt=1e9
 
 * SUPPLIES AND REFERENCE
 vvcc vcc 0 {vcc}
@@ -40,74 +40,132 @@ vtapp tapp 0 {vcc}
 vtapn tapn 0 {vcc-0.33}
 
 * CODES
-* One swept source sets a whole code; the bench's decoders turn it into logic levels.
-vcode code 0 0
-Bmod0 mod0 0 V = vdd * ((floor(V(code) + 0.5)) - 2 * floor((floor(V(code) + 0.5)) / 2))
-Bmod1 mod1 0 V = vdd * (floor((floor(V(code) + 0.5)) / 2) - 2 * floor((floor(V(code) + 0.5)) / 4))
-Bmod2 mod2 0 V = vdd * (floor((floor(V(code) + 0.5)) / 4) - 2 * floor((floor(V(code) + 0.5)) / 8))
-Bmod3 mod3 0 V = vdd * floor((floor(V(code) + 0.5)) / 8)
-vbcode bcode 0 0
-Bbias0 bias0 0 V = vdd * ((floor(V(bcode) + 0.5)) - 2 * floor((floor(V(bcode) + 0.5)) / 2))
-Bbias1 bias1 0 V = vdd * (floor((floor(V(bcode) + 0.5)) / 2) - 2 * floor((floor(V(bcode) + 0.5)) / 4))
-Bbias2 bias2 0 V = vdd * (floor((floor(V(bcode) + 0.5)) / 4) - 2 * floor((floor(V(bcode) + 0.5)) / 8))
-Bbias3 bias3 0 V = vdd * floor((floor(V(bcode) + 0.5)) / 8)
-vbias_en bias_en 0 0
-vtcode tcode 0 0
-Btap0 tap0 0 V = vdd * ((floor(V(tcode) + 0.5)) - 2 * floor((floor(V(tcode) + 0.5)) / 2))
-Btap1 tap1 0 V = vdd * (floor((floor(V(tcode) + 0.5)) / 2) - 2 * floor((floor(V(tcode) + 0.5)) / 4))
-Btap2 tap2 0 V = vdd * floor((floor(V(tcode) + 0.5)) / 4)
+* The sweeps start from the lane's state: modulation code 13, tap 0, bias code 15 with bias on.
+vmod0 mod0 0 {vdd}
+vmod1 mod1 0 0
+vmod2 mod2 0 {vdd}
+vmod3 mod3 0 {vdd}
+vtap0 tap0 0 0
+vtap1 tap1 0 0
+vtap2 tap2 0 0
+vbias0 bias0 0 {vdd}
+vbias1 bias1 0 {vdd}
+vbias2 bias2 0 {vdd}
+vbias3 bias3 0 {vdd}
+vbias_en bias_en 0 {vdd}
 
+* Every value that crosses to the next operating point is kept in a shell variable, because each
+* op opens a new plot. The first code of a sweep counts no step.
 .control
 set num_threads=1
-set width=200
 op
+let logic = v(vdd)
 let high = v(vcc)
 let low = v(vcc) - 0.33
+set logic = "$&logic"
 set high = "$&high"
 set low = "$&low"
 
 * MODULATION AT THE PADS, BIAS OFF, TAP 0
-alter vmainp dc = $high
-alter vmainn dc = $low
-dc vcode 0 15 1
-let one = i(vpadn)
-alter vmainp dc = $low
-alter vmainn dc = $high
-dc vcode 0 15 1
-let imod_ma = 1000 * (i(vpadn) - one)
-print imod_ma
+alter vbias_en dc = 0
+set rising = -1
+set last = -1e9
+foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+  let bit0 = $logic * ($code - 2 * floor($code / 2))
+  let bit1 = $logic * (floor($code / 2) - 2 * floor($code / 4))
+  let bit2 = $logic * (floor($code / 4) - 2 * floor($code / 8))
+  let bit3 = $logic * floor($code / 8)
+  alter vmod0 dc = $&bit0
+  alter vmod1 dc = $&bit1
+  alter vmod2 dc = $&bit2
+  alter vmod3 dc = $&bit3
+  alter vmainp dc = $high
+  alter vmainn dc = $low
+  op
+  let one = i(vpadn)
+  set one = "$&one"
+  alter vmainp dc = $low
+  alter vmainn dc = $high
+  op
+  let imod = 1000 * (i(vpadn) - $one)
+  echo "imod_code$code = $&imod"
+  let step = $rising + (imod gt $last)
+  set rising = "$&step"
+  set last = "$&imod"
+end
+echo "imod_rising_steps = $rising"
 
 * BIAS AT THE PADS, MODULATION CODE 13
-alter vcode dc = 13
+alter vmod0 dc = $logic
+alter vmod1 dc = 0
+alter vmod2 dc = $logic
+alter vmod3 dc = $logic
 alter vmainp dc = $high
 alter vmainn dc = $low
-dc vbcode 0 15 1
+alter vbias_en dc = 0
+op
 let off = i(vpadp)
-alter vbias_en dc = {vdd}
-dc vbcode 0 15 1
-let ibias_ma = 1000 * (off - i(vpadp))
-print ibias_ma
+set off = "$&off"
+alter vbias_en dc = $logic
+set rising = -1
+set last = -1e9
+foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+  let bit0 = $logic * ($code - 2 * floor($code / 2))
+  let bit1 = $logic * (floor($code / 2) - 2 * floor($code / 4))
+  let bit2 = $logic * (floor($code / 4) - 2 * floor($code / 8))
+  let bit3 = $logic * floor($code / 8)
+  alter vbias0 dc = $&bit0
+  alter vbias1 dc = $&bit1
+  alter vbias2 dc = $&bit2
+  alter vbias3 dc = $&bit3
+  op
+  let ibias = 1000 * ($off - i(vpadp))
+  echo "ibias_code$code = $&ibias"
+  let step = $rising + (ibias gt $last)
+  set rising = "$&step"
+  set last = "$&ibias"
+end
+echo "ibias_rising_steps = $rising"
 
 * DE-EMPHASIS AT THE PADS, MODULATION CODE 13, BIAS OFF
-* Pad current difference with main and tap data alike, then opposite; each taken in both states.
+* The pad current difference with main and tap data alike, then opposite, each taken in both states.
 alter vbias_en dc = 0
-alter vtapp dc = $high
-alter vtapn dc = $low
-dc vtcode 0 7 1
-let alike = i(vpadn) - i(vpadp)
-alter vtapp dc = $low
-alter vtapn dc = $high
-dc vtcode 0 7 1
-let unlike = i(vpadn) - i(vpadp)
-alter vmainp dc = $low
-alter vmainn dc = $high
-dc vtcode 0 7 1
-let alike = alike - (i(vpadn) - i(vpadp))
-alter vtapp dc = $high
-alter vtapn dc = $low
-dc vtcode 0 7 1
-let unlike = unlike - (i(vpadn) - i(vpadp))
-let deemph_db = 20 * log10(unlike / alike)
-print deemph_db
+set rising = -1
+set last = -1e9
+foreach code 0 1 2 3 4 5 6 7
+  let bit0 = $logic * ($code - 2 * floor($code / 2))
+  let bit1 = $logic * (floor($code / 2) - 2 * floor($code / 4))
+  let bit2 = $logic * floor($code / 4)
+  alter vtap0 dc = $&bit0
+  alter vtap1 dc = $&bit1
+  alter vtap2 dc = $&bit2
+  alter vmainp dc = $high
+  alter vmainn dc = $low
+  alter vtapp dc = $high
+  alter vtapn dc = $low
+  op
+  let alike = i(vpadn) - i(vpadp)
+  set alike = "$&alike"
+  alter vtapp dc = $low
+  alter vtapn dc = $high
+  op
+  let unlike = i(vpadn) - i(vpadp)
+  set unlike = "$&unlike"
+  alter vmainp dc = $low
+  alter vmainn dc = $high
+  op
+  let alike = $alike - (i(vpadn) - i(vpadp))
+  set alike = "$&alike"
+  alter vtapp dc = $high
+  alter vtapn dc = $low
+  op
+  let unlike = $unlike - (i(vpadn) - i(vpadp))
+  let deemph = 20 * log10(unlike / $alike)
+  echo "deemph_code$code = $&deemph"
+  let step = $rising + (deemph gt $last)
+  set rising = "$&step"
+  set last = "$&deemph"
+end
+echo "deemph_rising_steps = $rising"
 .endc
 .end

@@ -11,7 +11,9 @@ from benches.lane import COMPARED_BITS, SETTLE, UI
 
 
 def figure(run_folder, name):
-    text = (run_folder / "command.log").read_text() if (run_folder / "command.log").exists() else ""
+    # signoff keeps the lane's output in command.log, the tap sweep in lane.out
+    logs = [run_folder / "command.log", run_folder / "lane.out"]
+    text = "".join(path.read_text() for path in logs if path.exists())
     match = re.search(rf"^{name} = (\S+)$", text, re.MULTILINE)
     return float(match.group(1)) if match else None
 
@@ -23,7 +25,7 @@ def main(run_folder, output):
     phase = figure(run_folder, "sample_phase_ui")
     threshold = figure(run_folder, "threshold_mv")
     if phase is None or threshold is None:
-        raise SystemExit(f"no lane figures in {run_folder / 'command.log'}")
+        raise SystemExit(f"no lane figures in {run_folder}")
 
     # fold two UI about the sampling point
     grid = np.arange(SETTLE, SETTLE + COMPARED_BITS * UI, UI / 64)
@@ -31,7 +33,7 @@ def main(run_folder, output):
     offset = ((grid - SETTLE) / UI - phase + 1.0) % 2.0 - 1.0
     cut = np.where(np.diff(offset) < 0)[0] + 1
 
-    fig, axis = plt.subplots(figsize=(4.2, 3.0), dpi=100)
+    fig, axis = plt.subplots(figsize=(4.2, 3.0), dpi=80)
     for piece_time, piece_value in zip(np.split(offset, cut), np.split(values, cut)):
         axis.plot(piece_time, piece_value, color="tab:blue", linewidth=0.5, alpha=0.6)
     axis.axvline(0, color="gray", linewidth=0.5)

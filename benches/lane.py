@@ -37,8 +37,23 @@ CKI_RISE = CK1G_RISE + LANE_DELAY - LANE_AFTER_CKI
 EDGE_0_100 = 50e-12
 CML_SWING = 0.4
 SETTLE = 13e-9
-TIME_STEP = 2e-12
-MAX_STEP = 5e-12
+TIME_STEP = 1e-12
+MAX_STEP = 1e-12
+
+# SIMULATOR AIDS
+# The lane's operating point fails in every stepping method (the HBT self-heating meets NaN on the
+# way), so it is found from a power-up. Every source ramps from zero with the clocks held, vdd
+# first and vcc after, and the state at the end seeds the operating point through nodesets. The
+# tail DAC's bias line carries some hundred pF and settles in about 5 us. Which ramp and shunt get
+# through changes with the corner, so POWER_UPS are tried in order. The DAC runs try OP_SHUNTS.
+# A 1 Gohm shunt costs 2.5 nA at vcc.
+VDD_RAMP = 1e-6
+VCC_RAMP = 2e-6
+POWER_UPS = ((1e-6, 2e-6, 1e9), (1e-6, 2e-6, 1e7), (2e-6, 4e-6, 1e9), (0.5e-6, 1e-6, 1e8))
+POWER_UP = 12e-6
+VCC_SIGNAL = 1.5
+SHUNT = 1e9
+OP_SHUNTS = (1e9, 1e7, 1e8, 1e6)
 COMPARED_BITS = 140
 
 # CODES
@@ -113,8 +128,8 @@ def run_ngspice(deck, folder, name):
 
 # DC RUN OF THE CURRENT DACS
 
-def dac_deck(env, codes, tail_level, pad_level):
-    lines = [f"* lane current DACs {env['corner']}", includes(env), "", ".options rshunt=1e7",
+def dac_deck(env, codes, tail_level, pad_level, shunt):
+    lines = [f"* lane current DACs {env['corner']}", includes(env), "", f".options rshunt={shunt:g}",
              "vvcc vcc 0 {vcc}", "vvdd vdd 0 {vdd}", "iiref vdd iref 100u",
              "Xbias iref ibn_lvl0 ibn_lvl1 ibn_lvl2 ibn_lvl3 ibn_muxm ibn_muxt ibn_dff ibn_dcci ibn_dccq",
              "+ ibn_tail ibn_bias ibq_prem ibq_pret ibq_out ibp_dcci ibp_dccq vcc vdd gnd bias_gen",
@@ -158,10 +173,19 @@ def parse_dac(text, codes):
     return result
 
 
+def dac_currents(env, folder, name, codes, tail_level, pad_level):
+    for shunt in OP_SHUNTS:
+        try:
+            text = run_ngspice(dac_deck(env, codes, tail_level, pad_level, shunt), folder, f"{name}_{shunt:g}")
+            return parse_dac(text, codes)
+        except LaneError:
+            continue
+    raise LaneError(f"DAC run {name} found no operating point with any shunt of {OP_SHUNTS}")
+
+
 def choose_mod_code(env, folder):
     codes = list(range(16))
-    text = run_ngspice(dac_deck(env, codes, (TAIL_LEVEL, TAIL_LEVEL), PAD_LEVEL), folder, "dac_sweep")
-    currents = parse_dac(text, codes)
+    currents = dac_currents(env, folder, "dac_sweep", codes, (TAIL_LEVEL, TAIL_LEVEL), PAD_LEVEL)
     code = min(codes, key=lambda c: (abs(currents[c]["imod"] * 1e3 - MOD_TARGET_MA), c))
     return code, currents
 
@@ -194,7 +218,7 @@ def clock(name, first, second, period, edge):
             f"r{name} {name}_src {name} 50"]
 
 
-def lane_deck(env, sent, mod_code, tap, stop):
+def lane_circuit(env, sent, mod_code, tap):
     vdd, vcc = env["vdd"], env["vcc"]
     lines = [f"* lane {env['corner']}", includes(env),
              f".include {ROOT}/circuits/ser_tree.sp",
@@ -203,9 +227,7 @@ def lane_deck(env, sent, mod_code, tap, stop):
              "* Gear integration: the trapezoidal rule stops with 'timestep too small' at the first",
              "* edge into the output stage.",
              ".options method=gear",
-             "* A 10 Mohm shunt on every node lets the operating point through gmin stepping; without",
-             "* it the HBT self-heating sees NaN on the way and every stepping method fails.",
-             ".options rshunt=1e7", "",
+             f".options rshunt={SHUNT:g}", "",
              "* SUPPLIES",
              "vvcc vcc 0 {vcc}", "vvdd vdd 0 {vdd}", "vbench bench 0 {vdd}",
              "iiref vdd iref 100u", ""]
@@ -253,20 +275,95 @@ def lane_deck(env, sent, mod_code, tap, stop):
               "Xesdfarp farp vcc gnd pad_esd", "Xesdfarn farn vcc gnd pad_esd",
               "rfarp farp vcc 50", "rfarn farn vcc 50", ""]
 
-    lines += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
-              "op", "wrdata lane_op.txt all", "listing e > lane_listing.txt",
-              "save v(farp) v(farn) v(outp) v(outn) i(vvcc) i(vvdd) v(xslice.tmain) v(xslice.ttap)",
-              f"tran {TIME_STEP * 1e12:g}p {stop * 1e9:.4f}n 0 {MAX_STEP * 1e12:g}p",
-              "wrdata lane_wave.txt v(farp) v(farn) v(outp) v(outn) i(vvcc) i(vvdd) v(xslice.tmain) v(xslice.ttap)",
-              "echo \"lane_transient_done\"", ".endc", ".end", ""]
-    return "\n".join(lines)
+    return lines
+
+
+def powered_up(lines, vdd_ramp=None, vcc_ramp=None):
+    # Every source ramps from zero, vdd and its signals first and vcc after, and the clocks and
+    # data stay at their first level.
+    vdd_ramp = VDD_RAMP if vdd_ramp is None else vdd_ramp
+    vcc_ramp = VCC_RAMP if vcc_ramp is None else vcc_ramp
+    ramped = []
+    for line in lines:
+        words = line.split()
+        if len(words) >= 4 and line[0] in "vi":
+            value = words[3]
+            if value.startswith("PULSE(") or value.startswith("PWL("):
+                value = line.split("(", 1)[1].split()[1 if value.startswith("PWL(") else 0].rstrip(")")
+            on_vcc = "vcc" in value or (line[0] == "v" and not value.startswith("{")
+                                        and float(value) > VCC_SIGNAL)
+            hold = f"{vdd_ramp * 1e9:g}n 0 " if on_vcc else ""
+            end = vdd_ramp + vcc_ramp if on_vcc else vdd_ramp
+            ramped.append(f"{words[0]} {words[1]} {words[2]} PWL(0 0 {hold}{end * 1e9:g}n {value})")
+        else:
+            ramped.append(line)
+    return ramped
+
+
+def operating_point(env, folder, circuit):
+    for attempt, (vdd_ramp, vcc_ramp, shunt) in enumerate(POWER_UPS):
+        lines = [line if not line.startswith(".options rshunt=") else f".options rshunt={shunt:g}"
+                 for line in powered_up(circuit, vdd_ramp, vcc_ramp)]
+        lines += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+                  f"tran {POWER_UP / 1000 * 1e9:g}n {POWER_UP * 1e6:g}u 0 {POWER_UP / 40 * 1e9:g}n uic",
+                  "wrdata lane_power_up.txt all", "echo \"lane_power_up_done\"", ".endc", ".end", ""]
+        try:
+            run_ngspice("\n".join(lines), folder, f"lane_power_up_{attempt}")
+        except LaneError:
+            continue
+        start = last_row(folder / "lane_power_up.txt")
+        lines = circuit + nodesets(start) + [
+            ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+            "op", "wrdata lane_op.txt all", "listing e > lane_listing.txt",
+            "echo \"lane_op_done\"", ".endc", ".end", ""]
+        try:
+            text = run_ngspice("\n".join(lines), folder, f"lane_op_{attempt}")
+        except LaneError:
+            continue
+        if "lane_op_done" in text and "could not be simulated" not in text:
+            return op_report.read_voltages(folder / "lane_op.txt")
+    raise LaneError(f"no operating point of the lane from any of {len(POWER_UPS)} power-ups")
+
+
+def last_row(path):
+    lines = path.read_text().splitlines()
+    if len(lines) < 2:
+        raise LaneError(f"{path} holds no data")
+    names = lines[0].split()
+    values = lines[-1].split()
+    if len(names) != len(values):
+        raise LaneError(f"{path}: last row does not match its header")
+    return {name.lower(): float(value) for name, value in zip(names, values)}
+
+
+def nodesets(voltages):
+    lines = []
+    for name, value in voltages.items():
+        if name in ("0", "gnd", "time") or any(mark in name for mark in "#():"):
+            continue
+        if not np.isfinite(value):
+            raise LaneError(f"node {name} is {value} in the starting state")
+        lines.append(f".nodeset v({name})={value:.6f}")
+    return lines
+
+
+def transient(lines, stop):
+    return lines + [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+                    "save v(farp) v(farn) v(outp) v(outn) i(vvcc) i(vvdd) v(xslice.tmain) v(xslice.ttap)",
+                    f"tran {TIME_STEP * 1e12:g}p {stop * 1e9:.4f}n 0 {MAX_STEP * 1e12:g}p",
+                    "wrdata lane_wave.txt v(farp) v(farn) v(outp) v(outn) i(vvcc) i(vvdd) v(xslice.tmain) "
+                    "v(xslice.ttap)",
+                    "echo \"lane_transient_done\"", ".endc", ".end", ""]
 
 
 def run_lane(env, folder, mod_code, tap):
     words = int(np.ceil((SETTLE + (COMPARED_BITS + 8) * UI) / PERIOD_CK265)) + 1
     sent = measure.prbs7(32 * words)
     stop = SETTLE + (COMPARED_BITS + 4) * UI
-    text = run_ngspice(lane_deck(env, sent, mod_code, tap, stop), folder, "lane")
+    circuit = lane_circuit(env, sent, mod_code, tap)
+    voltages = operating_point(env, folder, circuit)
+    circuit += nodesets(voltages)
+    text = run_ngspice("\n".join(transient(circuit, stop)), folder, "lane")
     if "lane_transient_done" not in text:
         raise LaneError("lane transient did not finish")
     names = ["time", "v(farp)", "v(farn)", "v(outp)", "v(outn)", "i(vvcc)", "i(vvdd)",
@@ -308,8 +405,7 @@ def main(argv=None):
     first = evaluate(env, sent, wave, sweep[mod_code]["ibias"])
     levels = first["levels"]
     tails = (levels["v(xslice.tmain)"], levels["v(xslice.ttap)"] if tap else levels["v(xslice.tmain)"])
-    text = run_ngspice(dac_deck(env, [mod_code], tails, levels["v(outp)"]), folder, "dac_eye")
-    at_eye = parse_dac(text, [mod_code])[mod_code]
+    at_eye = dac_currents(env, folder, "dac_eye", [mod_code], tails, levels["v(outp)"])[mod_code]
     result = evaluate(env, sent, wave, at_eye["ibias"])
 
     devices = op_report.inside(op_report.read_devices(folder / "lane_listing.txt"), "xslice")

@@ -80,7 +80,9 @@ xhm cbase hdio vcc vcc sg13_hv_pmos w=40u l=1u ng=4 as=10.6p ad=7.6p ps=62.12u p
 xhz cbase en_b gnd gnd sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ pulls the base down when disabled
 * Hold the base at ac ground. Without it the pad sees a small negative conductance from the cascode.
 XCb cbase gnd cap_cmim w=26u l=26u $ about 1 pF, ten times the cascode's Cbe
-xqr cbase cbase elev gnd npn13G2 Nx=1 $ replica Vbe, 200 uA against 0.9 to 2.1 mA per Nx in the cascode
+* Self-heating is off in the replica: at 0.2 mW it heats by less than 1 K, and its thermal node stopped
+* every power-up of the lane with 'timestep too small'.
+xqr cbase cbase elev gnd npn13G2 Nx=1 selft=0 $ replica Vbe, 200 uA against 0.9 to 2.1 mA per Nx in the cascode
 XRd vdd elev gnd rppd w=4u l=6.8u b=0 $ 500 ohm, 400 uA gives the 0.2 V drop
 * elev reaches 1.09 V at fast_cold, so its sink hangs below a second resistor.
 XRs elev esink gnd rppd w=4u l=6.8u b=0 $ 500 ohm, drops 0.3 V at 600 uA

@@ -19,6 +19,7 @@ XMpdccq ibn_dccq pgate vdd vdd sg13_lv_pmos w=60u l=2u ng=6 as=14.4p ad=11.4p ps
 XMptail ibn_tail pgate vdd vdd sg13_lv_pmos w=60u l=2u ng=6 as=14.4p ad=11.4p ps=82.88u pd=62.28u $ same as the diode
 XMpbias ibn_bias pgate vdd vdd sg13_lv_pmos w=60u l=2u ng=6 as=14.4p ad=11.4p ps=82.88u pd=62.28u $ same as the diode
 Cwire_pgate pgate gnd 50f $ estimated wire, 500 um
+XCpgate pgate vdd cap_cmim w=26u l=26u $ 1 pF: holds the vdd mirror gate against kicks from the outputs
 Cwire_ibn_lvl0 ibn_lvl0 gnd 50f $ estimated wire, 500 um
 Cwire_ibn_lvl1 ibn_lvl1 gnd 50f $ estimated wire, 500 um
 Cwire_ibn_lvl2 ibn_lvl2 gnd 50f $ estimated wire, 500 um
@@ -55,6 +56,7 @@ XMkick ngate kick gnd gnd sg13_hv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4
 XMpdcci ibp_dcci ngate vcc vcc sg13_hv_pmos w=40u l=2u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u $ same as the core
 XMpdccq ibp_dccq ngate vcc vcc sg13_hv_pmos w=40u l=2u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u $ same as the core
 Cwire_ngate ngate gnd 20f $ estimated wire, 200 um
+XCngate ngate vcc cap_cmim w=26u l=26u $ 1 pF: holds the PTAT mirror gate against kicks from the outputs
 Cwire_ibp_dcci ibp_dcci gnd 40f $ estimated wire, 400 um
 Cwire_ibp_dccq ibp_dccq gnd 40f $ estimated wire, 400 um
 
@@ -68,6 +70,7 @@ XRcasc ecasc gnd gnd rppd w=0.5u l=21.05u b=0 $ 0.55 V at 50 uA, puts the Q-type
 XMqsink qsink iref gnd gnd sg13_lv_nmos w=10u l=2u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u $ copy of the reference
 XQqcasc qgate cascb qsink gnd npn13G2 Nx=1 $ Nx=1: 100 uA cascode
 XMqdiode qgate qgate vcc vcc sg13_hv_pmos w=40u l=2u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u $ long L for output resistance
+XCqgate qgate vcc cap_cmim w=26u l=26u $ 1 pF: holds the vcc mirror gate against kicks from the outputs
 XMqprem ibq_prem qgate vcc vcc sg13_hv_pmos w=40u l=2u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u $ same as the diode
 XMqpret ibq_pret qgate vcc vcc sg13_hv_pmos w=40u l=2u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u $ same as the diode
 XMqout ibq_out qgate vcc vcc sg13_hv_pmos w=40u l=2u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u $ same as the diode

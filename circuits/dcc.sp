@@ -5,6 +5,7 @@ XQref ibp ibp eref gnd npn13G2 Nx=1 $ Nx=1: 100 uA PTAT, density of the stage-1 
 XRref eref gnd gnd rppd w=0.5u l=11.36u b=0 $ 0.6 V at 100 uA lifts ibp to 1.3 V, lv sinks keep 0.3 V at fast_cold
 XMref ibn ibn gnd gnd sg13_lv_nmos w=10u l=1u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u $ a 1.5u unit copies 15 uA, port near 0.48 V
 Cwire_ibp ibp gnd 10f $ estimated wire, 100 um
+XCibp ibp gnd cap_cmim w=26u l=26u $ 1 pF: holds the bias node against the collector swing of the follower cascodes
 Cwire_ibn ibn gnd 10f $ estimated wire, 100 um
 
 * CROSSING STAGE

@@ -23,8 +23,9 @@ built yet, the case says so and stands in the pending list of the sign-off confi
        perfect DAC still fails a bias limit at some corner.
      - serious
      - Law of 4.6 + 0.4 x code mA, sunk through an npn13G2 cascode of Nx = 5.
-     - ``benches/dac_pad_dc.sp``: bias and modulation sweeps measured at the pad, typical corner
-       (run in this release). The blocks bench sweep at every corner is not built yet.
+     - ``make dac-pad`` (``benches/dac_pad_dc.sp``), bias and modulation measured at the pads,
+       typical corner, schematic: bias 4.66 mA at code 0 to 10.71 mA at code 15 in 15 rising
+       steps. The blocks bench sweep at every corner is not built yet.
    * - 2
      - Training used the register's tap and modulation codes. With tap code 7 and 15 ps on Q the
        I loop nulls a mix of both clocks and leaves I 5.25 ps off. The self-test reads
@@ -50,9 +51,11 @@ built yet, the case says so and stands in the pending list of the sign-off confi
      - serious
      - Modulation law of 3.5 to 13.0 mA at typical, a Vbe-tracking switch base that keeps the
        tail at 0.3 V, npn13G2v cascodes.
-     - ``benches/dac_pad_dc.sp`` modulation sweep at the pad, typical corner; the lane's
-       operating-point report (tail voltage through the eye run, cascode Vce) at every corner
-       the lane runs. The blocks bench sweep at every corner is not built yet.
+     - ``make dac-pad``, typical corner, schematic: modulation 3.52 mA at code 0 to 12.84 mA at
+       code 15 in 15 rising steps, 11.62 mA at code 13. The lane prints the lowest tail voltage
+       through the eye run and the largest Vce of the npn13G2v cascodes at every corner it runs
+       (figures in the README for the typical corner). The blocks bench sweep at every corner is
+       not built yet.
    * - 5
      - A threshold DAC added at the RC node settles through a 100 ns pole while the search
        decides every 7.5 ns, so the second decision sees about 3 mV of a 32 mV step.
@@ -91,7 +94,8 @@ built yet, the case says so and stands in the pending list of the sign-off confi
      - minor
      - lv sinks only on nodes below 1.1 V, npn13G2 sources with rppd degeneration elsewhere.
      - The lane's operating-point report of the largest terminal voltage of every sg13_lv device
-       and the Vce of every npn13G2, at every corner the lane runs.
+       and the Vce and Vbe of every conducting npn13G2 in tx_slice, at every corner the lane runs
+       (figures in the README for the typical corner, the table per device in the run folder).
    * - 10
      - The comparator and the logic share ckw and a new threshold code may take a word clock to
        settle, so each search step reads the decision of the previous code. With thr parked at

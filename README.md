@@ -17,7 +17,62 @@ tail_dac (mod 4 b, tap 3 b) --> switch tails     bias_dac (4 b, enable) --> outp
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from a simulation of the schematics (no layout has been drawn or
+extracted yet) and names the run that made it. The lane figures come from
+`signoff run signoff/lane.toml`, bench `lane`, at the typical corner (tt, 27 C, vdd 1.2 V,
+vcc 2.5 V), the same run that CI makes.
+
+LANE_TABLE
+
+The lane runs with bias code 15 on, modulation at the code whose measured current is nearest
+12 mA, dcc codes 16 and the tap code in [benches/tap_code.txt](benches/tap_code.txt), chosen by
+`make tap-sweep` at the typical corner. It compares COMPARED bits, more than one full PRBS7 period,
+after 13 ns of settling, and decides each bit about the mean of the far-end differential. ngspice
+adds no noise, so the count proves no error rate. Energy is taken from the vcc and vdd sources of
+the bench over the compared bits, less the bias current times vcc. The modulation and bias currents
+are those of tail_dac and bias_dac in a DC run at the same corner, with the tail nodes and outp held
+at their mean levels of the eye run.
+
+Block figures at the typical corner:
+
+| Block | Figure | Value | Run (schematic, typical corner) |
+|---|---|---|---|
+| predriver | -3 dB bandwidth into the output stage, with / without C_E | 49.1 / 32.5 GHz, 0.05 dB peaking | `benches/predriver_ac.sp` |
+| predriver | output swing, 20-80 % differential edge | 0.22 V single-ended, 9.2 ps | `benches/predriver_tt.sp` |
+| output stage | pad swing, 20-80 % edge, 13 mA, no channel | 0.321 V, 17.0 ps | `benches/output_stage_tt.sp` |
+| tail_dac at the pads | modulation at code 0 / 13 / 15 | 3.52 / 11.62 / 12.84 mA, 15 rising steps | `make dac-pad` |
+| bias_dac at the pad | bias at code 0 / 15 | 4.66 / 10.71 mA, 15 rising steps | `make dac-pad` |
+| tail_dac at the pads | de-emphasis at tap code 0 / 7 | 0.00 / 6.36 dB, 7 rising steps | `make dac-pad` |
+| dcc | trim step mean / largest, reach below / above code 16 | 1.26 / 1.28 ps, 20.1 / 18.9 ps | `benches/dcc_tt.sp` |
+| mux4 | output swing, 20-80 % edge, vcc current | 0.368 V, 16.7 ps, 7.84 mA | `benches/mux4_tt.sp` |
+| ser_tree | stable window of the worst lane (300 ps needed) | 391 ps | `benches/ser_tree_tt.sp` |
+| lvl_cml | swing, largest lv drain voltage | 0.348 V, 0.997 V | `benches/lvl_cml_tt.sp` |
+| bias_gen | ibn output; PTAT output at -40 / 27 / 85 C | 100.2 uA; 76.9 / 99.9 / 119.9 uA | `benches/bias_gen_tt.sp` |
+| channel | differential loss at 4.25 GHz; ladder pulse against the FFT of S21 | 4.000 dB; within 0.3 % of the peak | model, `tests/test_channel.py` |
+
+The dcc and bias_gen figures were taken before a 1 pF decoupling capacitor was added to their bias
+nodes (see doc/failures/lane.rst); that change moves no DC level and those benches were not rerun.
+
+The other corners run in CI too; their rows stand in [signoff/pending](signoff/pending) until the
+corner work is done. The eye at the far end:
+
+![eye at the typical corner](doc/lane_eye_tt.png)
+
+## Documents
+
+- [doc/datasheet.rst](doc/datasheet.rst): ports, codes, bench clocking and the wire-load estimate (draft)
+- [doc/design_review.rst](doc/design_review.rst): the cases found in the plan, their fixes and the runs that cover them
+- [doc/predriver.rst](doc/predriver.rst): the capacitive emitter degeneration of the predriver
+- [doc/sizing/README.rst](doc/sizing/README.rst): device tables and the sizing rules taken from them
+- [doc/failures/](doc/failures): one note a block on each design failure met, with its cause and fix
+
+## Status
+
+This release holds the first lane on transistors at the typical corner. Every row of the
+specification that is not met yet, and every part not built yet (the model, the logic, the monitor
+blocks, the output stage layout, the faults, the self-test), stands in signoff/pending with its
+reason, and CI prints that list. The specification's rows are judged at every corner by CI, but
+only the typical-corner lane rows are expected to pass in this release.
 
 ## Tools
 
