@@ -63,3 +63,14 @@ Self-heating of the bias DAC's replica
 After that change every power-up stopped with 'timestep too small' at the replica transistor of
 bias_dac, in any ramp order. Its self-heating is now off (selft=0): at 0.2 mW it heats by less than
 1 K, and the power-up then completes.
+
+Open: no operating point at the slow and fast corners
+-----------------------------------------------------
+
+At slow_hot, slow_cold and fast_cold every power-up of the lane (the four ramps and shunts the lane
+script tries) stops with 'timestep too small' at the bias DAC's cascode (npn13G2, Nx = 5), which
+carries up to 10.6 mA with self-heating on. The lane therefore gives no figures at those corners,
+and their rows stand in the pending list. Turning self-heating off in a transistor that dissipates
+some 10 mW would hide a real effect, so the next step is to find what in the power-up drives the
+cascode (its base node falls to the replica's level before vcc is up) rather than to change the
+model.

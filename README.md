@@ -22,11 +22,23 @@ extracted yet) and names the run that made it. The lane figures come from
 `signoff run signoff/lane.toml`, bench `lane`, at the typical corner (tt, 27 C, vdd 1.2 V,
 vcc 2.5 V), the same run that CI makes.
 
-LANE_TABLE
+| Figure | Typical corner | Limit or rule |
+|---|---|---|
+| PRBS7 errors / bits compared | 0 / 140 | 0 errors in 127 bits or more |
+| Differential eye height at the dummy load | 326 mV | 200 mV or more (slow corner, extracted) |
+| Eye width at the dummy load | 0.92 UI | 0.6 UI or more (slow corner, extracted) |
+| Modulation current (code 13) | 11.80 mA | 11.5 to 12.5 mA |
+| Energy per bit, bias excluded | 19.3 pJ | 35 pJ or less |
+| Bias current (code 15) | 10.71 mA | excluded from the energy |
+| Lowest main tail voltage through the eye run | 0.713 V | 0.3 V or more |
+| Largest voltage across an sg13_lv device (operating point) | 1.200 V | 1.32 V or less |
+| npn13G2 Vce, lowest / highest, conducting (operating point) | 0.513 / 1.527 V | 0.4 to 1.6 V |
+| npn13G2 Vbe, highest (operating point) | 0.921 V | 0.96 V or less |
+| npn13G2v cascode Vce, highest (operating point) | 0.980 V | 2.2 V or less |
 
 The lane runs with bias code 15 on, modulation at the code whose measured current is nearest
 12 mA, dcc codes 16 and the tap code in [benches/tap_code.txt](benches/tap_code.txt), chosen by
-`make tap-sweep` at the typical corner. It compares COMPARED bits, more than one full PRBS7 period,
+`make tap-sweep` at the typical corner. It compares 140 bits, more than one full PRBS7 period,
 after 13 ns of settling, and decides each bit about the mean of the far-end differential. ngspice
 adds no noise, so the count proves no error rate. Energy is taken from the vcc and vdd sources of
 the bench over the compared bits, less the bias current times vcc. The modulation and bias currents
@@ -54,7 +66,7 @@ The dcc and bias_gen figures were taken before a 1 pF decoupling capacitor was a
 nodes (see doc/failures/lane.rst); that change moves no DC level and those benches were not rerun.
 
 The other corners run in CI too; their rows stand in [signoff/pending](signoff/pending) until the
-corner work is done. The eye at the far end:
+corner work is done. The eye at the far end, from the same run:
 
 ![eye at the typical corner](doc/lane_eye_tt.png)
 
@@ -72,7 +84,10 @@ This release holds the first lane on transistors at the typical corner. Every ro
 specification that is not met yet, and every part not built yet (the model, the logic, the monitor
 blocks, the output stage layout, the faults, the self-test), stands in signoff/pending with its
 reason, and CI prints that list. The specification's rows are judged at every corner by CI, but
-only the typical-corner lane rows are expected to pass in this release.
+only the typical-corner lane rows pass in this release. At slow_hot, slow_cold and fast_cold the
+lane does not yet find an operating point, because every simulated power-up stops at the bias DAC's
+cascode ([doc/failures/lane.rst](doc/failures/lane.rst)). One lane run costs about 45 CPU minutes,
+far above the 4 minutes the plan expected.
 
 ## Tools
 
