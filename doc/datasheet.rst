@@ -78,7 +78,7 @@ Codes
    * - bias
      - 4.6 + 0.4 x code mA sunk from outp while bias_en is high
    * - dcci, dccq
-     - about 1.25 ps of duty change a code, 31 thermometer units
+     - about 1.3 ps of duty change a code at typical (``benches/dcc_tt.sp``), 31 thermometer units
 
 Lane bench clocking
 -------------------

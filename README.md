@@ -55,15 +55,16 @@ Block figures at the typical corner:
 | tail_dac at the pads | modulation at code 0 / 13 / 15 | 3.52 / 11.62 / 12.84 mA, 15 rising steps | `make dac-pad` |
 | bias_dac at the pad | bias at code 0 / 15 | 4.66 / 10.71 mA, 15 rising steps | `make dac-pad` |
 | tail_dac at the pads | de-emphasis at tap code 0 / 7 | 0.00 / 6.36 dB, 7 rising steps | `make dac-pad` |
-| dcc | trim step mean / largest, reach below / above code 16 | 1.26 / 1.28 ps, 20.1 / 18.9 ps | `benches/dcc_tt.sp` |
+| dcc | trim step mean / largest, reach below / above code 16 | 1.32 / 1.34 ps, 21.2 / 19.9 ps, monotonic | `benches/dcc_tt.sp` |
 | mux4 | output swing, 20-80 % edge, vcc current | 0.368 V, 16.7 ps, 7.84 mA | `benches/mux4_tt.sp` |
 | ser_tree | stable window of the worst lane (300 ps needed) | 391 ps | `benches/ser_tree_tt.sp` |
 | lvl_cml | swing, largest lv drain voltage | 0.348 V, 0.997 V | `benches/lvl_cml_tt.sp` |
 | bias_gen | ibn output; PTAT output at -40 / 27 / 85 C | 100.2 uA; 76.9 / 99.9 / 119.9 uA | `benches/bias_gen_tt.sp` |
 | channel | differential loss at 4.25 GHz; ladder pulse against the FFT of S21 | 4.000 dB; within 0.3 % of the peak | model, `tests/test_channel.py` |
 
-The dcc and bias_gen figures were taken before a 1 pF decoupling capacitor was added to their bias
-nodes (see doc/failures/lane.rst); that change moves no DC level and those benches were not rerun.
+The predriver, output stage, mux4, ser_tree and lvl_cml figures come from their benches as the
+cells stand, with bench sources for their bias currents; the dcc and bias_gen benches were rerun
+after their bias nodes were decoupled.
 
 The other corners run in CI too; their rows stand in [signoff/pending](signoff/pending) until the
 corner work is done. The eye at the far end, from the same run:
