@@ -5,7 +5,8 @@ import sys
 from pathlib import Path
 
 from benches.header import header
-from benches.lane import KIT, ROOT, LaneError, last_row, nodesets, powered_up, run_ngspice
+from benches.sim import KIT, ROOT, last_row, nodesets, powered_up, run_ngspice
+from benches.sim import SimError as LaneError
 
 DECK = ROOT / "benches" / "dac_pad_dc.sp"
 POWER_UP = "tran 10n 12u 0 300n uic"

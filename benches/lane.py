@@ -1,17 +1,14 @@
 import argparse
-import os
 import re
 import shutil
-import subprocess
 import sys
-from pathlib import Path
 
 import numpy as np
 
 from benches import measure, op_report
+from benches.sim import (KIT, ROOT, VCC_RAMP, VDD_RAMP, SimError, bits_of, environment, includes,
+                          last_row, nodesets, powered_up, pwl, run_ngspice)
 
-ROOT = Path(__file__).resolve().parent.parent
-KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
 
 # LINE RATE AND CLOCKS
 BITRATE = 8.5e9
@@ -47,11 +44,8 @@ MAX_STEP = 1e-12
 # tail DAC's bias line carries some hundred pF and settles in about 5 us. Which ramp and shunt get
 # through changes with the corner, so POWER_UPS are tried in order. The DAC runs try OP_SHUNTS.
 # A 1 Gohm shunt costs 2.5 nA at vcc.
-VDD_RAMP = 1e-6
-VCC_RAMP = 2e-6
 POWER_UPS = ((1e-6, 2e-6, 1e9), (1e-6, 2e-6, 1e7), (2e-6, 4e-6, 1e9), (0.5e-6, 1e-6, 1e8))
 POWER_UP = 12e-6
-VCC_SIGNAL = 1.5
 SHUNT = 1e9
 OP_SHUNTS = (1e9, 1e7, 1e8, 1e6)
 COMPARED_BITS = 140
@@ -65,23 +59,7 @@ TAIL_LEVEL = 0.6
 PAD_LEVEL = 2.0
 
 
-class LaneError(RuntimeError):
-    pass
-
-
-def environment():
-    names = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_CORNER", "SIGNOFF_VDD", "SIGNOFF_VCC"]
-    missing = [name for name in names if not os.environ.get(name)]
-    if missing:
-        raise LaneError(f"not run by signoff: {', '.join(missing)} unset")
-    return {
-        "header": Path(os.environ["SIGNOFF_HEADER"]),
-        "netlist": Path(os.environ["SIGNOFF_NETLIST"]),
-        "dir": Path(os.environ["SIGNOFF_DIR"]),
-        "corner": os.environ["SIGNOFF_CORNER"],
-        "vdd": float(os.environ["SIGNOFF_VDD"]),
-        "vcc": float(os.environ["SIGNOFF_VCC"]),
-    }
+LaneError = SimError
 
 
 def tap_code():
@@ -92,38 +70,6 @@ def tap_code():
                 raise LaneError(f"tap code {code} out of range in {TAP_FILE}")
             return code
     raise LaneError(f"no tap code in {TAP_FILE}")
-
-
-def bits_of(value, width):
-    return [(value >> index) & 1 for index in range(width)]
-
-
-def includes(env):
-    lines = [
-        f".include {env['header']}",
-        f".include {KIT}/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice",
-        f".include {env['netlist']}",
-    ]
-    return "\n".join(lines)
-
-
-def run_ngspice(deck, folder, name):
-    path = folder / f"{name}.sp"
-    path.write_text(deck)
-    log = folder / f"{name}.log"
-    environment_vars = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=str(KIT.parent))
-    with open(log, "w") as handle:
-        result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, stdout=handle,
-                                stderr=subprocess.STDOUT, env=environment_vars)
-    text = log.read_text(errors="replace")
-    if result.returncode != 0:
-        raise LaneError(f"ngspice failed on {path} (exit {result.returncode}), see {log}")
-    fatal = [line for line in text.splitlines()
-             if re.match(r"\s*(error|fatal)", line, re.IGNORECASE) or "simulation(s) aborted" in line
-             or "timestep too small" in line.lower()]
-    if fatal:
-        raise LaneError(f"ngspice reported a failure in {path}: {fatal[0].strip()}")
-    return text
 
 
 # DC RUN OF THE CURRENT DACS
@@ -191,13 +137,6 @@ def choose_mod_code(env, folder):
 
 
 # TRANSIENT LANE
-
-def pwl(times, levels):
-    points = []
-    for time, level in zip(times, levels):
-        points.append(f"{time * 1e12:.3f}p {level:.4f}")
-    return "PWL(" + " ".join(points) + ")"
-
 
 def data_source(bits, start, period, high, edge):
     times = [0.0]
@@ -278,28 +217,6 @@ def lane_circuit(env, sent, mod_code, tap):
     return lines
 
 
-def powered_up(lines, vdd_ramp=None, vcc_ramp=None):
-    # Every source ramps from zero, vdd and its signals first and vcc after, and the clocks and
-    # data stay at their first level.
-    vdd_ramp = VDD_RAMP if vdd_ramp is None else vdd_ramp
-    vcc_ramp = VCC_RAMP if vcc_ramp is None else vcc_ramp
-    ramped = []
-    for line in lines:
-        words = line.split()
-        if len(words) >= 4 and line[0] in "vi":
-            value = words[3]
-            if value.startswith("PULSE(") or value.startswith("PWL("):
-                value = line.split("(", 1)[1].split()[1 if value.startswith("PWL(") else 0].rstrip(")")
-            on_vcc = "vcc" in value or (line[0] == "v" and not value.startswith("{")
-                                        and float(value) > VCC_SIGNAL)
-            hold = f"{vdd_ramp * 1e9:g}n 0 " if on_vcc else ""
-            end = vdd_ramp + vcc_ramp if on_vcc else vdd_ramp
-            ramped.append(f"{words[0]} {words[1]} {words[2]} PWL(0 0 {hold}{end * 1e9:g}n {value})")
-        else:
-            ramped.append(line)
-    return ramped
-
-
 def operating_point(env, folder, circuit):
     for attempt, (vdd_ramp, vcc_ramp, shunt) in enumerate(POWER_UPS):
         lines = [line if not line.startswith(".options rshunt=") else f".options rshunt={shunt:g}"
@@ -323,28 +240,6 @@ def operating_point(env, folder, circuit):
         if "lane_op_done" in text and "could not be simulated" not in text:
             return op_report.read_voltages(folder / "lane_op.txt")
     raise LaneError(f"no operating point of the lane from any of {len(POWER_UPS)} power-ups")
-
-
-def last_row(path):
-    lines = path.read_text().splitlines()
-    if len(lines) < 2:
-        raise LaneError(f"{path} holds no data")
-    names = lines[0].split()
-    values = lines[-1].split()
-    if len(names) != len(values):
-        raise LaneError(f"{path}: last row does not match its header")
-    return {name.lower(): float(value) for name, value in zip(names, values)}
-
-
-def nodesets(voltages):
-    lines = []
-    for name, value in voltages.items():
-        if name in ("0", "gnd", "time") or any(mark in name for mark in "#():"):
-            continue
-        if not np.isfinite(value):
-            raise LaneError(f"node {name} is {value} in the starting state")
-        lines.append(f".nodeset v({name})={value:.6f}")
-    return lines
 
 
 def transient(lines, stop):
