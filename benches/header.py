@@ -9,12 +9,33 @@ ROOT = Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff" / "lane.limits.toml"
 
 PROCESS_LIB = {"tt": "tt", "ss": "ss", "ff": "ff"}
+
+# CROSSED CORNERS
+# Design checks outside CI, at crossings that the supply and temperature ranges allow but the locked
+# corners do not hold: slow process cold at high supplies, fast process hot at low supplies, and the
+# passives at the spread opposite to the MOS and HBT devices at both temperature ends.
+CROSSED = {
+    "ss_cold_high": {"process": "ss", "vdd": 1.26, "temp": -40, "res": "wcs", "cap": "wcs", "hbt": "wcs",
+                     "params": {"vcc": 2.625}},
+    "ff_hot_low": {"process": "ff", "vdd": 1.14, "temp": 85, "res": "bcs", "cap": "bcs", "hbt": "bcs",
+                   "params": {"vcc": 2.375}},
+    "ss_rbcs_cold": {"process": "ss", "vdd": 1.14, "temp": -40, "res": "bcs", "cap": "bcs", "hbt": "wcs",
+                     "params": {"vcc": 2.375}},
+    "ss_rbcs_hot": {"process": "ss", "vdd": 1.14, "temp": 85, "res": "bcs", "cap": "bcs", "hbt": "wcs",
+                    "params": {"vcc": 2.375}},
+    "ff_rwcs_cold": {"process": "ff", "vdd": 1.26, "temp": -40, "res": "wcs", "cap": "wcs", "hbt": "bcs",
+                     "params": {"vcc": 2.625}},
+    "ff_rwcs_hot": {"process": "ff", "vdd": 1.26, "temp": 85, "res": "wcs", "cap": "wcs", "hbt": "bcs",
+                    "params": {"vcc": 2.625}},
+}
 SPREAD_LIB = {"typ": "typ", "wcs": "wcs", "bcs": "bcs"}
 
 
 def corner_table():
     with open(LIMITS, "rb") as handle:
-        return {c["name"]: c for c in tomllib.load(handle)["corner"]}
+        corners = {c["name"]: c for c in tomllib.load(handle)["corner"]}
+    corners.update({name: dict(corner, name=name) for name, corner in CROSSED.items()})
+    return corners
 
 
 def header(name):
