@@ -38,7 +38,7 @@ def corner_table():
     return corners
 
 
-def header(name):
+def header(name, mismatch=False):
     corners = corner_table()
     if name not in corners:
         raise SystemExit(f"unknown corner {name!r}; known: {', '.join(corners)}")
@@ -48,6 +48,8 @@ def header(name):
     res = SPREAD_LIB[corner.get("res", "typ")]
     cap = SPREAD_LIB[corner.get("cap", "typ")]
     hbt = SPREAD_LIB[corner.get("hbt", "typ")]
+    if mismatch:
+        process, res, cap, hbt = (f"{part}_mismatch" for part in (process, res, cap, hbt))
     lines = [
         f"* {name}",
         f".lib {models}/cornerMOSlv.lib mos_{process}",
@@ -55,7 +57,7 @@ def header(name):
         f".lib {models}/cornerRES.lib res_{res}",
         f".lib {models}/cornerCAP.lib cap_{cap}",
         f".lib {models}/cornerHBT.lib hbt_{hbt}",
-        f".lib {models}/cornerDIO.lib dio_{process}",
+        f".lib {models}/cornerDIO.lib dio_{PROCESS_LIB[corner['process']]}",
         f".include {models}/sg13g2_bondpad.lib",
         f".temp {corner['temp']}",
         f".param vdd={corner['vdd']}",
@@ -65,6 +67,6 @@ def header(name):
 
 
 if __name__ == "__main__":
-    if len(sys.argv) != 2:
-        raise SystemExit("usage: header.py CORNER")
-    sys.stdout.write(header(sys.argv[1]))
+    if len(sys.argv) not in (2, 3) or sys.argv[2:] not in ([], ["--mismatch"]):
+        raise SystemExit("usage: header.py CORNER [--mismatch]")
+    sys.stdout.write(header(sys.argv[1], mismatch=len(sys.argv) == 3))
