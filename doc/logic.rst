@@ -1,0 +1,274 @@
+Logic
+=====
+
+The logic (``rtl/tx_logic.sv``) feeds the slice its data and its static codes, and closes the
+duty-cycle loop through the comparator. It runs from one clock, ck265 at 265.625 MHz. A divider
+inside makes the word clock ckw at 132.8125 MHz, and every register of the logic moves on the ck265
+edge where ckw rises (the tick). The comparator must be clocked by this ckw, or by a clock in phase
+with it, so that thr and the trim codes change on the comparator's own edge.
+
+The word source is the training pattern while training runs, the PRBS7 generator when it is
+selected, and the ``word_in`` port otherwise. The 2:1 stage sends bits 31:0 of each word for the
+first half of the word clock and bits 63:32 for the second, so word bit 0 leaves first. The PRBS7
+generator (x^7 + x^6 + 1) gives the same sequence as ``benches.measure.prbs7``. The checker takes a
+returned word on ``loop_word`` and predicts every bit from the seven before it, so it needs no
+alignment and counts one flipped bit three times.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Meaning
+   * - clk
+     - input
+     - ck265, 265.625 MHz
+   * - rst_n
+     - input
+     - asynchronous reset, released through a two-flop synchroniser
+   * - vdd_good, vcc_good
+     - input
+     - supplies good, asynchronous
+   * - bus_addr[3:0], bus_wdata[7:0], bus_write
+     - input
+     - register bus, a write takes one clk edge
+   * - bus_rdata[7:0]
+     - output
+     - register at bus_addr, one clk cycle after the address
+   * - word_in[63:0]
+     - input
+     - mission word, taken at every tick
+   * - loop_word[63:0]
+     - input
+     - returned word for the PRBS7 checker
+   * - ckw
+     - output
+     - word clock, 132.8125 MHz
+   * - busy
+     - output
+     - training or self-test under way
+   * - d[31:0]
+     - output
+     - data to ser_tree, d[0] sent first
+   * - mod[3:0], tap[2:0], bias[3:0], bias_en
+     - output
+     - codes to tail_dac and bias_dac
+   * - dcci[4:0], dccq[4:0]
+     - output
+     - duty trim codes, 16 is the middle
+   * - thr[5:0]
+     - output
+     - threshold code of the comparator
+   * - cmp
+     - input
+     - comparator decision, sampled at the tick
+
+The codes to the slice come from registers on every clk edge, so they never glitch. thr leaves the
+loop's own register directly, because one more stage would break the two-word-clock timing below.
+
+Registers
+---------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Address
+     - Name
+     - Bits
+     - Reset
+   * - 0x0
+     - CTRL
+     - 0 train (write 1 to request, reads 1 while pending), 1 PRBS7 on, 2 checker on, 3 dcc override,
+       4 clear the error count (write only)
+     - 0x00
+   * - 0x1
+     - MOD
+     - 3:0 modulation code
+     - 0x00
+   * - 0x2
+     - TAP
+     - 2:0 de-emphasis tap code
+     - 0x00
+   * - 0x3
+     - BIAS
+     - 3:0 bias code, 7 bias enable
+     - 0x00
+   * - 0x4, 0x5
+     - DCCI_SET, DCCQ_SET
+     - 4:0 trim codes used while the dcc override is on
+     - 0x10
+   * - 0x6, 0x7
+     - DCCI, DCCQ
+     - 4:0 trim codes found by training (read only)
+     - 0x10
+   * - 0x8
+     - STATUS
+     - 2:0 sequencer state, 3 busy, 4 vdd good, 5 vcc good (read only)
+     - 0x00
+   * - 0x9
+     - FLAGS
+     - 0 I rail, 1 I saturated, 2 Q rail, 3 Q saturated, 4 training time-out, 5 supply time-out
+       (read only)
+     - 0x00
+   * - 0xA, 0xB
+     - ERRORS
+     - PRBS7 error count, low and high byte, saturating at 65535 (read only)
+     - 0x00
+   * - 0xC
+     - THR
+     - 5:0 present threshold code (read only)
+     - 0x20
+
+The training flags are cleared when a training starts. The supply time-out flag stays set until
+reset.
+
+Sequencer
+---------
+
+.. list-table::
+   :header-rows: 1
+
+   * - State
+     - Code
+     - Leaves
+   * - OFF
+     - 0
+     - to SETTLE when both supplies are good; flags the supply time-out after 16384 word clocks
+   * - SETTLE
+     - 1
+     - to READY after 256 word clocks of good supplies
+   * - READY
+     - 2
+     - to TRAIN on a training request
+   * - TRAIN
+     - 3
+     - to SELFTEST when the loop is done, or after 8192 word clocks with the training time-out flag
+       and both trims at 16
+   * - SELFTEST
+     - 4
+     - to READY after one word clock (no test yet)
+
+A supply that drops sends every state to OFF and aborts a training. bias_en follows the BIAS register
+only in READY, so the laser sees no bias current before vcc is good and settled.
+
+Training forces tap 0, bias off and modulation code 15, and the self-test slot forces tap 0 and bias
+off. The forcing is a multiplexer in front of the output registers, so the register values return
+unchanged when the sequencer is back in READY.
+
+Duty-cycle loop
+---------------
+
+Each clock is trained on its own, I first. For I the loop sends 1100 and its inverse 0011 (first sent
+bit first), for Q 0110 and 1001. After each pattern change it waits 128 word clocks for rc_avg and the
+tail DAC, then finds the pattern's trip point by a 6-step binary search of thr. The comparator decides
+at the tick after thr changes and the logic reads the result at the tick after that, so each step
+takes two word clocks. The difference of the two trip points cancels the comparator's offset, and it
+is positive when the clock's high time is long.
+
+The trim code is bisected for the sign change of that difference, starting at code 15. The end codes
+0 and 31 are measured only when the sign change lies next to one of them. There the high pattern
+averages sit near the threshold rails, and a comparator offset of 15 mV would put a correctable 15 ps
+error on a rail. Of the two codes that bracket the sign change, the loop keeps the one with the
+smaller difference. One clock takes five or six measurements of about 281 word clocks each, and a
+whole training took 2805 to 3085 word clocks in the cases below (21 to 23 µs).
+
+A clock fails, keeps trim 16 and raises its flag in two cases:
+
+- a search ends at threshold code 0 or 63 (rail), which a stuck comparator always gives;
+- the end code next to the sign change does not show the opposite sign (saturated), so the error is
+  beyond the reach of the trim.
+
+A null is therefore accepted only on a measured sign change.
+
+The training trace that ``benches.training.train`` returns per case holds one row each time thr or a
+trim code changes: the word clock count, thr, dcci and dccq.
+
+Verification
+------------
+
+``python3 -m tb.logic_bench`` compiles the RTL with Icarus and runs the cocotb tests in
+``tb/test_tx_logic.py`` around the wrapper ``tb/tx_logic_tb.sv``. The training cases close the loop
+around ``model/duty.py`` at its nominal parameters. The plant advances once a word clock on the word
+assembled from d and on the codes at the slice ports, and its decision reaches cmp one word clock
+later. A trained clock must end within 3 ps, a failed one must carry exactly the expected flags and
+trim 16, and in every case mod, tap, bias and bias_en must equal the registers afterwards. The bench
+prints ``failures``, ``cases`` and ``reset_unknown_outputs``.
+
+Results of ``python3 -m tb.logic_bench`` (model, nominal plant):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Injected I, Q (ps)
+     - Registers
+     - Result
+   * - Q only
+     - 0, +15
+     - mod 2, tap 3
+     - trims 16 / 4, residual 0.00 / 0.00 ps
+   * - opposite errors
+     - +15, -15
+     - mod 13, tap 0
+     - trims 4 / 28, residual 0.00 / 0.00 ps
+   * - opposite errors swapped
+     - -15, +15
+     - mod 1, tap 7
+     - trims 28 / 4, residual 0.00 / 0.00 ps
+   * - equal errors
+     - +15, +15
+     - mod 0, tap 5
+     - trims 4 / 4, residual 0.00 / 0.00 ps
+   * - unequal negative errors
+     - -15, -7
+     - mod 13, tap 3
+     - trims 28 / 22, residual 0.00 / +0.50 ps
+   * - offset +15 mV
+     - +15, -15
+     - mod 13, tap 0
+     - trims 4 / 28, residual 0.00 / 0.00 ps
+   * - offset -15 mV
+     - -15, +15
+     - mod 13, tap 2
+     - trims 28 / 4, residual 0.00 / 0.00 ps
+   * - offset +15 mV
+     - -15, -15
+     - mod 13, tap 0
+     - trims 28 / 28, residual 0.00 / 0.00 ps
+   * - offset -15 mV
+     - +15, +15
+     - mod 13, tap 0
+     - trims 4 / 4, residual 0.00 / 0.00 ps
+   * - comparator stuck at 0, stuck at 1
+     - +10, -10
+     - mod 13, tap 0
+     - I rail and Q rail flagged, trims 16 / 16
+   * - retrain with bias on
+     - +10, -5
+     - mod 13, tap 3, bias 15 on
+     - trims 8 / 20, residual 0.00 / 0.00 ps, bias back on
+   * - I beyond the trim reach
+     - +25, 0
+     - mod 13, tap 0
+     - I saturated flagged, trims 16 / 16
+   * - Q beyond the trim reach
+     - 0, -25
+     - mod 13, tap 4
+     - Q saturated flagged, trims 17 / 16, I residual +1.25 ps
+
+The nominal trim is exactly 1.25 ps a code, so most residuals come out as zero. The fitted plants of
+the blocks stage carry the transistor trim curves and the measured offset.
+
+The other tests check the reset (no unknown output bit for 256 clk cycles after reset), the register
+map, the order of the two halves of each word, the PRBS7 sequence and the checker's count, and the
+bring-up: no bias before vcc is good and settled, the supply time-out at 16384 word clocks, and the
+bias removed within three word clocks of losing vcc. A vcc lost in the middle of a training must
+stop it and leave both trims at 16. The whole bench took about 30 s of CPU time. The
+training time-out is not reached by any case.
+
+``tb/check_rtl.sh`` lints the RTL in Verilator with ``-Wall`` (clean) and maps it in Yosys onto the
+typical SG13G2 standard-cell library. It gives 320 flip-flops and 33,551 µm² of cell area, without
+timing. The OpenROAD flow has not been run yet.

@@ -1,0 +1,217 @@
+Model
+=====
+
+The model stands beside the transistor lane for everything that is too long to simulate in ngspice: the
+eye at low error rates, the tap choice and the training of the duty-cycle loop. It takes its numbers from
+the blocks stage at the same corner, so it holds no design values of its own apart from the nominal set
+that the logic's testbenches use. It has three parts: the eye (``model/eye.py``), the duty-cycle plant
+(``model/duty.py``) and the DAC laws (``model/dac.py``). The channel's RLGC model is in
+``model/channel.py``.
+
+Eye
+---
+
+The blocks stage gives two far-end differential pulse responses at the corner. ``main_v`` is the answer
+to one 1-UI pulse through the main path at tap code 0 and the mission modulation code, and ``tap_v`` the
+answer through the tap path at tap code 7, both less their baselines. Time 0 of both arrays is the launch
+of the pulsed bit, and the tap pulse is delayed by exactly one UI in the model. At tap code t the lane's
+pulse is
+
+.. math::
+
+   p_t(\tau) = \frac{27 - t}{27}\, p_{main}(\tau) + \frac{t}{7}\, p_{tap}(\tau - T_{UI})
+
+and a bit stream b_k (0 or 1) gives the far-end waveform by superposition,
+
+.. math::
+
+   v(\tau) = \sum_k b_k\, p_t(\tau - k T_{UI})
+
+above the all-zeros level. We resample the pulse to 128 points a UI before the sum. The PRBS7 eye is
+taken over one period of the repeating sequence, which holds every history that the lane's 140 compared
+bits hold. A longer stream that repeats, such as those 140 bits, is cut to its period first. Heights
+follow benches.measure.eye: the inner opening between the lowest one and the highest zero at one
+sampling phase. The model's phase is counted from each bit's launch, so it differs from the
+lane's phase by the lane's pipeline latency. ``compare_lane`` removes that latency by a circular
+correlation of the lane's far-end window with the model's PRBS7 and then samples the model at the
+lane's point.
+
+``choose_tap`` takes the tap code with the largest PRBS7 eye over codes 0 to 7, the lower code on a tie,
+as the lane's tap sweep does on transistors.
+
+Statistical eye
+~~~~~~~~~~~~~~~
+
+At a phase φ the decided bit sees its main cursor h_0 and the ISI cursors h_n of every other bit. The
+threshold θ is the mean of the waveform, as in the lane. With equally likely bits the sampled value of a
+one is h_0 + c + X and that of a zero c + X, where c is half the sum of the ISI cursors and X the sum of
+independent terms ±h_n/2. We build the density f(x) of X by convolving the two-point densities one cursor
+at a time on a grid of 4096 bins per phase, each shift split linearly between its two nearest bins. With
+Gaussian noise of rms σ_n the error rate is
+
+.. math::
+
+   P(\varphi) = \tfrac12 \sum_x f(x) \left[ Q\left(\frac{h_0 + c + x - \theta}{\sigma_n}\right)
+   + Q\left(\frac{\theta - c - x}{\sigma_n}\right) \right]
+
+Random jitter of rms σ_j acts on the sampling instant, so the bathtub is P averaged over φ + τ with the
+Gaussian weight of τ, each weight the exact probability of its phase step. The width is the widest run
+of phases with an error rate at or below 1e-12, the best phase is its middle, and the height is the
+distance between the 1e-12 quantiles of the ones and the zeros at that phase. ``worst_height`` is the
+peak distortion at the same phase, h_0 less the sum of the magnitudes of every h_n. ``ber_log10`` is the
+log10 of the error rate at the best phase, floored at -40 because a clean eye without noise gives an
+exact zero.
+
+Random jitter and noise
+~~~~~~~~~~~~~~~~~~~~~~~
+
+ngspice's devices are silent in a transient run, so both are assumptions of the model and are set once
+in ``model/assumptions.py``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - Value
+     - Source
+   * - Noise at the far end, differential
+     - 0.46 mV rms
+     - ``python3 -m benches.model_plots noise``: one .noise run at tt on schematic of the predrivers
+       (static, main pair holding a one), output stage, tail and bias DACs (mission code 13, bias code 15),
+       pads, channel ladder and dummy load, integrated from 1 MHz to 30 GHz
+   * - Random jitter
+     - 1.0 ps rms
+     - assumed for the host's 2.125 GHz clock source, which is outside the slice and not simulated
+   * - Target error rate
+     - 1e-12
+     - the specification's stretch row
+
+The slice's own device noise is already in the noise figure. Read as jitter against the far-end crossing
+slope it would be a small fraction of the assumed jitter, and it is not counted twice.
+
+.. image:: model_noise.png
+
+Duty-cycle plant
+----------------
+
+``DutyPlant`` stands for the analog slice in the logic's testbenches and in the training run at every
+corner. It is advanced once a word clock (64 UI, 7.53 ns) with the word sent and the codes held in it.
+
+The mux4 slots L0 to L3 start at the rising edge of I, the rising edge of Q, the falling edge of I and
+the falling edge of Q. A duty error e (high time above T/2, T = 4 UI) moves both edges of its clock by
+e/2 in opposite directions. With e_I and e_Q after trim (the injected error plus the trim curve at the
+code, against code 16) the slots last
+
+.. math::
+
+   d_0 = \tfrac{T}{4} + \tfrac{e_I - e_Q}{2}, \quad d_1 = \tfrac{T}{4} + \tfrac{e_I + e_Q}{2}, \quad
+   d_2 = \tfrac{T}{4} - \tfrac{e_I - e_Q}{2}, \quad d_3 = \tfrac{T}{4} - \tfrac{e_I + e_Q}{2}
+
+Word bit k is sent in slot k mod 4 with s_k = ±1. At tap code t its pad differential is
+
+.. math::
+
+   v_k = m + a\,\frac{(27 - t)\, s_k - t\, s_{k-1}}{27}
+
+where a and m are half the difference and the mean of the all-ones and all-zeros levels at the
+modulation code, and m takes the bias shift of the bias code when the bias is on. The first bit of a word
+takes its s_{k-1} from the last bit of the word before. The word's mean u is the slot-weighted sum of the
+v_k over 16 T. For the training patterns at tap 0 this gives u = m + 2 a e_I / T for 1100 and
+m - 2 a e_I / T for 0011, and the same with e_Q for 0110 and 1001. At 13 mA and a gain of 0.8 the two
+averages of a pair differ by 2.21 mV per ps at the comparator.
+
+rc_avg is two real poles τ_1 and τ_2 with DC gain g, driven by u held through the word. The state moves
+by the exact discretisation of the two poles over one word, x[n+1] = e^{A T_w} x[n] + Γ u[n], so a step
+follows the closed form 1 - (τ_1 e^{-t/τ_1} - τ_2 e^{-t/τ_2}) / (τ_1 - τ_2) at every word clock. The
+training patterns repeat every 4 UI, so the held mean is exact once settled, and the 2.125 GHz ripple
+that it leaves out is below 1e-5 of the swing behind both poles.
+
+The comparator returns 1 when the filtered average exceeds g (θ[thr] + offset). The threshold table and
+the offset are in volts of the pad average, as benches/monitor.py gives them. ``clock`` returns the
+decision taken at the end of its word clock. The logic's testbench presents it on the next word clock,
+which matches the comparator holding its decision through the reset phase.
+
+Nominal parameters
+~~~~~~~~~~~~~~~~~~
+
+``NOMINAL`` in ``model/duty.py`` holds the plan's values for the logic's own testbenches. The blocks
+stage replaces every entry with the corner's transistor figures.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Nominal
+   * - ``trim_ps``
+     - 1.25 ps a code on both clocks, 0 at code 16
+   * - ``level_one_v``, ``level_zero_v``
+     - ±(3.5 + 9.5 code / 15) mA into 25 ohm, 0.325 V at code 15
+   * - ``bias_shift_v``
+     - -(4.6 + 0.4 code) mA into 25 ohm
+   * - ``rc_gain``
+     - 0.8
+   * - ``rc_tau_s``
+     - 54.8 and 29.2 ns, the poles of two 40 ns sections with the second at ten times the impedance
+   * - ``threshold_v``
+     - -64 mV to +62 mV in 2 mV steps, code 32 at 0
+   * - ``offset_v``
+     - 0
+
+``from_json`` refuses a file that lacks an entry, holds an unknown one, has a table of the wrong length,
+a value that is not a finite number, a time constant that is not positive, or a word that is not 64 UI.
+
+DAC laws
+--------
+
+``model/dac.py`` fits a least-squares line to a sweep by code and gives its slope (one LSB), INL and
+DNL in LSB and the count of rising steps. The de-emphasis is fitted on the tap share
+1 - 10^(-dB/20) = 2t/27, which is linear in the code where the decibels are not. ``trim_reach`` gives the
+reach below and above code 16 and the largest step. ``levels`` carries the pad levels measured at the
+mission code to every modulation code in proportion to the measured current, keeping their mean.
+
+Results
+-------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Source
+     - Result
+   * - ``python3 -m benches.model_plots noise``
+     - schematic, tt, one ngspice process
+     - 0.457 mV rms at the far end, 1 MHz to 30 GHz, about 40 CPU s
+   * - ``python3 -m benches.model_plots bathtub``
+     - model: channel with an ideal 13 mA driver (5 ps edges, no pad capacitance)
+     - tap code 3, 370 mV and 0.88 UI at 1e-12, ber_log10 at the floor of -40
+   * - ``python3 -m benches.model_plots training``
+     - model: nominal plant, logic in Icarus under cocotb
+     - 12 ps on I and -7 ps on Q with register tap 3, modulation code 4 and bias on: codes 7 and 22,
+       residuals 0.75 and 0.50 ps, no flag
+   * - ``python3 -m pytest tests/test_model_eye.py tests/test_model_duty.py tests/test_model_dac.py``
+     - model
+     - 90 tests pass
+
+.. image:: model_bathtub.png
+
+.. image:: model_training.png
+
+The bathtub above comes from the channel model alone. The blocks stage computes the same figures from
+the corner's transistor pulses and prints them (``ber_log10``, ``model_eye_height_mv``), and
+``python3 -m benches.model_plots bathtub --pulses FILE`` plots them from its ``pulses.npz``. The
+comparison of the model's eye with the transistor lane is made by the lane bench and is not part of
+these runs.
+
+Limits of the model
+-------------------
+
+- The eye assumes equal slots. A duty error left after trim (up to 3 ps) narrows the transistor eye by
+  about that much, which the model does not show.
+- Superposition assumes that the output path is linear in the data. Nonlinear settling in the
+  predriver and the switch pairs shows only on transistors, and the specification's row on the model's
+  agreement with the lane checks this assumption.
+- The pulses span only what the blocks stage records, and ISI beyond the record is lost. The channel's
+  skin-effect tail decays slowly, so the record must reach well past the main cursor.
+- The plant's word mean holds the input of rc_avg constant through the word and ignores the settling of
+  the tail DAC after a code change. The logic waits 128 word clocks after every pattern change, which
+  covers both.

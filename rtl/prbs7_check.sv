@@ -1,0 +1,47 @@
+// Self-synchronising PRBS7 checker with a saturating error count.
+module prbs7_check (
+    input  logic        clk,
+    input  logic        rst_n,
+    input  logic        tick,    // word clock edge
+    input  logic        enable,
+    input  logic        clear,
+    input  logic [63:0] word,
+    output logic [15:0] errors
+);
+
+    logic [6:0]  history;  // last seven bits received, the latest in bit 6
+    logic [70:0] stream;
+    logic [63:0] mismatch;
+    logic [6:0]  count;
+    logic        primed;  // history holds the previous word
+
+    // Each bit must equal the XOR of the bits seven and six places before it, so one flipped
+    // bit is counted three times.
+    always_comb begin
+        stream = {word, history};
+        for (int k = 0; k < 64; k++)
+            mismatch[k] = (primed || k >= 7) && (stream[k + 7] ^ stream[k] ^ stream[k + 1]);
+        count = '0;
+        for (int k = 0; k < 64; k++)
+            count = count + 7'(mismatch[k]);
+    end
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            history <= '0;
+            primed  <= 1'b0;
+            errors  <= '0;
+        end else begin
+            if (clear)
+                errors <= '0;
+            else if (tick && enable)
+                errors <= (17'(errors) + 17'(count) > 17'hffff) ? 16'hffff : errors + 16'(count);
+
+            if (tick) begin
+                history <= word[63:57];
+                primed  <= enable;
+            end
+        end
+    end
+
+endmodule
