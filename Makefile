@@ -3,7 +3,7 @@ CORNER ?= tt
 BLOCK_DECKS := $(wildcard benches/*_tt.sp) $(filter-out benches/dac_pad_dc.sp,$(wildcard benches/*_dc.sp)) \
 	$(wildcard benches/*_ac.sp) benches/dcc_headroom.sp
 
-.PHONY: all test lane blocks dac-pad sizing channel tap-sweep eye-plot clean
+.PHONY: all test lane blocks dac-pad sizing channel tap-sweep eye-plot logic rtl-check clean
 
 all: test
 
@@ -33,6 +33,12 @@ tap-sweep:
 
 eye-plot:
 	$(PYTHON) -m benches.eye_plot build/signoff/lane.sim.lane/spec/lane/$(CORNER) doc/lane_eye_$(CORNER).png
+
+logic:
+	$(PYTHON) -m tb.logic_bench
+
+rtl-check:
+	tb/check_rtl.sh
 
 clean:
 	rm -rf build
