@@ -37,4 +37,9 @@ Xbdac bias0 bias1 bias2 bias3 bias_en outp ibn_bias vcc vdd gnd bias_dac
 Xesdp outp vcc gnd pad_esd
 Xesdn outn vcc gnd pad_esd
 
+* MONITOR
+Xrc outp outn avgp avgn gnd rc_avg
+Xthr thr0 thr1 thr2 thr3 thr4 thr5 thp thn vcc vdd gnd thr_dac
+Xcmp avgp avgn thp thn ckw cmp vcc vdd gnd comparator
+
 .ends tx_slice

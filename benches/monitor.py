@@ -1,0 +1,515 @@
+import re
+import shutil
+from pathlib import Path
+
+import numpy as np
+from scipy.optimize import least_squares
+
+from benches import measure as waveforms
+from benches.sim import KIT, SimError, bits_of, includes, run_ngspice
+
+WORD_S = 2 / 265.625e6
+EDGE_0_100 = 50e-12
+FIRST_EDGE = 1e-9
+PAD_RESISTANCE = 25.0   # back termination in parallel with the line
+PAD_DROP = 0.3          # pad level below vcc in training
+LSB = 2e-3
+CODES = 64
+MID_CODE = 32
+
+# TRIP SEARCH
+# Every code's DAC output comes from a DC sweep. The trip point against that output is searched at
+# the codes below and joined linearly, because one decision costs about 0.8 CPU s. Each search is
+# centred on the trips found before it, so a narrow window does.
+SCALE_GUESS = 2.2e-3
+SEARCH_WINDOW = 24e-3
+SEARCH_STEPS = 8
+DECISION_STOP = FIRST_EDGE + 5.5e-9  # in the reset phase, where the hold latch has the decision
+DECISION_STEP = 20e-12
+DECISION_MAX_STEP = 100e-12
+
+# SENSE CASES
+# Pad levels at both ends of the range the lane gives, and with the bias pulling outp down.
+SENSE_MARGIN = 10e-3
+BIAS_SHIFT = 0.265
+CM_SPAN = 0.35
+
+# THRESHOLD STEP
+# The logic's register changes thr a flip-flop delay after the word clock edge. The step is the
+# first and largest of the search, and the input sits 1 mV (about half an LSB) past the new
+# threshold.
+STEP_CASES = ((32, 48), (32, 16))
+STEP_MARGIN = LSB / 2
+STEP_EDGE = 2
+CLOCK_TO_Q = 0.25e-9
+STEP_WORDS = 6
+
+# RC STEP
+RC_STEP = 86e-3
+RC_SETTLE = 0.5e-3
+RC_START = 10e-9
+RC_STOP = 1.6e-6
+
+
+RESULTS = "results.txt"  # echo lines go to a file, because ngspice warnings on stderr can split a log line
+
+
+class MonitorError(RuntimeError):
+    pass
+
+
+# DECKS
+
+def _bench(env, thr_sources, diff=0.0):
+    vdd, vcc = env["vdd"], env["vcc"]
+    cm = vcc - PAD_DROP
+    lines = [f"* monitor {env['corner']}", includes(env), "",
+             "* Gear integration and a 10 Gohm shunt on every node: without them a slow regeneration",
+             "* close to the trip point stopped with 'timestep too small'.",
+             ".options method=gear rshunt=1e10", "",
+             "* SUPPLIES",
+             "vvcc vcc 0 {vcc}", "vvdd vdd 0 {vdd}", "vbench bench 0 {vdd}", "",
+             "* PADS THROUGH THE OUTPUT IMPEDANCE",
+             "* The pad and ESD capacitance is part of the source. Without it the 25 ohm pad node had a",
+             "* 50 fs time constant, and a slow regeneration stopped with 'timestep too small'.",
+             f"vpadp padp_src 0 {cm + diff / 2:.6f}", f"vpadn padn_src 0 {cm - diff / 2:.6f}",
+             f"rpadp padp_src padp {PAD_RESISTANCE:g}", f"rpadn padn_src padn {PAD_RESISTANCE:g}",
+             "Xesdp padp vcc 0 pad_esd", "Xesdn padn vcc 0 pad_esd",
+             "Xrc padp padn avgp avgn 0 rc_avg", "",
+             "* THRESHOLD CODE THROUGH KIT BUFFERS"]
+    for index, source in enumerate(thr_sources):
+        lines.append(f"vthr{index} thrs{index} 0 {source}")
+        lines.append(f"Xthrbuf{index} thr{index} thrs{index} bench 0 sg13g2_buf_2")
+    lines += ["Xthr thr0 thr1 thr2 thr3 thr4 thr5 thp thn vcc vdd 0 thr_dac", "",
+              "* WORD CLOCK THROUGH 50 OHM",
+              f"vckw ckw_src 0 PULSE(0 {vdd} {(FIRST_EDGE - EDGE_0_100 / 2) * 1e12:.3f}p "
+              f"{EDGE_0_100 * 1e12:.1f}p {EDGE_0_100 * 1e12:.1f}p {(WORD_S / 2 - EDGE_0_100) * 1e12:.3f}p "
+              f"{WORD_S * 1e12:.3f}p)",
+              "rckw ckw_src ckw 50",
+              "Xcmp avgp avgn thp thn ckw cmp vcc vdd 0 comparator", "",
+              "* LOGIC INPUT FLIP-FLOP",
+              "Xsample sampled sampled_b ckw cmp bench bench 0 sg13g2_dfrbp_1", ""]
+    return lines
+
+
+def _set_code(code, vdd):
+    return [f"alter vthr{index} dc = {vdd * bit:g}" for index, bit in enumerate(bits_of(code, 6))]
+
+
+def _decision_at(cm, level, tag):
+    return ["setplot const", f"let level = {level}",
+            f"let padp = {cm:.6f} + const.level / 2", f"let padn = {cm:.6f} - const.level / 2",
+            "set padpvalue = \"$&padp\"", "set padnvalue = \"$&padn\"",
+            "alter vpadp dc = $padpvalue", "alter vpadn dc = $padnvalue",
+            f"tran {DECISION_STEP * 1e12:g}p {DECISION_STOP * 1e9:g}n 0 {DECISION_MAX_STEP * 1e12:g}p",
+            "let points = length(v(cmp))",
+            "let const.decision = v(cmp)[points - 1]",
+            f"echo \"{tag} $&const.level $&const.decision\" >> {RESULTS}",
+            "destroy all"]
+
+
+def dac_deck(env):
+    vdd = env["vdd"]
+    lines = [f"* thr_dac sweep {env['corner']}", includes(env), "",
+             "* SUPPLIES", "vvcc vcc 0 {vcc}", "vvdd vdd 0 {vdd}", "vbench bench 0 {vdd}", "",
+             "* THRESHOLD CODE THROUGH KIT BUFFERS"]
+    for index in range(6):
+        lines.append(f"vthr{index} thrs{index} 0 0")
+        lines.append(f"Xthrbuf{index} thr{index} thrs{index} bench 0 sg13g2_buf_2")
+    lines += ["Xthr thr0 thr1 thr2 thr3 thr4 thr5 thp thn vcc vdd 0 thr_dac", "",
+              ".control", "set num_threads=1"]
+    for code in range(CODES):
+        lines += _set_code(code, vdd)
+        lines += ["op", "let split = v(thp) - v(thn)", f"echo \"dac {code} $&split\" >> {RESULTS}", "destroy all"]
+    lines += [f"echo \"dac_done\" >> {RESULTS}", ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def search_deck(env):
+    vdd, vcc = env["vdd"], env["vcc"]
+    cm = vcc - PAD_DROP
+    lines = _bench(env, ["0"] * 6) + _nodesets(env)
+    lines += [".control", "set num_threads=1", "setplot const", "let decision = -1"]
+
+    lines.append("* TRIP SEARCH")
+    for code, (centre, window, steps) in search_plan().items():
+        lines += _set_code(code, vdd)
+        lines += ["setplot const", f"let low = {centre} - {window:.6f}", f"let high = {centre} + {window:.6f}",
+                  "let step = 0", f"while step < {steps}",
+                  "let middle = (const.low + const.high) / 2"]
+        lines += _decision_at(cm, "const.middle", f"search {code}")
+        lines += [f"if const.decision > {vdd / 2:g}",
+                  "let const.high = const.middle",
+                  "else",
+                  "let const.low = const.middle",
+                  "end",
+                  "let const.step = const.step + 1",
+                  "end",
+                  f"echo \"trip {code} $&const.low $&const.high\" >> {RESULTS}",
+                  "setplot const", f"let trip{code} = (const.low + const.high) / 2"]
+
+    lines.append("* SENSE AT THE ENDS OF THE PAD RANGE")
+    for index, (cm_case, diff, code, _) in enumerate(sense_cases(vcc)):
+        lines += _set_code(code, vdd) + _decision_at(cm_case, f"(const.trip32 + ({diff:.6f}))", f"sense {index}")
+    lines += [f"echo \"search_done\" >> {RESULTS}", ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def search_plan():
+    """Centre, half width and steps of each code's search, in the order they run."""
+    quarter = 16 * SCALE_GUESS
+    return {
+        MID_CODE: ("0", SEARCH_WINDOW, SEARCH_STEPS + 1),
+        16: (f"(const.trip32 - {quarter:.6f})", SEARCH_WINDOW / 2, SEARCH_STEPS),
+        48: (f"(const.trip32 + {quarter:.6f})", SEARCH_WINDOW / 2, SEARCH_STEPS),
+        0: ("(2 * const.trip16 - const.trip32)", SEARCH_WINDOW / 3, SEARCH_STEPS),
+        63: ("(const.trip32 + 1.9375 * (const.trip48 - const.trip32))", SEARCH_WINDOW / 3, SEARCH_STEPS),
+    }
+
+
+def _nodesets(env):
+    # Start the latches in a definite state, so every transient finds its operating point directly.
+    vdd, vcc = env["vdd"], env["vcc"]
+    average = 0.8 * (vcc - PAD_DROP)
+    high = {"xcmp.qb", "xcmp.op", "xcmp.on", "xcmp.xp", "xcmp.xn", "xcmp.lsa"}
+    low = {"xcmp.q", "xcmp.ck", "xcmp.lsb", "xcmp.opb", "xcmp.onb"}
+    lines = [f".nodeset v({node})={vcc:g}" for node in sorted(high)]
+    lines += [f".nodeset v({node})=0" for node in sorted(low)]
+    lines += [".nodeset v(cmp)=0 v(xcmp.dq)=0", f".nodeset v(xcmp.cmp_b)={vdd:g}"]
+    lines += [f".nodeset v({node})={average:.4f}" for node in ("avgp", "avgn", "thp", "thn")]
+    return lines + [""]
+
+
+def sense_cases(vcc):
+    """(pad common mode, pad differential less the offset, thr code, expected cmp)."""
+    cases = []
+    for cm in (vcc - PAD_DROP - CM_SPAN, min(vcc - PAD_DROP + CM_SPAN, vcc)):
+        cases.append((cm, SENSE_MARGIN, MID_CODE, 1))
+        cases.append((cm, -SENSE_MARGIN, MID_CODE, 0))
+        cases.append((cm - BIAS_SHIFT / 2, -BIAS_SHIFT, 0, 0))
+    return cases
+
+
+def step_deck(env, start, end, diff):
+    vdd = env["vdd"]
+    change = FIRST_EDGE + STEP_EDGE * WORD_S + CLOCK_TO_Q
+    sources = []
+    for first, second in zip(bits_of(start, 6), bits_of(end, 6)):
+        sources.append(f"PWL(0 {vdd * first:g} {change * 1e12:.3f}p {vdd * first:g} "
+                       f"{(change + EDGE_0_100) * 1e12:.3f}p {vdd * second:g})")
+    lines = _bench(env, sources, diff) + _nodesets(env)
+    stop = FIRST_EDGE + STEP_WORDS * WORD_S
+    lines += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+              f"tran {DECISION_STEP * 1e12:g}p {stop * 1e9:.4f}n 0 {DECISION_MAX_STEP * 1e12:g}p",
+              "wrdata step.txt v(ckw) v(cmp) v(sampled)", f"echo \"step_done\" >> {RESULTS}", ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def rc_deck(env):
+    vcc = env["vcc"]
+    cm = vcc - PAD_DROP
+    half = RC_STEP / 2
+    rise = (RC_START + EDGE_0_100) * 1e12
+    lines = [f"* rc_avg step {env['corner']}", includes(env), "",
+             "* PADS THROUGH THE OUTPUT IMPEDANCE",
+             f"vpadp padp_src 0 PWL(0 {cm:.6f} {RC_START * 1e12:.3f}p {cm:.6f} {rise:.3f}p {cm + half:.6f})",
+             f"vpadn padn_src 0 PWL(0 {cm:.6f} {RC_START * 1e12:.3f}p {cm:.6f} {rise:.3f}p {cm - half:.6f})",
+             f"rpadp padp_src padp {PAD_RESISTANCE:g}", f"rpadn padn_src padn {PAD_RESISTANCE:g}",
+             "Xesdp padp vcc 0 pad_esd", "Xesdn padn vcc 0 pad_esd",
+             "Xrc padp padn avgp avgn 0 rc_avg", "",
+             "* COMPARATOR LOAD",
+             "* The comparator is held in reset, so its input pair loads the average without kickback.",
+             "vvcc vcc 0 {vcc}", "vvdd vdd 0 {vdd}"]
+    lines += [f"vthr{index} thr{index} 0 {env['vdd'] * bit:g}" for index, bit in enumerate(bits_of(MID_CODE, 6))]
+    lines += ["Xthr thr0 thr1 thr2 thr3 thr4 thr5 thp thn vcc vdd 0 thr_dac",
+              "Xcmp avgp avgn thp thn 0 cmp vcc vdd 0 comparator", "",
+              ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+              f"tran 1n {RC_STOP * 1e9:g}n 0 2n",
+              "let pad = v(padp) - v(padn)", "let average = v(avgp) - v(avgn)",
+              "wrdata rc_step.txt pad average", f"echo \"rc_done\" >> {RESULTS}", ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+# PARSING
+
+def parse_dac(text):
+    values = {}
+    for line in text.splitlines():
+        match = re.match(r"^dac (\d+) (\S+)\s*$", line)
+        if match:
+            code = int(match.group(1))
+            if code in values:
+                raise MonitorError(f"DAC code {code} reported twice")
+            values[code] = _number(match.group(2), line)
+    missing = [code for code in range(CODES) if code not in values]
+    if missing:
+        raise MonitorError(f"DAC sweep misses codes {missing[:8]}")
+    return [values[code] for code in range(CODES)]
+
+
+def parse_search(text, codes, vdd):
+    """Trip point of each code: the middle of the last interval of a search that saw both answers."""
+    decisions, trips = {}, {}
+    for line in text.splitlines():
+        match = re.match(r"^search (\d+) (\S+) (\S+)\s*$", line)
+        if match:
+            decisions.setdefault(int(match.group(1)), []).append(_decided(match.group(3), vdd, line))
+        match = re.match(r"^trip (\d+) (\S+) (\S+)\s*$", line)
+        if match:
+            trips[int(match.group(1))] = (_number(match.group(2), line), _number(match.group(3), line))
+    result = {}
+    for code in codes:
+        if code not in decisions or code not in trips or len(decisions[code]) < 2:
+            raise MonitorError(f"trip search of code {code} is incomplete")
+        if len(set(decisions[code])) < 2:
+            raise MonitorError(f"code {code}: the trip point is outside the search window")
+        low, high = trips[code]
+        if not low < high:
+            raise MonitorError(f"code {code}: search ended with low {low} not below high {high}")
+        result[code] = (low + high) / 2
+    return result
+
+
+def parse_sense(text, count, vdd):
+    decisions = {}
+    for line in text.splitlines():
+        match = re.match(r"^sense (\d+) (\S+) (\S+)\s*$", line)
+        if match:
+            decisions[int(match.group(1))] = _decided(match.group(3), vdd, line)
+    missing = [index for index in range(count) if index not in decisions]
+    if missing:
+        raise MonitorError(f"sense cases {missing} have no decision")
+    return [decisions[index] for index in range(count)]
+
+
+def _number(field, line):
+    try:
+        value = float(field)
+    except ValueError as error:
+        raise MonitorError(f"not a number in {line!r}") from error
+    if not np.isfinite(value):
+        raise MonitorError(f"non-finite value in {line!r}")
+    return value
+
+
+def _decided(field, vdd, line):
+    value = _number(field, line)
+    if value > 0.8 * vdd:
+        return 1
+    if value < 0.2 * vdd:
+        return 0
+    raise MonitorError(f"undecided level {value} V in {line!r}")
+
+
+# MEASUREMENTS
+
+def thresholds(dac, trips):
+    """Trip points of every code, from the DAC sweep and the trips searched at a few codes."""
+    dac = np.asarray(dac, dtype=float)
+    if len(dac) != CODES:
+        raise MonitorError(f"DAC sweep has {len(dac)} codes, not {CODES}")
+    if MID_CODE not in trips or len(trips) < 2:
+        raise MonitorError("the trip search needs code 32 and at least one other code")
+    codes = sorted(trips)
+    splits = dac[codes]
+    if np.any(np.diff(splits) <= 0):
+        raise MonitorError("the DAC output does not rise across the searched codes")
+    if np.any(np.diff(dac) <= 0):
+        raise MonitorError("the DAC output is not monotonic")
+    levels = np.array([trips[code] for code in codes])
+    slope_low = (levels[1] - levels[0]) / (splits[1] - splits[0])
+    slope_high = (levels[-1] - levels[-2]) / (splits[-1] - splits[-2])
+    trip = np.interp(dac, splits, levels)
+    below, above = dac < splits[0], dac > splits[-1]
+    trip[below] = levels[0] + slope_low * (dac[below] - splits[0])
+    trip[above] = levels[-1] + slope_high * (dac[above] - splits[-1])
+    offset = float(trips[MID_CODE])
+    return [float(value - offset) for value in trip], offset
+
+
+def two_poles(t, v):
+    """Gain and two time constants of a step response that starts at t = 0."""
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    if len(t) < 10 or len(t) != len(v) or np.any(np.diff(t) <= 0):
+        raise MonitorError("step response too short or garbled")
+    final = v[-1]
+    if final == 0:
+        raise MonitorError("step response has no final value")
+
+    def model(parameters):
+        gain, tau1, tau2 = parameters
+        if abs(tau1 - tau2) < 1e-3 * tau1:
+            tau2 = tau1 * (1 + 1e-3)
+        shape = 1 - (tau1 * np.exp(-t / tau1) - tau2 * np.exp(-t / tau2)) / (tau1 - tau2)
+        return gain * shape
+
+    duration = t[-1]
+    fit = least_squares(lambda p: (model(p) - v) / abs(final),
+                        [final, duration / 20, duration / 60],
+                        bounds=([-np.inf, duration / 1e4, duration / 1e4], [np.inf, duration, duration]))
+    if not fit.success:
+        raise MonitorError("two-pole fit failed")
+    gain, tau1, tau2 = fit.x
+    residual = np.max(np.abs(fit.fun))
+    if residual > 0.02:
+        raise MonitorError(f"step response is not two poles (worst residual {residual:.3f} of the step)")
+    return float(gain), sorted([float(tau1), float(tau2)], reverse=True)
+
+
+def settle_words(t, v, tolerance, word):
+    """Word clocks after t = 0 until v stays within tolerance of its last value."""
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    if len(t) < 2 or len(t) != len(v):
+        raise MonitorError("settling trace too short or garbled")
+    outside = np.nonzero(np.abs(v - v[-1]) > tolerance)[0]
+    if len(outside) == 0:
+        return 0
+    last = outside[-1]
+    if last >= len(t) - 2 or t[last + 1] > 0.5 * t[-1]:
+        raise MonitorError("the step response does not settle within the run")
+    return int(np.ceil(t[last + 1] / word))
+
+
+def decisions_at_edges(t, clock, cmp, sampled, vdd, edges, word):
+    """The comparator output just before each edge and the flip-flop output just after it."""
+    before, after = [], []
+    for edge in edges:
+        time = FIRST_EDGE + edge * word
+        if time + 1e-9 > t[-1]:
+            raise MonitorError(f"run ends before word clock edge {edge}")
+        index = np.searchsorted(t, time)
+        if not (clock[max(index - 5, 0)] < 0.5 * vdd < clock[min(index + 5, len(t) - 1)]):
+            raise MonitorError(f"no rising word clock at edge {edge}")
+        before.append(_level(np.interp(time - 0.3e-9, t, cmp), vdd, f"cmp before edge {edge}"))
+        after.append(_level(np.interp(time + 1e-9, t, sampled), vdd, f"sampled cmp after edge {edge}"))
+    return before, after
+
+
+def _level(value, vdd, what):
+    if value > 0.8 * vdd:
+        return 1
+    if value < 0.2 * vdd:
+        return 0
+    raise MonitorError(f"{what} is undecided at {value:.3f} V")
+
+
+def sense_result(trips, decided, expected):
+    """1 when the trip rises with the code and every sense case decides as expected."""
+    if len(decided) != len(expected):
+        raise MonitorError("sense cases and decisions differ in number")
+    ordered = sorted(trips)
+    rising = all(trips[low] < trips[high] for low, high in zip(ordered, ordered[1:]))
+    return int(rising and list(decided) == list(expected))
+
+
+def step_result(before, after, expected):
+    """Whether the decision after a threshold step is right at the next edge, and the latency."""
+    changed = before[STEP_EDGE] != expected
+    decided_next = changed and before[STEP_EDGE + 2] == expected
+    return decided_next, latency(after, STEP_EDGE, expected)
+
+
+def summarise_steps(steps):
+    if not steps:
+        raise MonitorError("no threshold step was run")
+    return int(all(decided for decided, _ in steps)), max(words for _, words in steps)
+
+
+def latency(sampled, change_edge, expected):
+    """Word clocks from the edge that changes thr to the first sample that is right from then on."""
+    for edge in range(change_edge, len(sampled)):
+        if all(value == expected for value in sampled[edge:]):
+            return edge - change_edge
+    raise MonitorError("the sampled decision never settles to the new threshold")
+
+
+# BENCH
+
+def measure(env, folder, mismatch=False):
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    shutil.copy(KIT / "libs.tech" / "ngspice" / ".spiceinit", folder / ".spiceinit")
+    vdd, vcc = env["vdd"], env["vcc"]
+
+    dac = parse_dac(_run(dac_deck(env), folder, "monitor_dac", "dac_done"))
+    text = _run(search_deck(env), folder, "monitor_search", "search_done")
+    trips = parse_search(text, tuple(search_plan()), vdd)
+    threshold, offset = thresholds(dac, trips)
+    cases = sense_cases(vcc)
+    sense_ok = sense_result(trips, parse_sense(text, len(cases), vdd), [case[3] for case in cases])
+
+    steps = []
+    for start, end in STEP_CASES:
+        expected = 0 if end > start else 1
+        diff = trips[end] - STEP_MARGIN if expected == 0 else trips[end] + STEP_MARGIN
+        _run(step_deck(env, start, end, diff), folder, f"monitor_step_{start}_{end}", "step_done")
+        wave = waveforms.read_wrdata(folder / "step.txt", ["time", "v(ckw)", "v(cmp)", "v(sampled)"])
+        before, after = decisions_at_edges(wave["time"], wave["v(ckw)"], wave["v(cmp)"], wave["v(sampled)"],
+                                           vdd, range(STEP_WORDS), WORD_S)
+        steps.append(step_result(before, after, expected))
+    step_ok, latency_words = summarise_steps(steps)
+
+    _run(rc_deck(env), folder, "monitor_rc", "rc_done")
+    wave = waveforms.read_wrdata(folder / "rc_step.txt", ["time", "pad", "average"])
+    after_step = wave["time"] >= RC_START
+    t = wave["time"][after_step] - RC_START
+    pad = wave["pad"][after_step]
+    average = wave["average"][after_step] - wave["average"][0]
+    _, taus = two_poles(t, average)
+    gain = float(wave["average"][-1] - wave["average"][0]) / float(pad[-1] - wave["pad"][0])
+    words = settle_words(t, average / gain, RC_SETTLE, WORD_S)
+
+    return {"threshold_v": threshold, "offset_v": offset, "rc_gain": gain, "rc_tau_s": taus,
+            "rc_settle_words": words, "sense_ok": sense_ok, "step_decided_next": step_ok,
+            "latency_words": latency_words, "dac_split_v": dac, "trip_v": trips}
+
+
+def _run(deck, folder, name, done):
+    results = folder / RESULTS
+    results.unlink(missing_ok=True)
+    try:
+        run_ngspice(deck, folder, name)
+    except SimError as error:
+        raise MonitorError(str(error)) from error
+    text = results.read_text() if results.exists() else ""
+    if done not in text.splitlines():
+        raise MonitorError(f"{name} stopped before its end, see {folder / name}.log")
+    return text
+
+
+# DESIGN RUN
+# python3 -m benches.monitor CORNER [SEED] runs the measurement outside signoff, in
+# build/monitor/CORNER (a SEED selects the corner's mismatch models and that seed).
+
+def design_run(corner, seed=None):
+    import os
+    from benches import header, sim
+
+    folder = sim.ROOT / "build" / "monitor" / (corner if seed is None else f"{corner}_seed{seed}")
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "header.spice").write_text(header.header(corner, mismatch=seed is not None)
+                                         + f".option seed={1 if seed is None else seed}\n")
+    leaves = sorted(path for path in (sim.ROOT / "circuits").glob("*.sp") if path.stem not in ("ser_tree", "tx_slice"))
+    (folder / "netlist.spice").write_text("".join(f".include {path}\n" for path in leaves))
+    table = header.corner_table()[corner]
+    os.environ.update(SIGNOFF_HEADER=str(folder / "header.spice"), SIGNOFF_NETLIST=str(folder / "netlist.spice"),
+                      SIGNOFF_DIR=str(folder), SIGNOFF_CORNER=corner, SIGNOFF_VDD=str(table["vdd"]),
+                      SIGNOFF_VCC=str(table["params"]["vcc"]))
+    result = measure(sim.environment(), folder / "work", mismatch=seed is not None)
+    figures = {"offset_mv": result["offset_v"] * 1e3, "threshold_code0_mv": result["threshold_v"][0] * 1e3,
+               "threshold_code63_mv": result["threshold_v"][63] * 1e3, "rc_gain": result["rc_gain"],
+               "rc_tau_slow_ns": result["rc_tau_s"][0] * 1e9, "rc_tau_fast_ns": result["rc_tau_s"][1] * 1e9,
+               "rc_settle_words": result["rc_settle_words"], "sense_ok": result["sense_ok"],
+               "step_decided_next": result["step_decided_next"], "latency_words": result["latency_words"]}
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    import sys
+
+    if len(sys.argv) not in (2, 3):
+        raise SystemExit("usage: python3 -m benches.monitor CORNER [SEED]")
+    design_run(sys.argv[1], int(sys.argv[2]) if len(sys.argv) == 3 else None)

@@ -1,0 +1,213 @@
+import numpy as np
+import pytest
+
+from benches import monitor
+
+VDD = 1.2
+
+
+def dac_log(codes=range(64), step=3.75e-3):
+    return "".join(f"dac {code} {step * (code - 32):.6e}\n" for code in codes)
+
+
+def search_log(trips, first=1.2, second=0.0):
+    lines = []
+    for code, trip in trips.items():
+        lines.append(f"search {code} {trip:.6f} {first}")
+        lines.append(f"search {code} {trip - 1e-4:.6f} {second}")
+        lines.append(f"trip {code} {trip - 5e-5:.7f} {trip + 5e-5:.7f}")
+    return "\n".join(lines) + "\n"
+
+
+# DAC SWEEP
+
+def test_dac_sweep_is_read_in_code_order():
+    text = dac_log(reversed(range(64)))
+    values = monitor.parse_dac(text)
+    assert values[0] == pytest.approx(-0.12)
+    assert values[63] == pytest.approx(0.11625)
+
+
+def test_dac_sweep_with_a_missing_or_repeated_code_fails():
+    with pytest.raises(monitor.MonitorError):
+        monitor.parse_dac(dac_log(range(63)))
+    with pytest.raises(monitor.MonitorError):
+        monitor.parse_dac(dac_log() + "dac 5 0.0\n")
+
+
+def test_dac_sweep_with_a_garbled_value_fails():
+    lines = dac_log().splitlines()
+    lines[7] = "dac 7 nan"
+    with pytest.raises(monitor.MonitorError):
+        monitor.parse_dac("\n".join(lines))
+    with pytest.raises(monitor.MonitorError):
+        monitor.parse_dac(dac_log(range(63)) + "dac 63 1.0x\n")
+
+
+# TRIP SEARCH
+
+def test_search_plan_runs_code_32_first():
+    assert list(monitor.search_plan())[0] == 32
+    assert sorted(monitor.search_plan()) == [0, 16, 32, 48, 63]
+
+
+def test_search_gives_the_middle_of_the_last_interval():
+    trips = monitor.parse_search(search_log({32: 0.005, 0: -0.059}), (32, 0), VDD)
+    assert trips[32] == pytest.approx(0.005)
+    assert trips[0] == pytest.approx(-0.059)
+
+
+def test_search_outside_its_window_fails():
+    with pytest.raises(monitor.MonitorError, match="outside"):
+        monitor.parse_search(search_log({32: 0.0}, second=1.2), (32,), VDD)
+    with pytest.raises(monitor.MonitorError, match="outside"):
+        monitor.parse_search(search_log({32: 0.0}, first=0.0), (32,), VDD)
+
+
+def test_search_with_a_missing_code_or_undecided_level_fails():
+    with pytest.raises(monitor.MonitorError, match="incomplete"):
+        monitor.parse_search(search_log({32: 0.0}), (32, 63), VDD)
+    with pytest.raises(monitor.MonitorError, match="undecided"):
+        monitor.parse_search(search_log({32: 0.0}, first=0.6), (32,), VDD)
+
+
+# THRESHOLDS
+
+def linear_case(offset, lsb=2e-3):
+    dac = [3.75e-3 * (code - 32) for code in range(64)]
+    trips = {code: offset + lsb * (code - 32) for code in (32, 0, 16, 48, 63)}
+    return dac, trips
+
+
+def test_thresholds_remove_the_offset_and_keep_the_scale():
+    threshold, offset = monitor.thresholds(*linear_case(0.005))
+    assert offset == pytest.approx(0.005)
+    assert threshold[32] == pytest.approx(0.0)
+    assert threshold[0] == pytest.approx(-0.064)
+    assert threshold[63] == pytest.approx(0.062)
+    assert threshold[40] == pytest.approx(0.016)
+
+
+def test_thresholds_join_unequal_halves_piecewise():
+    dac, trips = linear_case(0.0)
+    trips[0], trips[16] = -0.080, -0.040
+    threshold, _ = monitor.thresholds(dac, trips)
+    assert threshold[8] == pytest.approx(-0.060)
+    assert threshold[56] == pytest.approx(0.048)
+
+
+def test_thresholds_need_a_rising_dac_and_code_32():
+    dac, trips = linear_case(0.0)
+    falling = list(reversed(dac))
+    with pytest.raises(monitor.MonitorError):
+        monitor.thresholds(falling, trips)
+    del trips[32]
+    with pytest.raises(monitor.MonitorError):
+        monitor.thresholds(dac, trips)
+    with pytest.raises(monitor.MonitorError):
+        monitor.thresholds(dac[:63], linear_case(0.0)[1])
+
+
+# SENSE
+
+def test_sense_needs_a_rising_trip_in_either_order():
+    expected = [1, 0, 0]
+    assert monitor.sense_result({0: -0.06, 32: 0.0, 63: 0.06}, [1, 0, 0], expected) == 1
+    assert monitor.sense_result({0: 0.06, 32: 0.0, 63: -0.06}, [1, 0, 0], expected) == 0
+    assert monitor.sense_result({63: 0.06, 32: 0.0, 0: -0.06}, [0, 1, 0], expected) == 0
+    with pytest.raises(monitor.MonitorError):
+        monitor.sense_result({0: -0.06, 32: 0.0}, [1, 0], expected)
+
+
+def test_sense_log_with_a_missing_case_fails():
+    text = "sense 0 0.01 1.2\nsense 2 -0.2 0.0\n"
+    with pytest.raises(monitor.MonitorError):
+        monitor.parse_sense(text, 3, VDD)
+    assert monitor.parse_sense(text + "sense 1 -0.01 0.0\n", 3, VDD) == [1, 0, 0]
+
+
+# RC AVERAGE
+
+def two_pole_step(t, gain, tau1, tau2):
+    return gain * (1 - (tau1 * np.exp(-t / tau1) - tau2 * np.exp(-t / tau2)) / (tau1 - tau2))
+
+
+def test_two_poles_recovered_in_either_order():
+    t = np.linspace(0, 1.6e-6, 1601)
+    for tau1, tau2 in ((40e-9, 20e-9), (20e-9, 40e-9)):
+        gain, taus = monitor.two_poles(t, two_pole_step(t, 0.0688, tau1, tau2))
+        assert gain == pytest.approx(0.0688, rel=1e-3)
+        assert taus[0] == pytest.approx(40e-9, rel=1e-2)
+        assert taus[1] == pytest.approx(20e-9, rel=1e-2)
+
+
+def test_a_response_that_is_not_two_poles_fails():
+    t = np.linspace(0, 1.6e-6, 1601)
+    with pytest.raises(monitor.MonitorError):
+        monitor.two_poles(t, np.minimum(t / 0.4e-6, 1.0) * 0.07)
+    with pytest.raises(monitor.MonitorError):
+        monitor.two_poles(t[:5], t[:5])
+
+
+def test_settling_in_word_clocks():
+    word = 7.5294e-9
+    t = np.linspace(0, 2e-6, 20001)
+    v = 0.086 * (1 - np.exp(-t / 40e-9))
+    expected = np.ceil(40e-9 * np.log(0.086 / 0.5e-3) / word)
+    assert monitor.settle_words(t, v, 0.5e-3, word) == pytest.approx(expected, abs=1)
+    slow = 0.086 * (1 - np.exp(-t / 400e-9))
+    with pytest.raises(monitor.MonitorError):
+        monitor.settle_words(t, slow, 0.5e-3, word)
+
+
+# THRESHOLD STEP AND LATENCY
+
+def edge_waves(decisions, word=monitor.WORD_S, vdd=VDD):
+    """Clock, comparator output and sampled output for one decision a rising edge."""
+    t = np.arange(0, monitor.FIRST_EDGE + (len(decisions) + 0.5) * word, 10e-12)
+    phase = (t - monitor.FIRST_EDGE) / word
+    clock = np.where((phase >= 0) & (phase % 1 < 0.5), vdd, 0.0)
+    cmp = np.zeros_like(t)
+    sampled = np.zeros_like(t)
+    for edge, value in enumerate(decisions):
+        time = monitor.FIRST_EDGE + edge * word
+        cmp[t >= time + 0.5e-9] = value * vdd
+        previous = decisions[edge - 1] if edge else 0
+        sampled[t >= time + 0.2e-9] = previous * vdd
+    return t, clock, cmp, sampled
+
+
+def test_step_decided_next_edge_and_latency_two():
+    decisions = [1, 1, 1, 0, 0, 0]
+    before, after = monitor.decisions_at_edges(*edge_waves(decisions), VDD, range(6), monitor.WORD_S)
+    assert before == [0, 1, 1, 1, 0, 0]
+    assert after == [0, 1, 1, 1, 0, 0]
+    assert monitor.step_result(before, after, 0) == (True, 2)
+
+
+def test_slow_threshold_step_is_caught():
+    decisions = [1, 1, 1, 1, 0, 0]
+    before, after = monitor.decisions_at_edges(*edge_waves(decisions), VDD, range(6), monitor.WORD_S)
+    decided, words = monitor.step_result(before, after, 0)
+    assert not decided
+    assert words == 3
+
+
+def test_worst_step_is_kept_in_either_order():
+    assert monitor.summarise_steps([(True, 2), (False, 3)]) == (0, 3)
+    assert monitor.summarise_steps([(False, 3), (True, 2)]) == (0, 3)
+    assert monitor.summarise_steps([(True, 2), (True, 2)]) == (1, 2)
+    with pytest.raises(monitor.MonitorError):
+        monitor.summarise_steps([])
+
+
+def test_undecided_or_missing_edges_fail():
+    t, clock, cmp, sampled = edge_waves([1, 1, 1, 0, 0, 0])
+    with pytest.raises(monitor.MonitorError):
+        monitor.decisions_at_edges(t, clock, cmp * 0 + 0.6, sampled, VDD, range(6), monitor.WORD_S)
+    with pytest.raises(monitor.MonitorError):
+        monitor.decisions_at_edges(t, clock, cmp, sampled, VDD, range(9), monitor.WORD_S)
+    with pytest.raises(monitor.MonitorError):
+        monitor.decisions_at_edges(t, clock * 0, cmp, sampled, VDD, range(6), monitor.WORD_S)
+    with pytest.raises(monitor.MonitorError):
+        monitor.latency([0, 1, 1, 1, 1, 1], 2, 0)
