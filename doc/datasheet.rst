@@ -1,12 +1,18 @@
-tx_slice datasheet (draft)
-==========================
+Transmit slice datasheet
+========================
 
-This draft holds the ports, the clocking of the lane bench and the typical-corner figures of the
-first transistor lane. Corner tables, the monitor blocks and the self-test follow with the blocks
-bench.
+The slice sends a 64-bit word at 132.8125 MHz as 8.5 Gb/s NRZ on a differential laser pad. It
+has two parts. tx_logic is synthesisable SystemVerilog that holds the register block, the bring-up
+sequencer, the PRBS7 generator and checker, the duty-cycle loop and an RTL 2:1 stage, which hands
+32 bits at 265.625 MHz to tx_slice. tx_slice is a transistor-level circuit. A CMOS 32:4 tree on vdd
+and an npn13G2 CML 4:1 mux on vcc serialise the bits, clocked at quarter rate by I and Q clocks that
+each pass a 5-bit duty-cycle corrector. A Cherry-Hooper predriver drives a current-switch output
+stage with a post-cursor tap, a 4-bit modulation DAC, a separate 4-bit bias DAC and 50 Ω of rppd
+back termination on each pad. An RC average of the pads and a StrongARM comparator with a 6-bit
+threshold DAC let the logic trim the duty cycle of both clocks.
 
-Ports
------
+Ports of tx_slice
+-----------------
 
 .. list-table::
    :header-rows: 1
@@ -18,39 +24,51 @@ Ports
    * - vcc, vdd, gnd
      - supply
      -
-     - 2.5 V, 1.2 V, ground
+     - 2.5 V and 1.2 V, each ±5 %, and ground
    * - iref
      - input
      - vdd
-     - 100 uA into the pin from the chip's bias generator
+     - 100 µA reference current into the pin, from the chip's bias generator
    * - d0 to d31
      - input
      - vdd
-     - data from the RTL 2:1 stage, 265.625 Mb/s, d0 sent first
+     - data from the RTL 2:1 stage, 265.625 Mb/s on each pin, d0 sent first
    * - ck265, ck531, ck1g
      - input
      - vdd
-     - tree clocks
+     - clocks of the 32:4 tree at 265.625 MHz, 531.25 MHz and 1.0625 GHz
    * - cki_p, cki_n, ckq_p, ckq_n
      - input
      - vcc CML
-     - quadrature clocks, 2.125 GHz, Q a quarter period after I
+     - quadrature clocks at 2.125 GHz, Q a quarter period after I
    * - ckw
      - input
      - vdd
-     - word clock of the comparator (monitor not built yet)
-   * - mod0 to mod3, tap0 to tap2, bias0 to bias3, bias_en
+     - word clock of the comparator, the ckw output of tx_logic (ck265 divided by two)
+   * - mod0 to mod3
      - input
      - vdd
-     - static codes from the register block
+     - modulation code
+   * - tap0 to tap2
+     - input
+     - vdd
+     - de-emphasis tap code
+   * - bias0 to bias3
+     - input
+     - vdd
+     - bias code
+   * - bias_en
+     - input
+     - vdd
+     - high sinks the bias current from outp, low leaves outp without bias current
    * - dcci0 to dcci4, dccq0 to dccq4
      - input
      - vdd
-     - duty trim codes, offset binary, 16 is the middle
+     - duty trim codes of the I and Q clocks, offset binary, 16 is the middle
    * - thr0 to thr5
      - input
      - vdd
-     - threshold code of the monitor (not built yet)
+     - threshold code of the comparator
    * - outp, outn
      - output
      - vcc
@@ -58,33 +76,524 @@ Ports
    * - cmp
      - output
      - vdd
-     - comparator decision (not built yet)
+     - comparator decision, 1 when the average of outp - outn exceeds the threshold
 
-The monitor's sense is fixed here so that the circuit and the logic agree: cmp is 1 when the
-average of outp - outn exceeds the threshold, and the threshold rises with thr.
+Bit 0 of each code bus is its LSB. Every code input is a static CMOS level from a register in
+tx_logic.
+
+The monitor's sense is fixed so that the circuit and the logic agree. cmp is 1 when the average of
+outp - outn exceeds the threshold, and the threshold rises with thr. The comparator resets while
+ckw is low, decides on the rising edge of ckw and holds its decision through the next reset phase.
+tx_logic changes thr just after a rising edge n of ckw. The comparator decides on the new threshold
+at edge n + 1, and the logic samples cmp at edge n + 2, so one decision takes two word clocks. This
+holds only while the comparator's ckw is the logic's own ckw, or a clock in phase with it.
+
+Ports of tx_logic
+-----------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Timing
+     - Meaning
+   * - clk
+     - input
+     -
+     - ck265, 265.625 MHz, the only clock of the logic
+   * - rst_n
+     - input
+     - asynchronous
+     - reset, active low, released through a two-flop synchroniser
+   * - vdd_good, vcc_good
+     - input
+     - asynchronous
+     - supplies good, each through a two-flop synchroniser
+   * - bus_addr[3:0], bus_wdata[7:0], bus_write
+     - input
+     - clk
+     - register bus, a write takes effect at one clk edge
+   * - bus_rdata[7:0]
+     - output
+     - clk
+     - register at bus_addr, one clk cycle after the address
+   * - word_in[63:0]
+     - input
+     - tick
+     - mission word, bit 0 sent first
+   * - loop_word[63:0]
+     - input
+     - tick
+     - returned word for the PRBS7 checker
+   * - ckw
+     - output
+     - clk
+     - word clock, 132.8125 MHz, low in reset
+   * - busy
+     - output
+     - clk
+     - training or self-test slot under way
+   * - d[31:0]
+     - output
+     - clk
+     - data to d0 to d31 of tx_slice
+   * - mod[3:0], tap[2:0], bias[3:0], bias_en
+     - output
+     - clk
+     - codes to the tail and bias DACs
+   * - dcci[4:0], dccq[4:0]
+     - output
+     - clk
+     - duty trim codes
+   * - thr[5:0]
+     - output
+     - tick
+     - threshold code, straight from the duty loop's register
+   * - cmp
+     - input
+     - tick
+     - comparator decision
+
+The tick is the clk edge where ckw rises. The sequencer, the duty loop, the word source and the
+PRBS7 blocks move only at ticks. The register block and the output registers of the codes move at
+every clk edge, so mod, tap, bias, bias_en, dcci and dccq change one clk cycle after the register or
+state that sets them, and never glitch. thr skips that output register, because one more stage would
+break the two-word-clock timing of the comparator.
+
+Words and PRBS7
+---------------
+
+The word source is the training pattern while training runs, the PRBS7 generator when CTRL bit 1 is
+set, and word_in otherwise. At each tick the 2:1 stage puts word bits 31:0 on d and keeps bits
+63:32 for the next clk edge, so word bit 0 leaves the pad first.
+
+The generator (x^7 + x^6 + 1) starts from all ones at reset and gives one 64-bit word a tick while
+enabled. Its sequence is that of ``benches.measure.prbs7``. The checker predicts every bit of
+loop_word from the seven bits before it, so it needs no alignment, and it counts one flipped bit
+three times. The first seven bits of the first word after the checker is enabled are not checked.
+
+Registers
+---------
+
+The register block is byte-wide with 4 address bits. Unused bits and the addresses 0xD to 0xF read
+0, and writes to read-only registers are ignored.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Address
+     - Name
+     - Bits
+     - Reset
+     - Access
+     - Meaning
+   * - 0x0
+     - CTRL
+     - 0
+     - 0
+     - R/W
+     - training request, a 1 requests a training and the bit reads 1 while it is pending
+   * -
+     -
+     - 1
+     - 0
+     - R/W
+     - PRBS7 generator drives the words
+   * -
+     -
+     - 2
+     - 0
+     - R/W
+     - PRBS7 checker counts errors on loop_word
+   * -
+     -
+     - 3
+     - 0
+     - R/W
+     - dcc override, the slice takes DCCI_SET and DCCQ_SET instead of the trained codes except
+       during training
+   * -
+     -
+     - 4
+     - 0
+     - W
+     - a 1 clears the error count, reads 0
+   * - 0x1
+     - MOD
+     - 3:0
+     - 0x0
+     - R/W
+     - modulation code
+   * - 0x2
+     - TAP
+     - 2:0
+     - 0x0
+     - R/W
+     - de-emphasis tap code
+   * - 0x3
+     - BIAS
+     - 3:0
+     - 0x0
+     - R/W
+     - bias code
+   * -
+     -
+     - 7
+     - 0
+     - R/W
+     - bias enable, reaches bias_en only in READY with vcc good
+   * - 0x4
+     - DCCI_SET
+     - 4:0
+     - 0x10
+     - R/W
+     - trim code of I under the dcc override
+   * - 0x5
+     - DCCQ_SET
+     - 4:0
+     - 0x10
+     - R/W
+     - trim code of Q under the dcc override
+   * - 0x6
+     - DCCI
+     - 4:0
+     - 0x10
+     - R
+     - trim code of I from the duty loop, changing while training runs
+   * - 0x7
+     - DCCQ
+     - 4:0
+     - 0x10
+     - R
+     - trim code of Q from the duty loop, changing while training runs
+   * - 0x8
+     - STATUS
+     - 2:0
+     - 0
+     - R
+     - sequencer state (table below)
+   * -
+     -
+     - 3
+     - 0
+     - R
+     - busy
+   * -
+     -
+     - 4
+     - 0
+     - R
+     - vdd good, after the synchroniser
+   * -
+     -
+     - 5
+     - 0
+     - R
+     - vcc good, after the synchroniser
+   * - 0x9
+     - FLAGS
+     - 0
+     - 0
+     - R
+     - I rail, a search of the I clock ended at threshold code 0 or 63
+   * -
+     -
+     - 1
+     - 0
+     - R
+     - I saturated, the I error is beyond the reach of the trim
+   * -
+     -
+     - 2
+     - 0
+     - R
+     - Q rail
+   * -
+     -
+     - 3
+     - 0
+     - R
+     - Q saturated
+   * -
+     -
+     - 4
+     - 0
+     - R
+     - training time-out
+   * -
+     -
+     - 5
+     - 0
+     - R
+     - supply time-out
+   * - 0xA
+     - ERRORS_L
+     - 7:0
+     - 0x00
+     - R
+     - PRBS7 error count, low byte
+   * - 0xB
+     - ERRORS_H
+     - 7:0
+     - 0x00
+     - R
+     - PRBS7 error count, high byte, the count saturating at 65535
+   * - 0xC
+     - THR
+     - 5:0
+     - 0x20
+     - R
+     - present threshold code
+
+A write to CTRL sets bits 1 to 3 from the written byte, so a write that clears the error count must
+carry the wanted values of those bits too. A 0 in bit 0 does not withdraw a pending request. A
+request written before READY waits, and the training starts when the sequencer reaches READY.
+
+The flags of the duty loop (bits 0 to 3) and the training time-out are cleared when a training
+starts. The supply time-out is cleared only by reset.
+
+Note that the two bytes of the error count are read in separate bus cycles and are not captured
+together. While the checker runs they can come from different counts.
 
 Codes
 -----
+
+The laws below are the design laws at the typical corner. The blocks bench
+(``python3 -m benches.blocks``) measures them on the schematic at every corner.
 
 .. list-table::
    :header-rows: 1
 
    * - Code
+     - Bits
      - Law at typical
+     - Range
    * - mod
-     - 3.5 + 0.633 x code mA of switched tail current, tap included
+     - 4
+     - 3.5 + 0.633 × code mA of switched tail current, tap included
+     - 3.5 to 13.0 mA
    * - tap
-     - t of 27 tail slices steered to the tap pair, 20 log10(27/(27 - 2t)) dB
+     - 3
+     - t of 27 equal tail slices steered to the tap pair, 20 log10(27/(27 - 2t)) dB of de-emphasis
+     - 0 to 6.35 dB
    * - bias
-     - 4.6 + 0.4 x code mA sunk from outp while bias_en is high
+     - 4
+     - 4.6 + 0.4 × code mA sunk from outp while bias_en is high
+     - 4.6 to 10.6 mA
    * - dcci, dccq
-     - about 1.3 ps of duty change a code at typical (``benches/dcc_tt.sp``), 31 thermometer units
+     - 5
+     - offset binary, about 1.25 ps of high time a code against code 16
+     - 31 thermometer units
+   * - thr
+     - 6
+     - threshold of the pad average, rising with the code
+     - see Threshold
+
+Modulation
+~~~~~~~~~~
+
+The modulation current is the sum of the main and tap tails, so the tap code does not change it.
+The mission code is 13 (11.7 mA by the law), the code nearest 12 mA. MOD resets to 0, and training
+runs at code 15 whatever the register holds.
+
+De-emphasis tap
+~~~~~~~~~~~~~~~
+
+The tap pair carries the stream one UI late with its collectors crossed, so its slices subtract the
+previous bit. A transition bit then swings with all 27 slices and a repeated bit with 27 - 2t. The
+table follows from the law.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Tap code
+     - Main slices
+     - Tap slices
+     - Repeated bit against a transition
+     - De-emphasis (dB)
+   * - 0
+     - 27
+     - 0
+     - 1.000
+     - 0.00
+   * - 1
+     - 26
+     - 1
+     - 0.926
+     - 0.67
+   * - 2
+     - 25
+     - 2
+     - 0.852
+     - 1.39
+   * - 3
+     - 24
+     - 3
+     - 0.778
+     - 2.18
+   * - 4
+     - 23
+     - 4
+     - 0.704
+     - 3.05
+   * - 5
+     - 22
+     - 5
+     - 0.630
+     - 4.02
+   * - 6
+     - 21
+     - 6
+     - 0.556
+     - 5.11
+   * - 7
+     - 20
+     - 7
+     - 0.481
+     - 6.35
+
+Bias
+~~~~
+
+The logic raises bias_en only in READY, which the sequencer reaches 256 word clocks after vcc and
+vdd are both good, and only while BIAS bit 7 is set. The laser therefore sees no bias current during
+power-up. The bias current pulls outp down, which moves the pad average well outside the threshold
+range, so training and the self-test slot run with bias_en low.
+
+Duty trim
+~~~~~~~~~
+
+Each quadrature clock passes its own dcc stage. The code is decoded to equal thermometer units, so
+the step from 15 to 16 has no binary mismatch. A code above 16 lengthens the high time of the
+corrected clock, and a code below 16 shortens it.
+
+Threshold
+~~~~~~~~~
+
+thr sets the comparator's threshold in terms of the average of outp - outn at the pads. The
+transistor DAC measures -72.7 mV at code 0 and +70.7 mV at code 63 at typical, about 2.27 mV a
+code, pad-referred, with the comparator's own offset (its trip point at code 32) removed
+(``python3 -m benches.monitor tt``, schematic). It covers the specification's ±64 mV at every
+locked corner. The narrowest range is at slow_cold, -66.7 to +64.8 mV
+(``python3 -m benches.monitor slow_cold``, schematic).
+
+Bring-up
+--------
+
+tx_logic leaves reset two clk edges after rst_n is released, with ckw low, every code at its reset
+value, both trims at 16 and thr at 32. The sequencer then steps through the states below, one step
+at a tick. Its state is STATUS bits 2:0.
+
+.. list-table::
+   :header-rows: 1
+
+   * - State
+     - Code
+     - Leaves
+   * - OFF
+     - 0
+     - to SETTLE when both supplies are good, and after 16384 word clocks without them it raises
+       the supply time-out flag and keeps waiting
+   * - SETTLE
+     - 1
+     - to READY after 256 word clocks of good supplies
+   * - READY
+     - 2
+     - to TRAIN on a training request
+   * - TRAIN
+     - 3
+     - to SELFTEST when the duty loop is done, or after 8192 word clocks with the training time-out
+       flag and both trims back at 16
+   * - SELFTEST
+     - 4
+     - to READY after one word clock
+
+At 132.8125 MHz the supply time-out is 123 µs, the settling time 1.93 µs and the training time-out
+61.7 µs. The supply time-out counts from reset, or from the last loss of a supply.
+
+A supply that drops sends every state to OFF. A training under way is aborted, and both trims go
+back to 16 and thr to 32. bias_en falls at the third clk edge after vcc_good falls (two synchroniser
+flops and the output register).
+
+The self-test slot holds no test yet. It forces tap 0 and bias_en low for its one word clock and
+returns to READY.
+
+Duty-cycle training
+-------------------
+
+A training starts at the first tick in READY with a request pending. It forces a fixed state on
+the slice:
+
+- modulation code 15, for the largest pad swing
+- tap code 0, because with the tap on the tap mux's ones fall in the other clock's high time and the
+  loop would null a mix of the I and Q errors
+- bias_en low
+- the training pattern as the word source, with the dcc override ignored
+
+The forcing is a multiplexer ahead of the output registers, so the register values come back when
+the sequencer returns to READY.
+
+Each clock is trained on its own, I first. The loop sends a pattern and its inverse, written first
+sent bit first and repeated 16 times in the word:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Clock
+     - Pattern
+     - Inverse
+   * - I
+     - 1100
+     - 0011
+   * - Q
+     - 0110
+     - 1001
+
+The slots of the four tree lanes start at the rising edge of I, the rising edge of Q, the falling
+edge of I and the falling edge of Q. 1100 is therefore high for the high time of I, and 0110 for the
+high time of Q.
+
+For one clock the loop does the following:
+
+#. The trim starts at code 15, and the bounds of its search at codes 0 and 31, neither of them
+   measured.
+#. The loop sends the pattern and waits 128 word clocks for rc_avg and the tail DAC to settle. It
+   then finds the pattern's trip point by a 6-step binary search of thr from code 32, in which
+   cmp = 1 keeps the bit under test set. Each step takes two word clocks.
+#. It does the same with the inverse. The difference D of the two trip codes (pattern less inverse)
+   cancels the comparator's offset, and it is positive when the high time is long.
+#. D ≥ 0 makes the present trim the upper bound, and D < 0 the lower bound. The next trim is the
+   midpoint of the bounds, rounded down.
+#. When the bounds are adjacent codes, an end code (0 or 31) that was never measured is measured
+   now. Of the two bracketing codes the loop keeps the one with the smaller magnitude of D, the
+   upper one on a tie, and goes on to Q.
+
+The end codes are measured only when the sign change lies next to one of them. There the pattern
+averages sit near the threshold rails, and a comparator offset of 15 mV would turn a correctable
+15 ps error into a rail.
+
+A clock fails, keeps trim 16 and raises its flag in two cases:
+
+- a search ends at threshold code 0 or 63 (rail), which a stuck comparator always gives
+- the end code next to the sign change does not show the opposite sign (saturated), so the error is
+  beyond the reach of the trim
+
+A null is therefore accepted only on a measured sign change. A failed I clock does not stop the
+training of Q. After Q the sequencer passes through SELFTEST to READY. DCCI and DCCQ then hold the
+trained codes, and the slice takes them unless the dcc override is set.
+
+One trim code costs 280 word clocks (two settling waits and two searches), and a clock takes five
+or six of them. A whole training took 2805 to 3085 word clocks (21 to 23 µs) in the cases of
+``python3 -m tb.logic_bench`` (model plant at its nominal parameters), well inside the training
+time-out.
 
 Lane bench clocking
 -------------------
 
-All times are 50 % points of the bench sources, which drive every clock through 50 ohm with
-50 ps linear edges. r is a rising edge of ck265.
+All times are 50 % points of the bench sources, which drive every clock through 50 Ω with 50 ps
+linear edges. The CML clocks swing 0.4 V on each side, from vcc down. r is any rising edge of ck265,
+the first at 1.0 ns. The values are the constants of ``benches/lane_deck.py``.
 
 .. list-table::
    :header-rows: 1
@@ -100,14 +609,20 @@ All times are 50 % points of the bench sources, which drive every clock through 
    * - d0 to d31
      - change 0.88 ns before r, through kit buffers (sg13g2_buf_2)
    * - cki_p
-     - rises 0.134 ns after every rising edge of ck1g, so the lanes change 176 ps after it
+     - rises 0.134 ns after every rising edge of ck1g
    * - ckq_p
      - rises a quarter period (117.6 ps) after cki_p
+   * - cki_n, ckq_n
+     - complements of cki_p and ckq_p
    * - ckw
-     - rises at r, 7.53 ns period
+     - rises at every other r, 7.53 ns period
+
+The bench expects the tree's lanes to change 0.31 ns after each ck1g edge at typical. cki_p is
+placed so that they change 176 ps after its rising edge, in the middle of the window that mux4
+retimes on the falling edge of Q.
 
 Estimated wire loads
 --------------------
 
 Until the blocks are drawn, every schematic carries its estimated wire loads as capacitors named
-Cwire_NET to gnd, at 0.1 fF per um of route. The length of each is given beside it.
+Cwire_NET to gnd, at 0.1 fF per µm of route. The length of each is given beside it.
