@@ -62,6 +62,10 @@ rln3 loadvcc coln3 150
 set num_threads=1
 option sparse
 
+* Nodes of the trim network float at some codes, and without a shunt the operating point
+* fails at slow_cold.
+option rshunt=1e9
+
 * PTAT REFERENCE
 op
 let celsius = @rclkp[temp]

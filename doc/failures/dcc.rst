@@ -30,3 +30,106 @@ outputs after 2 us.
 Fix: the kick is now released by the core current itself. A quarter of the core current is
 mirrored into kick against a 10 uA pull-up, so the kick holds until the core carries about
 40 uA. The same transient now settles at 99.9 uA.
+
+Limiting stage below 0.4 V of Vce at slow_hot
+---------------------------------------------
+
+The crossing-stage loads hung straight from vcc, so the limiting stage had its bases at vcc and
+its emitters one Vbe (0.83 V at 85 C) below, while its own loads dropped 0.41 V at the high rppd
+corner. Q4 came down to 0.402 V of Vce over a clock period at code 0, and the lane's operating
+point showed 0.398 V.
+
+Fix: both crossing-stage loads now hang from a common 67 ohm rppd (XRtop1). It carries the
+constant 1.1 mA of the tail and the trim units, so it lowers both limiting-stage bases by 75 mV
+at every code. The lowest Vce over a period at slow_hot is now 0.445 V (Q1 at code 31) and
+0.467 V (Q4 at code 0).
+
+Output followers above 0.96 V of Vbe at slow_cold
+-------------------------------------------------
+
+The followers ran 1.6 mA in Nx = 2, 0.8 mA per Nx, and reached 0.975 V of Vbe at slow_cold,
+where the kit's npn13G2 model is valid up to 0.96 V.
+
+Fix: the followers are Nx = 4 at the same current. The highest Vbe over a period at slow_cold is
+now 0.943 V, in Q1 at code 31, and the followers stay below 0.934 V.
+
+Both figures come from ``benches/run.sh benches/dcc_headroom.sp CORNER`` on the schematic.
+
+Static thermometer decoder dominated the lane's cost
+----------------------------------------------------
+
+The 31-unit thermometer was decoded by static CMOS gates (254 devices) that drove complementary
+switch pairs, 354 MOSFETs in a cell and 708 in the lane. Every one of them sits at DC through
+a lane run and still costs a PSP103 evaluation at each Newton iteration.
+
+Fix: the code is now decoded in the current path itself. Unit i reaches suma through switches on
+the code bits exactly when the code exceeds i (its own switch for each zero bit of i, and the
+switch shared by its prefix for each one bit), and a return switch biased from a replica sends it
+to sumb otherwise. The cell holds 165 MOSFETs: 34 unit sinks, 31 return switches, 95 code
+switches and 5 others. The transfer is unchanged, and the DC sweep of the trim currents over all
+32 codes at tt gives steps of 23.5 to 24.1 uA in the difference of the two sides.
+
+Return switches leaked at fast_cold
+-----------------------------------
+
+With the returned sinks held at 0.26 V, the steps of the trim-current difference at fast_cold fell
+from 28.7 to 14.5 uA across the codes. The PTAT bias of the cascodes is lowest at -40 C and rppd
+is at its low corner there, so suma came down to 0.39 V and a unit on the suma side sat only
+0.1 V above a returned one. Its return switch then carried part of the unit current, and more of
+it as suma fell with the code.
+
+Fix: the replica now holds returned sinks at 0.13 to 0.2 V (6.2 kohm instead of 14 kohm). They
+sit at the edge of saturation and carry 10 to 15 % less than a unit on the suma side, which only
+scales the step. The steps now stay within 9 % of each other at fast_cold (23.4 to 25.5 uA) and
+within 4 % at tt, slow_hot and slow_cold, from the DC sweep in ``benches/dcc_trim.py``.
+
+Floating nodes stopped the operating point
+------------------------------------------
+
+A node of the switch network floats at the codes where its shared switch and every unit switch
+into it are off. With bench sources for the bias currents, the headroom deck then found no
+operating point at slow_cold (gmin and source stepping both failed). The benches that hold the
+cell now set a 1 Gohm shunt (rshunt), as the lane does. It draws a few nA against units of 12 uA.
+
+Code steps in one transient showed false steps
+----------------------------------------------
+
+The first trim sweep stepped the code once a clock period in one transient. It gave the right
+mean step (1.23 ps at tt) but steps down to -1.4 ps (codes 7 to 8), because the trim currents
+need more than a nanosecond to settle after a code change: 1.5 ns after the change from 15 to 16
+a fifth of a unit was still missing. The loop waits 128 word clocks after a change, so this is a
+property of the bench, not of the cell.
+
+Fix: ``benches/dcc_trim.py`` takes the trim currents of every code from a DC sweep and the high
+time from one transient at codes 0, 16 and 31, each held for three periods, and interpolates the
+high time in the difference of the trim currents. The last two pulses of each held code must
+agree within 0.25 ps.
+
+Next stage stopped the trim run's operating point at slow_cold
+--------------------------------------------------------------
+
+With both mux4 cells and cml_dff as the load, the transient's own operating point failed at
+slow_cold with the old cell as well as the new one. The trim run now seeds it from a power-up
+with the clocks held, as the lane does. In the mismatch sample of seed 5 at slow_hot that
+power-up stopped with 'timestep too small' in a mux4 output pair while vcc rose (10 ns step), so
+a 4 ns and then a 1.5 ns step are tried next. The 4 ns step passed.
+
+Open: step spread at the crossed corners
+----------------------------------------
+
+The step follows the degeneration rppd and rises about 10 % from -40 to 85 C, partly because the
+unit sinks carry less at slow_cold, where the PTAT cascode bias leaves suma near 0.33 V. At the
+locked corners and in the eight mismatch samples at slow_hot the rows hold (largest step 1.383
+ps, smallest reach 16.92 ps). At the crossed corners the mean step spans 0.96 ps (ss_rbcs_cold)
+to 1.53 ps (ff_rwcs_hot), which is more than the 1.5 to 1 that the reach and step rows allow
+together: ss_rbcs_cold reaches only 14.44 ps above code 16 and ff_rwcs_hot has a 1.556 ps step.
+A step that does not follow rppd or temperature is needed, for example a unit current that tracks
+rppd; it was not tried.
+
+Open: no time step above 3 ps
+-----------------------------
+
+The lane stopped with 'timestep too small' naming xqfn of a dcc when its step cap was above 3 ps.
+With the cells as they stand, the trim run at tt with a 5 ps cap stops at 1.59 ns naming xq1 of
+the I cell. The named device is only the last one checked, so the cause was not traced, and the
+trim run keeps a 3 ps cap.
