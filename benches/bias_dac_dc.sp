@@ -30,7 +30,7 @@ echo "vdd $vsup vcc $vtop ibn $&v(ibn)"
 
 * A failed op leaves no vectors after destroy, so a read below stops the run.
 * The pad never rises above vcc, so the last level is the worst Vce this corner can reach.
-foreach vp 2.0 1.78 2.6 $vtop
+foreach vp 2.0 1.78 1.6 2.6 $vtop
   alter vpad dc = $vp
   alter ven dc = $vsup
   set rising = 0
@@ -41,6 +41,7 @@ foreach vp 2.0 1.78 2.6 $vtop
   set vcemax = 0
   set vcemin = 9
   set vbemax = 0
+  set vcbmin = 9
   foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
     let b3 = floor($code / 8)
     let b2 = floor(($code - 8 * b3) / 4)
@@ -60,12 +61,12 @@ foreach vp 2.0 1.78 2.6 $vtop
     let dev = ipad - (4.6 + 0.4 * $code)
     let vce = v(pad) - v(xdac.emit)
     let vbe = v(xdac.cbase) - v(xdac.emit)
-    let sinkmax = max(v(xdac.emit), v(xdac.esink))
-    let sinkmax = max(sinkmax, v(xdac.lcas))
+    let vcb = v(pad) - v(xdac.cbase)
+    let sinkmax = max(v(xdac.emit), v(xdac.lcas))
     let lvmax = max(sinkmax, v(vdd))
     let icc = -1000 * i(vvcc)
     let idd = -1000 * i(vvdd)
-    echo "BIAS pad=$vp code=$code ipad=$&ipad dev=$&dev emit=$&v(xdac.emit) elev=$&v(xdac.elev) vce=$&vce vbe=$&vbe lcas=$&v(xdac.lcas) sinkmax=$&sinkmax lvmax=$&lvmax icc=$&icc idd=$&idd"
+    echo "BIAS pad=$vp code=$code ipad=$&ipad dev=$&dev emit=$&v(xdac.emit) cbase=$&v(xdac.cbase) vce=$&vce vbe=$&vbe vcb=$&vcb lcas=$&v(xdac.lcas) sinkmax=$&sinkmax lvmax=$&lvmax icc=$&icc idd=$&idd"
     let up = ($code gt 0) * (ipad gt $previous)
     let more = $rising + up
     set rising = "$&more"
@@ -79,22 +80,25 @@ foreach vp 2.0 1.78 2.6 $vtop
     set vcemin = "$&pick"
     let pick = max(vbe, $vbemax)
     set vbemax = "$&pick"
+    let pick = min(vcb, $vcbmin)
+    set vcbmin = "$&pick"
     if $code = 0
       set first = "$&ipad"
     end
     set previous = "$&ipad"
   end
-  echo "LAW pad=$vp code0=$first code15=$previous rising=$rising sinkmax=$sinkworst lvmax=$worst vcemin=$vcemin vcemax=$vcemax vbemax=$vbemax"
+  echo "LAW pad=$vp code0=$first code15=$previous rising=$rising sinkmax=$sinkworst lvmax=$worst vcemin=$vcemin vcemax=$vcemax vbemax=$vbemax vcbmin=$vcbmin"
 
   * bias_en low at code 15
   alter ven dc = 0
   destroy all
   op
   let ipad = -1000 * i(vpad)
-  let lvmax = max(v(xdac.emit), v(xdac.esink))
-  let lvmax = max(lvmax, v(xdac.lcas))
+  let lvmax = max(v(xdac.emit), v(xdac.lcas))
   let lvmax = max(lvmax, v(vdd))
-  echo "OFF pad=$vp ipad=$&ipad emit=$&v(xdac.emit) cbase=$&v(xdac.cbase) lvmax=$&lvmax"
+  let vbe = v(xdac.cbase) - v(xdac.emit)
+  let idd = -1000 * i(vvdd)
+  echo "OFF pad=$vp ipad=$&ipad emit=$&v(xdac.emit) cbase=$&v(xdac.cbase) vbe=$&vbe lvmax=$&lvmax idd=$&idd"
 end
 echo "END"
 .endc

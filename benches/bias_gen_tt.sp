@@ -3,10 +3,11 @@ bias_gen output currents into consumer models
 .include ../circuits/bias_gen.sp
 
 * SUPPLIES
-* ngspice takes gnd as node 0, and a tie source to 0 is rejected as a short.
-vvcc vcc gnd {vcc}
-vvdd vdd gnd {vdd}
-vbias biasvdd gnd {vdd}
+* ngspice takes gnd as node 0, and a tie source to 0 is rejected as a short. The ramps serve only the
+* start-up run: vdd and the reference first, vcc after, as in the lane.
+vvcc vcc gnd dc {vcc} PWL(0 0 1u 0 3u {vcc})
+vvdd vdd gnd dc {vdd} PWL(0 0 1u {vdd})
+vbias biasvdd gnd dc {vdd} PWL(0 0 1u {vdd})
 
 * REFERENCE
 iiref biasvdd iref dc 100u
@@ -136,11 +137,14 @@ echo "RESULT q_type_ua at -40 C $&q_cold, 85 C $&q_hot"
 echo "RESULT n_type_ua at -40 C $&n_cold, 85 C $&n_hot"
 
 * START-UP FROM ZERO
-* Every node starts at 0 V with the supplies already up, so the core must leave
-* its zero-current state through the kick device.
-tran 1n 2u uic
+* Every node starts at 0 V with the supplies, so the core must leave its zero-current state through the
+* kick device and then release it. The maximum step follows the currents.
+tran 10n 8u 0 10n
 let started = i(vs_p_dcci) * 1e6
-meas tran ptat_start find started at=2u
+meas tran ptat_start find started at=8u
+meas tran kick_end find v(x1.kick) at=8u
+meas tran kick_low when v(x1.kick)=0.3 fall=last
 echo "RESULT ptat_ua after start-up $&ptat_start"
+echo "RESULT kick_v at 8 us $&kick_end, last released at $&kick_low s"
 .endc
 .end

@@ -1,4 +1,4 @@
-* bias, modulation and de-emphasis currents measured at the pads
+* modulation and de-emphasis currents measured at the pads
 .include header.spice
 .include ../circuits/bias_gen.sp
 .include ../circuits/predriver.sp
@@ -40,132 +40,90 @@ vtapp tapp 0 {vcc}
 vtapn tapn 0 {vcc-0.33}
 
 * CODES
-* The sweeps start from the lane's state: modulation code 13, tap 0, bias code 15 with bias on.
-vmod0 mod0 0 {vdd}
-vmod1 mod1 0 0
-vmod2 mod2 0 {vdd}
-vmod3 mod3 0 {vdd}
-vtap0 tap0 0 0
-vtap1 tap1 0 0
-vtap2 tap2 0 0
-vbias0 bias0 0 {vdd}
-vbias1 bias1 0 {vdd}
-vbias2 bias2 0 {vdd}
-vbias3 bias3 0 {vdd}
+* Each code is one swept source, decoded into its bits, so a DC sweep carries every solution on to the
+* next code instead of solving each operating point from the start. The bits follow vdd during a power-up.
+* The sweeps start from the lane's state: modulation code 13, tap 0, bias code 15 with bias on. The bias
+* DAC's own law is measured on a smaller deck, because this one finds no operating point with bias off.
+vmodcode modcode 0 13
+vtapcode tapcode 0 0
+vbiascode biascode 0 15
+bmod0 mod0 0 V = V(vdd) * (floor(V(modcode) + 0.5) - 2 * floor(floor(V(modcode) + 0.5) / 2))
+bmod1 mod1 0 V = V(vdd) * (floor(floor(V(modcode) + 0.5) / 2) - 2 * floor(floor(V(modcode) + 0.5) / 4))
+bmod2 mod2 0 V = V(vdd) * (floor(floor(V(modcode) + 0.5) / 4) - 2 * floor(floor(V(modcode) + 0.5) / 8))
+bmod3 mod3 0 V = V(vdd) * floor(floor(V(modcode) + 0.5) / 8)
+btap0 tap0 0 V = V(vdd) * (floor(V(tapcode) + 0.5) - 2 * floor(floor(V(tapcode) + 0.5) / 2))
+btap1 tap1 0 V = V(vdd) * (floor(floor(V(tapcode) + 0.5) / 2) - 2 * floor(floor(V(tapcode) + 0.5) / 4))
+btap2 tap2 0 V = V(vdd) * floor(floor(V(tapcode) + 0.5) / 4)
+bbias0 bias0 0 V = V(vdd) * (floor(V(biascode) + 0.5) - 2 * floor(floor(V(biascode) + 0.5) / 2))
+bbias1 bias1 0 V = V(vdd) * (floor(floor(V(biascode) + 0.5) / 2) - 2 * floor(floor(V(biascode) + 0.5) / 4))
+bbias2 bias2 0 V = V(vdd) * (floor(floor(V(biascode) + 0.5) / 4) - 2 * floor(floor(V(biascode) + 0.5) / 8))
+bbias3 bias3 0 V = V(vdd) * floor(floor(V(biascode) + 0.5) / 8)
 vbias_en bias_en 0 {vdd}
 
-* Every value that crosses to the next operating point is kept in a shell variable, because each
-* op opens a new plot. The first code of a sweep counts no step.
+* Each sweep opens a new plot. A vector kept from an earlier sweep is reached through the plot name
+* saved after that sweep.
 .control
 set num_threads=1
-op
-let logic = v(vdd)
-let high = v(vcc)
-let low = v(vcc) - 0.33
-set logic = "$&logic"
+
+* MODULATION AT THE PADS, TAP 0
+* Every sweep starts at the state of the nodesets (code 13, main data high, tap 0), because an operating
+* point far from it was not found at all. At code 13 the switched current is the pad current change
+* between the two data states. The other codes add the change of the total pad current, which holds
+* only the tails, against code 13.
+dc vmodcode 13 0 -1
+set down = $curplot
+let total = -1000 * (i(vpadp) + i(vpadn))
+let high = vcc[0]
+let low = vcc[0] - 0.33
 set high = "$&high"
 set low = "$&low"
-
-* MODULATION AT THE PADS, BIAS OFF, TAP 0
-alter vbias_en dc = 0
-set rising = -1
-set last = -1e9
-foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-  let bit0 = $logic * ($code - 2 * floor($code / 2))
-  let bit1 = $logic * (floor($code / 2) - 2 * floor($code / 4))
-  let bit2 = $logic * (floor($code / 4) - 2 * floor($code / 8))
-  let bit3 = $logic * floor($code / 8)
-  alter vmod0 dc = $&bit0
-  alter vmod1 dc = $&bit1
-  alter vmod2 dc = $&bit2
-  alter vmod3 dc = $&bit3
-  alter vmainp dc = $high
-  alter vmainn dc = $low
-  op
-  let one = i(vpadn)
-  set one = "$&one"
-  alter vmainp dc = $low
-  alter vmainn dc = $high
-  op
-  let imod = 1000 * (i(vpadn) - $one)
-  echo "imod_code$code = $&imod"
-  let step = $rising + (imod gt $last)
-  set rising = "$&step"
-  set last = "$&imod"
+dc vmodcode 13 15 1
+set up = $curplot
+let total = -1000 * (i(vpadp) + i(vpadn))
+alter vmodcode dc = 13
+alter vmainp dc = $low
+alter vmainn dc = $high
+op
+let switched = 1000 * (i(vpadn) - {$down}.i(vpadn)[0])
+set switched = "$&switched"
+let pads = 1000 * (i(vpadn) - i(vpadp))
+set mainlow = "$&pads"
+let index = 0
+while index < 14
+  let code = 13 - index
+  let value = {$down}.total[index] - {$down}.total[0] + $switched
+  echo "imod_code$&code = $&value"
+  let index = index + 1
 end
-echo "imod_rising_steps = $rising"
+let index = 1
+while index < 3
+  let code = 13 + index
+  let value = {$up}.total[index] - {$up}.total[0] + $switched
+  echo "imod_code$&code = $&value"
+  let index = index + 1
+end
 
-* BIAS AT THE PADS, MODULATION CODE 13
-alter vmod0 dc = $logic
-alter vmod1 dc = 0
-alter vmod2 dc = $logic
-alter vmod3 dc = $logic
+* DE-EMPHASIS AT THE PADS, MODULATION CODE 13
+* The pad current difference with main and tap data alike, then opposite. The back-termination
+* currents cancel in the difference. The bias current on outp is the mean of the differences in the
+* two main data states at tap 0, and it is taken out. At tap 0 the tap pair carries nothing, so both
+* sweeps start at the state of the nodesets.
 alter vmainp dc = $high
 alter vmainn dc = $low
-alter vbias_en dc = 0
-op
-let off = i(vpadp)
-set off = "$&off"
-alter vbias_en dc = $logic
-set rising = -1
-set last = -1e9
-foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-  let bit0 = $logic * ($code - 2 * floor($code / 2))
-  let bit1 = $logic * (floor($code / 2) - 2 * floor($code / 4))
-  let bit2 = $logic * (floor($code / 4) - 2 * floor($code / 8))
-  let bit3 = $logic * floor($code / 8)
-  alter vbias0 dc = $&bit0
-  alter vbias1 dc = $&bit1
-  alter vbias2 dc = $&bit2
-  alter vbias3 dc = $&bit3
-  op
-  let ibias = 1000 * ($off - i(vpadp))
-  echo "ibias_code$code = $&ibias"
-  let step = $rising + (ibias gt $last)
-  set rising = "$&step"
-  set last = "$&ibias"
+dc vtapcode 0 7 1
+set alike = $curplot
+let pads = 1000 * (i(vpadn) - i(vpadp))
+let offset = (pads[0] + $mainlow) / 2
+alter vtapp dc = $low
+alter vtapn dc = $high
+dc vtapcode 0 7 1
+let unlike = 1000 * (i(vpadn) - i(vpadp)) - {$alike}.offset
+let deemph = 20 * log10(abs(unlike) / abs({$alike}.pads - {$alike}.offset))
+let index = 0
+while index < 8
+  let value = deemph[index]
+  echo "deemph_code$&index = $&value"
+  let index = index + 1
 end
-echo "ibias_rising_steps = $rising"
-
-* DE-EMPHASIS AT THE PADS, MODULATION CODE 13, BIAS OFF
-* The pad current difference with main and tap data alike, then opposite, each taken in both states.
-alter vbias_en dc = 0
-set rising = -1
-set last = -1e9
-foreach code 0 1 2 3 4 5 6 7
-  let bit0 = $logic * ($code - 2 * floor($code / 2))
-  let bit1 = $logic * (floor($code / 2) - 2 * floor($code / 4))
-  let bit2 = $logic * floor($code / 4)
-  alter vtap0 dc = $&bit0
-  alter vtap1 dc = $&bit1
-  alter vtap2 dc = $&bit2
-  alter vmainp dc = $high
-  alter vmainn dc = $low
-  alter vtapp dc = $high
-  alter vtapn dc = $low
-  op
-  let alike = i(vpadn) - i(vpadp)
-  set alike = "$&alike"
-  alter vtapp dc = $low
-  alter vtapn dc = $high
-  op
-  let unlike = i(vpadn) - i(vpadp)
-  set unlike = "$&unlike"
-  alter vmainp dc = $low
-  alter vmainn dc = $high
-  op
-  let alike = $alike - (i(vpadn) - i(vpadp))
-  set alike = "$&alike"
-  alter vtapp dc = $high
-  alter vtapn dc = $low
-  op
-  let unlike = $unlike - (i(vpadn) - i(vpadp))
-  let deemph = 20 * log10(unlike / $alike)
-  echo "deemph_code$code = $&deemph"
-  let step = $rising + (deemph gt $last)
-  set rising = "$&step"
-  set last = "$&deemph"
-end
-echo "deemph_rising_steps = $rising"
 .endc
 .end

@@ -53,8 +53,8 @@ XMsense kick sense gnd gnd sg13_lv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=
 XMkick ngate kick gnd gnd sg13_hv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ hv because ngate sits near 1.3 V
 
 * PTAT OUTPUTS FROM VCC
-XMpdcci ibp_dcci ngate vcc vcc sg13_hv_pmos w=40u l=2u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u $ same as the core
-XMpdccq ibp_dccq ngate vcc vcc sg13_hv_pmos w=40u l=2u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u $ same as the core
+XMtdcci ibp_dcci ngate vcc vcc sg13_hv_pmos w=40u l=2u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u $ same as the core
+XMtdccq ibp_dccq ngate vcc vcc sg13_hv_pmos w=40u l=2u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u $ same as the core
 Cwire_ngate ngate gnd 20f $ estimated wire, 200 um
 XCngate ngate vcc cap_cmim w=26u l=26u $ 1 pF: holds the PTAT mirror gate against kicks from the outputs
 Cwire_ibp_dcci ibp_dcci gnd 40f $ estimated wire, 400 um
