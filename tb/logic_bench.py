@@ -33,6 +33,8 @@ CASES = [
     case("retrain with bias on", 10.0, -5.0, tap=3, bias_on=True, bias=15, retrain=True),
     case("i beyond the trim reach", 25.0, 0.0, expect=["i_saturated"]),
     case("q beyond the trim reach", 0.0, -25.0, tap=4, expect=["q_saturated"]),
+    case("both clocks near the end of the trim", 17.0, 17.0),
+    case("both clocks beyond the trim reach", 25.0, 25.0, expect=["i_saturated", "q_saturated"]),
 ]
 
 
