@@ -8,6 +8,7 @@ lvl_cml at 2.125 Gb/s into two mux4 data pairs
 vvcc vcc 0 {vcc}
 vvdd vdd 0 {vdd}
 vvdb vdb 0 {vdd}
+vzero zero 0 0 $ gives ground a vector name for the terminal-voltage loop
 
 * REFERENCE
 iibn vdb ibn 100u
@@ -19,6 +20,7 @@ vsrc src gnd pwl(0 0 1445.6p 0 1495.6p {vdd} 1916.2p {vdd} 1966.2p 0 2386.8p 0 2
 + 8504.4p {vdd} 8554.4p 0 8975.0p 0 9025.0p {vdd} 9445.6p {vdd} 9495.6p 0 10386.8p 0 10436.8p {vdd}
 + 11798.5p {vdd} 11848.5p 0 12269.1p 0 12319.1p {vdd} 13210.3p {vdd} 13260.3p 0)
 xdrv a src vdb gnd sg13g2_buf_2
+Cwire_a a gnd 10f $ tree output wire, as Cwire_l0 in ser_tree
 
 * DEVICE UNDER TEST
 xdut a op on ibn vcc vdd gnd lvl_cml
@@ -83,6 +85,43 @@ meas tran vcemax2 max vce2 from=$&tstart to=$&tstop
 meas tran vcemin1 min vce1 from=$&tstart to=$&tstop
 meas tran vcemin2 min vce2 from=$&tstart to=$&tstop
 meas tran vbase avg v(xdut.vb) from=$&tstart to=$&tstop
+let vbe1 = v(xdut.vb) - v(xdut.e1)
+let vbe2 = v(xdut.vb) - v(xdut.e2)
+meas tran vbemax1 max vbe1 from=$&tstart to=$&tstop
+meas tran vbemax2 max vbe2 from=$&tstart to=$&tstop
+
+* LV TERMINAL VOLTAGES
+* Four terminals a device (drain, gate, source, bulk), the largest difference of any two over the run.
+set lvnodes = ( xdut.an a zero zero xdut.an a vdd vdd xdut.at_pre vdd xdut.an zero xdut.at_pre zero xdut.an vdd
++ xdut.ac_pre xdut.an zero zero xdut.ac_pre xdut.an vdd vdd xdut.at xdut.at_pre zero zero xdut.at xdut.at_pre vdd vdd
++ xdut.ac xdut.ac_pre zero zero xdut.ac xdut.ac_pre vdd vdd xdut.e1 xdut.at xdut.tail zero xdut.e2 xdut.ac xdut.tail zero
++ xdut.tail ibn zero zero ibn ibn zero zero xdut.e1 ibn zero zero xdut.e2 ibn zero zero )
+if $#lvnodes ne 64
+  echo "ERROR: lv device list has the wrong length"
+end
+let lvmax = 0
+let device = 0
+while device < 16
+  let first = 4 * device + 1
+  let second = 1
+  while second < 4
+    let third = second + 1
+    while third <= 4
+      let ia = first + second - 1
+      let ib = first + third - 1
+      set na = $lvnodes[$&ia]
+      set nb = $lvnodes[$&ib]
+      let spread = vecmax(abs(v($na) - v($nb)))
+      if spread > lvmax
+        let lvmax = spread
+        set lvpair = "$na $nb"
+      end
+      let third = third + 1
+    end
+    let second = second + 1
+  end
+  let device = device + 1
+end
 
 * SUPPLY CURRENTS
 meas tran ivcc avg i(vvcc) from=$&tstart to=$&tstop
@@ -106,6 +145,9 @@ echo "RESULT tail_min_v $&tailmin"
 echo "RESULT cascode_vce_max_v $&vcemax1 $&vcemax2"
 echo "RESULT cascode_vce_min_v $&vcemin1 $&vcemin2"
 echo "RESULT cascode_base_v $&vbase"
+echo "RESULT cascode_vbe_max_v $&vbemax1 $&vbemax2"
+echo "RESULT lv_max_transient_v $&lvmax"
+echo "RESULT lv_max_transient_between $lvpair"
 echo "RESULT ivcc_a $&ivcc"
 echo "RESULT ivdd_a $&ivdd"
 
@@ -122,6 +164,15 @@ if worstdrain > 1.1
 end
 if tailmin < 0.25
   echo "ERROR: tail below 0.25 V"
+end
+if lvmax > 1.32
+  echo "ERROR: lv terminal voltage above 1.32 V"
+end
+if vcemax1 > 2.2 or vcemax2 > 2.2
+  echo "ERROR: npn13G2v cascode above 2.2 V Vce"
+end
+if vbemax1 > 0.96 or vbemax2 > 0.96
+  echo "ERROR: cascode Vbe above 0.96 V"
 end
 .endc
 .end

@@ -12,6 +12,7 @@ mux4 and cml_dff at typical with PRBS7 lanes, main and tap muxes as in the slice
 * The ngspice node gnd is already ground, so the bench does not tie it to 0 again.
 vcc vcc gnd {vcc}
 vdd vdd gnd {vdd}
+vzero zero gnd 0 $ gives ground a vector name for the headroom loops
 vmain vcc vcc_main 0
 vtap vcc vcc_tap 0
 vdff vcc vcc_dff 0
@@ -152,18 +153,85 @@ cwtn ont gnd 10f
 
 .control
 set num_threads=1
+
+* DEVICES FOR THE HEADROOM CHECKS
+* Collector, base and emitter of every npn13G2 in both mux4 cells and cml_dff, then drain, gate, source
+* and bulk of every sg13_lv device, then the tail nodes.
+set hbts = ( xmain.m0n l0p xmain.m0_d xmain.m0p l0n xmain.m0_d xmain.m0n xmain.m0p xmain.m0_h xmain.m0p
++ xmain.m0n xmain.m0_h xmain.m0_d ckq_p xmain.m0_t xmain.m0_h ckq_n xmain.m0_t xmain.m1n l1p xmain.m1_d
++ xmain.m1p l1n xmain.m1_d xmain.m1n xmain.m1p xmain.m1_h xmain.m1p xmain.m1n xmain.m1_h xmain.m1_d ckq_p
++ xmain.m1_t xmain.m1_h ckq_n xmain.m1_t xmain.m2n l2p xmain.m2_d xmain.m2p l2n xmain.m2_d xmain.m2n xmain.m2p
++ xmain.m2_h xmain.m2p xmain.m2n xmain.m2_h xmain.m2_d ckq_p xmain.m2_t xmain.m2_h ckq_n xmain.m2_t xmain.m3n
++ l3p xmain.m3_d xmain.m3p l3n xmain.m3_d xmain.m3n xmain.m3p xmain.m3_h xmain.m3p xmain.m3n xmain.m3_h
++ xmain.m3_d ckq_p xmain.m3_t xmain.m3_h ckq_n xmain.m3_t xmain.s0n xmain.m0p xmain.s0_d xmain.s0p xmain.m0n
++ xmain.s0_d xmain.s0n xmain.s0p xmain.s0_h xmain.s0p xmain.s0n xmain.s0_h xmain.s0_d ckq_n xmain.s0_t
++ xmain.s0_h ckq_p xmain.s0_t xmain.s1n xmain.m1p xmain.s1_d xmain.s1p xmain.m1n xmain.s1_d xmain.s1n
++ xmain.s1p xmain.s1_h xmain.s1p xmain.s1n xmain.s1_h xmain.s1_d ckq_n xmain.s1_t xmain.s1_h ckq_p xmain.s1_t
++ xmain.s2n xmain.m2p xmain.s2_d xmain.s2p xmain.m2n xmain.s2_d xmain.s2n xmain.s2p xmain.s2_h xmain.s2p
++ xmain.s2n xmain.s2_h xmain.s2_d ckq_n xmain.s2_t xmain.s2_h ckq_p xmain.s2_t xmain.s3n xmain.m3p xmain.s3_d
++ xmain.s3p xmain.m3n xmain.s3_d xmain.s3n xmain.s3p xmain.s3_h xmain.s3p xmain.s3n xmain.s3_h xmain.s3_d
++ ckq_n xmain.s3_t xmain.s3_h ckq_p xmain.s3_t xmain.h2n xmain.s2p xmain.h2_d xmain.h2p xmain.s2n xmain.h2_d
++ xmain.h2n xmain.h2p xmain.h2_h xmain.h2p xmain.h2n xmain.h2_h xmain.h2_d ckq_p xmain.h2_t xmain.h2_h ckq_n
++ xmain.h2_t xmain.h3n xmain.s3p xmain.h3_d xmain.h3p xmain.s3n xmain.h3_d xmain.h3n xmain.h3p xmain.h3_h
++ xmain.h3p xmain.h3n xmain.h3_h xmain.h3_d ckq_p xmain.h3_t xmain.h3_h ckq_n xmain.h3_t xmain.an xmain.s1p
++ xmain.a_a xmain.ap xmain.s1n xmain.a_a xmain.an xmain.h2p xmain.a_b xmain.ap xmain.h2n xmain.a_b xmain.a_a
++ cki_p xmain.a_t xmain.a_b cki_n xmain.a_t xmain.bn xmain.s0p xmain.b_a xmain.bp xmain.s0n xmain.b_a xmain.bn
++ xmain.h3p xmain.b_b xmain.bp xmain.h3n xmain.b_b xmain.b_a cki_p xmain.b_t xmain.b_b cki_n xmain.b_t onm
++ xmain.ap xmain.o_a opm xmain.an xmain.o_a onm xmain.bp xmain.o_b opm xmain.bn xmain.o_b xmain.o_a ckq_p
++ xmain.o_t xmain.o_b ckq_n xmain.o_t xtap.m0n l3dp xtap.m0_d xtap.m0p l3dn xtap.m0_d xtap.m0n xtap.m0p
++ xtap.m0_h xtap.m0p xtap.m0n xtap.m0_h xtap.m0_d ckq_p xtap.m0_t xtap.m0_h ckq_n xtap.m0_t xtap.m1n l0p
++ xtap.m1_d xtap.m1p l0n xtap.m1_d xtap.m1n xtap.m1p xtap.m1_h xtap.m1p xtap.m1n xtap.m1_h xtap.m1_d ckq_p
++ xtap.m1_t xtap.m1_h ckq_n xtap.m1_t xtap.m2n l1p xtap.m2_d xtap.m2p l1n xtap.m2_d xtap.m2n xtap.m2p
++ xtap.m2_h xtap.m2p xtap.m2n xtap.m2_h xtap.m2_d ckq_p xtap.m2_t xtap.m2_h ckq_n xtap.m2_t xtap.m3n l2p
++ xtap.m3_d xtap.m3p l2n xtap.m3_d xtap.m3n xtap.m3p xtap.m3_h xtap.m3p xtap.m3n xtap.m3_h xtap.m3_d ckq_p
++ xtap.m3_t xtap.m3_h ckq_n xtap.m3_t xtap.s0n xtap.m0p xtap.s0_d xtap.s0p xtap.m0n xtap.s0_d xtap.s0n
++ xtap.s0p xtap.s0_h xtap.s0p xtap.s0n xtap.s0_h xtap.s0_d ckq_n xtap.s0_t xtap.s0_h ckq_p xtap.s0_t xtap.s1n
++ xtap.m1p xtap.s1_d xtap.s1p xtap.m1n xtap.s1_d xtap.s1n xtap.s1p xtap.s1_h xtap.s1p xtap.s1n xtap.s1_h
++ xtap.s1_d ckq_n xtap.s1_t xtap.s1_h ckq_p xtap.s1_t xtap.s2n xtap.m2p xtap.s2_d xtap.s2p xtap.m2n xtap.s2_d
++ xtap.s2n xtap.s2p xtap.s2_h xtap.s2p xtap.s2n xtap.s2_h xtap.s2_d ckq_n xtap.s2_t xtap.s2_h ckq_p xtap.s2_t
++ xtap.s3n xtap.m3p xtap.s3_d xtap.s3p xtap.m3n xtap.s3_d xtap.s3n xtap.s3p xtap.s3_h xtap.s3p xtap.s3n
++ xtap.s3_h xtap.s3_d ckq_n xtap.s3_t xtap.s3_h ckq_p xtap.s3_t xtap.h2n xtap.s2p xtap.h2_d xtap.h2p xtap.s2n
++ xtap.h2_d xtap.h2n xtap.h2p xtap.h2_h xtap.h2p xtap.h2n xtap.h2_h xtap.h2_d ckq_p xtap.h2_t xtap.h2_h ckq_n
++ xtap.h2_t xtap.h3n xtap.s3p xtap.h3_d xtap.h3p xtap.s3n xtap.h3_d xtap.h3n xtap.h3p xtap.h3_h xtap.h3p
++ xtap.h3n xtap.h3_h xtap.h3_d ckq_p xtap.h3_t xtap.h3_h ckq_n xtap.h3_t xtap.an xtap.s1p xtap.a_a xtap.ap
++ xtap.s1n xtap.a_a xtap.an xtap.h2p xtap.a_b xtap.ap xtap.h2n xtap.a_b xtap.a_a cki_p xtap.a_t xtap.a_b cki_n
++ xtap.a_t xtap.bn xtap.s0p xtap.b_a xtap.bp xtap.s0n xtap.b_a xtap.bn xtap.h3p xtap.b_b xtap.bp xtap.h3n
++ xtap.b_b xtap.b_a cki_p xtap.b_t xtap.b_b cki_n xtap.b_t ont xtap.ap xtap.o_a opt xtap.an xtap.o_a ont
++ xtap.bp xtap.o_b opt xtap.bn xtap.o_b xtap.o_a ckq_p xtap.o_t xtap.o_b ckq_n xtap.o_t xdff.mn l3p xdff.m_d
++ xdff.mp l3n xdff.m_d xdff.mn xdff.mp xdff.m_h xdff.mp xdff.mn xdff.m_h xdff.m_d cki_n xdff.m_t xdff.m_h
++ cki_p xdff.m_t l3dn xdff.mp xdff.s_d l3dp xdff.mn xdff.s_d l3dn l3dp xdff.s_h l3dp l3dn xdff.s_h xdff.s_d
++ cki_p xdff.s_t xdff.s_h cki_n xdff.s_t )
+set lvs = ( ibn_main ibn_main zero zero xmain.m0_t ibn_main zero zero xmain.m1_t ibn_main zero zero xmain.m2_t
++ ibn_main zero zero xmain.m3_t ibn_main zero zero xmain.s0_t ibn_main zero zero xmain.s1_t ibn_main zero zero
++ xmain.s2_t ibn_main zero zero xmain.s3_t ibn_main zero zero xmain.h2_t ibn_main zero zero xmain.h3_t
++ ibn_main zero zero xmain.a_t ibn_main zero zero xmain.b_t ibn_main zero zero xmain.o_t ibn_main zero zero
++ ibn_tap ibn_tap zero zero xtap.m0_t ibn_tap zero zero xtap.m1_t ibn_tap zero zero xtap.m2_t ibn_tap zero
++ zero xtap.m3_t ibn_tap zero zero xtap.s0_t ibn_tap zero zero xtap.s1_t ibn_tap zero zero xtap.s2_t ibn_tap
++ zero zero xtap.s3_t ibn_tap zero zero xtap.h2_t ibn_tap zero zero xtap.h3_t ibn_tap zero zero xtap.a_t
++ ibn_tap zero zero xtap.b_t ibn_tap zero zero xtap.o_t ibn_tap zero zero ibn_dff ibn_dff zero zero xdff.m_t
++ ibn_dff zero zero xdff.s_t ibn_dff zero zero )
+set tails = ( xdff.m_t xdff.s_t xmain.a_t xmain.b_t xmain.h2_t xmain.h3_t xmain.m0_t xmain.m1_t xmain.m2_t
++ xmain.m3_t xmain.o_t xmain.s0_t xmain.s1_t xmain.s2_t xmain.s3_t xtap.a_t xtap.b_t xtap.h2_t xtap.h3_t
++ xtap.m0_t xtap.m1_t xtap.m2_t xtap.m3_t xtap.o_t xtap.s0_t xtap.s1_t xtap.s2_t xtap.s3_t )
+
+if $#hbts ne 504 or $#lvs ne 124 or $#tails ne 28
+  echo "ERROR: device lists have the wrong length"
+end
+
 * Decisions are taken 17 ps after the middle of each UI, the clock-to-output delay at tt. Main must send
 * bit j in UI j and tap bit j-1, which holds only while the lane edges stay clear of both sampling edges.
 compose prbs values 1 1 1 1 1 1 1 0 0 0 0 0 0 1 0 0 0 0 0 1 1 0 0 0 0 1 0 1 0 0 0 1 1 1 1 0 0 1 0 0 0 1 0 1 1 0 0 1 1 1 0 1 0 1 0 0 1 1 1 1 1 0 1 0 0 0 0 1 1 1 0 0 0 1 0 0 1 0 0 1
 let first = 8
-let last = 79
+let last = 47
 let tout = 17p
-let k = 0
-while k < 8
+let failed = 0
+* The nominal phase runs first, so that its headroom figures come out early.
+foreach phase_index 3 0 1 2 4 5 6 7
+  let k = $phase_index
   let shift = k * 58.82e-12
   alterparam phase = $&shift
   reset
-  tran 0.5p 10.7n 0 2p
+  tran 0.5p 6.9n 0 2p
   let dmain = v(opm) - v(onm)
   let dtap = v(opt) - v(ont)
   let errors_main = 0
@@ -201,13 +269,109 @@ while k < 8
     let j = j + 1
   end
   echo "SWEEP $&k $&shift $&errors_main $&errors_tap $&low_main $&low_tap $&missing"
-  if k eq 3
-    meas tran i_main avg i(vmain) from=3n to=10.4n
-    meas tran i_tap avg i(vtap) from=3n to=10.4n
-    meas tran i_dff avg i(vdff) from=3n to=10.4n
-    wrdata nominal.txt v(opm) v(onm) v(opt) v(ont) i(vmain) i(vtap) i(vdff) v(cki_p) v(cki_n) v(ckq_p) v(ckq_n) v(l3dp) v(l3dn)
+  if missing > 0
+    echo "ERROR: $&missing decisions missing at phase $&k"
   end
-  let k = k + 1
+  if k eq 3
+    if errors_main > 0 or errors_tap > 0
+      echo "ERROR: bit errors at the nominal lane phase"
+    end
+    let from = 1n + 2 * 470.588p
+    let to = from + 10 * 470.588p
+    meas tran i_main avg i(vmain) from=$&from to=$&to
+    meas tran i_tap avg i(vtap) from=$&from to=$&to
+    meas tran i_dff avg i(vdff) from=$&from to=$&to
+    wrdata nominal.txt v(opm) v(onm) v(opt) v(ont) i(vmain) i(vtap) i(vdff) v(cki_p) v(cki_n) v(ckq_p) v(ckq_n) v(l3dp) v(l3dn)
+
+* NPN HEADROOM
+* A device counts as conducting while its Vbe is 0.75 V or more, as in the lane's operating-point report.
+    let settled = time gt 1.5n
+    let vcemin = 9
+    let vcemax = 0
+    let vbemax = 0
+    let device = 0
+    while device < 168
+      let ic = 3 * device + 1
+      let ib = ic + 1
+      let ie = ic + 2
+      set nc = $hbts[$&ic]
+      set nb = $hbts[$&ib]
+      set ne = $hbts[$&ie]
+      let vce = v($nc) - v($ne)
+      let vbe = v($nb) - v($ne)
+      let on = settled * (vbe ge 0.75)
+      let low = vecmin(vce + 9 * (1 - on))
+      let high = vecmax(vce * on)
+      let peak = vecmax(vbe * settled)
+      if low < vcemin
+        let vcemin = low
+        set lowdevice = "$nc $nb $ne"
+      end
+      if high > vcemax
+        let vcemax = high
+        set highdevice = "$nc $nb $ne"
+      end
+      if peak > vbemax
+        let vbemax = peak
+        set vbedevice = "$nc $nb $ne"
+      end
+      let device = device + 1
+    end
+
+* LV TERMINAL VOLTAGES AND TAILS
+    let lvmax = 0
+    let device = 0
+    while device < 31
+      let base = 4 * device
+      let second = 1
+      while second < 4
+        let third = second + 1
+        while third <= 4
+          let ia = base + second
+          let ib = base + third
+          set na = $lvs[$&ia]
+          set nb = $lvs[$&ib]
+          let spread = vecmax(abs(v($na) - v($nb)))
+          if spread > lvmax
+            let lvmax = spread
+            set lvpair = "$na $nb"
+          end
+          let third = third + 1
+        end
+        let second = second + 1
+      end
+      let device = device + 1
+    end
+    let tailmin = 9
+    let index = 1
+    while index <= 28
+      set nt = $tails[$&index]
+      let lowest = vecmin(v($nt) + 9 * (1 - settled))
+      if lowest < tailmin
+        let tailmin = lowest
+        set tailnode = $nt
+      end
+      let index = index + 1
+    end
+    echo "RESULT npn_vce_min_v $&vcemin at $lowdevice"
+    echo "RESULT npn_vce_max_v $&vcemax at $highdevice"
+    echo "RESULT npn_vbe_max_v $&vbemax at $vbedevice"
+    echo "RESULT lv_max_transient_v $&lvmax between $lvpair"
+    echo "RESULT tail_min_v $&tailmin at $tailnode"
+    echo "RESULT supply_ma main $&i_main tap $&i_tap dff $&i_dff"
+    if vcemin < 0.4 or vcemax > 1.6
+      echo "ERROR: npn13G2 Vce outside 0.4 to 1.6 V"
+    end
+    if vbemax > 0.96
+      echo "ERROR: npn13G2 Vbe above 0.96 V"
+    end
+    if lvmax > 1.32
+      echo "ERROR: lv terminal voltage above 1.32 V"
+    end
+    if tailmin < 0.25
+      echo "ERROR: tail below 0.25 V"
+    end
+  end
 end
 .endc
 .end

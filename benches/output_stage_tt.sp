@@ -7,6 +7,7 @@ Output stage transient at 8.5 Gb/s with both predrivers and pad ESD
 
 * SUPPLY AND BIAS
 vvcc vcc gnd {vcc}
+vzero zero gnd 0 $ gives ground a vector name for the headroom loop
 vsense_pre vcc vcc_pre 0
 vsense_tap vcc vcc_tap 0
 vsense_out vcc vcc_out 0
@@ -15,48 +16,48 @@ ibq_tap vcc ibq_tap 100u
 ibq_out vcc ibq_out 100u
 
 * PRBS7 AT THE MUX4 OUTPUT LEVEL
-* The first 64 bits from an all-ones seed start at 200 ps, with a 0.33 V swing below vcc and 45 ps ramps.
+* The first 64 bits from an all-ones seed start at 200 ps, with a 0.30 V swing below vcc and 45 ps ramps.
 * The tap stream is the same sequence one UI late.
 vtop_mp sp main_p {vcc}
 vdata_mp main_p gnd pwl(
-+ 0.0p 0 1001.0p 0 1046.0p -0.33 1706.9p -0.33 1751.9p 0 1824.6p 0 1869.6p -0.33
-+ 2412.8p -0.33 2457.8p 0 2648.1p 0 2693.1p -0.33 3118.7p -0.33 3163.7p 0 3236.3p 0
-+ 3281.3p -0.33 3354.0p -0.33 3399.0p 0 3471.6p 0 3516.6p -0.33 3824.6p -0.33 3869.6p 0
-+ 4295.1p 0 4340.1p -0.33 4530.4p -0.33 4575.4p 0 4648.1p 0 4693.1p -0.33 5001.0p -0.33
-+ 5046.0p 0 5118.7p 0 5163.7p -0.33 5236.3p -0.33 5281.3p 0 5471.6p 0 5516.6p -0.33
-+ 5706.9p -0.33 5751.9p 0 6059.9p 0 6104.9p -0.33 6177.5p -0.33 6222.5p 0 6295.1p 0
-+ 6340.1p -0.33 6412.8p -0.33 6457.8p 0 6530.4p 0 6575.4p -0.33 6765.7p -0.33 6810.7p 0
-+ 7354.0p 0 7399.0p -0.33 7471.6p -0.33 7516.6p 0 7589.3p 0 7634.3p -0.33)
++ 0.0p 0 1001.0p 0 1046.0p -0.30 1706.9p -0.30 1751.9p 0 1824.6p 0 1869.6p -0.30
++ 2412.8p -0.30 2457.8p 0 2648.1p 0 2693.1p -0.30 3118.7p -0.30 3163.7p 0 3236.3p 0
++ 3281.3p -0.30 3354.0p -0.30 3399.0p 0 3471.6p 0 3516.6p -0.30 3824.6p -0.30 3869.6p 0
++ 4295.1p 0 4340.1p -0.30 4530.4p -0.30 4575.4p 0 4648.1p 0 4693.1p -0.30 5001.0p -0.30
++ 5046.0p 0 5118.7p 0 5163.7p -0.30 5236.3p -0.30 5281.3p 0 5471.6p 0 5516.6p -0.30
++ 5706.9p -0.30 5751.9p 0 6059.9p 0 6104.9p -0.30 6177.5p -0.30 6222.5p 0 6295.1p 0
++ 6340.1p -0.30 6412.8p -0.30 6457.8p 0 6530.4p 0 6575.4p -0.30 6765.7p -0.30 6810.7p 0
++ 7354.0p 0 7399.0p -0.30 7471.6p -0.30 7516.6p 0 7589.3p 0 7634.3p -0.30)
 vtop_mn sn main_n {vcc}
 vdata_mn main_n gnd pwl(
-+ 0.0p -0.33 1001.0p -0.33 1046.0p 0 1706.9p 0 1751.9p -0.33 1824.6p -0.33 1869.6p 0
-+ 2412.8p 0 2457.8p -0.33 2648.1p -0.33 2693.1p 0 3118.7p 0 3163.7p -0.33 3236.3p -0.33
-+ 3281.3p 0 3354.0p 0 3399.0p -0.33 3471.6p -0.33 3516.6p 0 3824.6p 0 3869.6p -0.33
-+ 4295.1p -0.33 4340.1p 0 4530.4p 0 4575.4p -0.33 4648.1p -0.33 4693.1p 0 5001.0p 0
-+ 5046.0p -0.33 5118.7p -0.33 5163.7p 0 5236.3p 0 5281.3p -0.33 5471.6p -0.33 5516.6p 0
-+ 5706.9p 0 5751.9p -0.33 6059.9p -0.33 6104.9p 0 6177.5p 0 6222.5p -0.33 6295.1p -0.33
-+ 6340.1p 0 6412.8p 0 6457.8p -0.33 6530.4p -0.33 6575.4p 0 6765.7p 0 6810.7p -0.33
-+ 7354.0p -0.33 7399.0p 0 7471.6p 0 7516.6p -0.33 7589.3p -0.33 7634.3p 0)
++ 0.0p -0.30 1001.0p -0.30 1046.0p 0 1706.9p 0 1751.9p -0.30 1824.6p -0.30 1869.6p 0
++ 2412.8p 0 2457.8p -0.30 2648.1p -0.30 2693.1p 0 3118.7p 0 3163.7p -0.30 3236.3p -0.30
++ 3281.3p 0 3354.0p 0 3399.0p -0.30 3471.6p -0.30 3516.6p 0 3824.6p 0 3869.6p -0.30
++ 4295.1p -0.30 4340.1p 0 4530.4p 0 4575.4p -0.30 4648.1p -0.30 4693.1p 0 5001.0p 0
++ 5046.0p -0.30 5118.7p -0.30 5163.7p 0 5236.3p 0 5281.3p -0.30 5471.6p -0.30 5516.6p 0
++ 5706.9p 0 5751.9p -0.30 6059.9p -0.30 6104.9p 0 6177.5p 0 6222.5p -0.30 6295.1p -0.30
++ 6340.1p 0 6412.8p 0 6457.8p -0.30 6530.4p -0.30 6575.4p 0 6765.7p 0 6810.7p -0.30
++ 7354.0p -0.30 7399.0p 0 7471.6p 0 7516.6p -0.30 7589.3p -0.30 7634.3p 0)
 vtop_tp stp tap_p {vcc}
 vdata_tp tap_p gnd pwl(
-+ 0.0p 0 1118.7p 0 1163.7p -0.33 1824.6p -0.33 1869.6p 0 1942.2p 0 1987.2p -0.33
-+ 2530.4p -0.33 2575.4p 0 2765.7p 0 2810.7p -0.33 3236.3p -0.33 3281.3p 0 3354.0p 0
-+ 3399.0p -0.33 3471.6p -0.33 3516.6p 0 3589.3p 0 3634.3p -0.33 3942.2p -0.33 3987.2p 0
-+ 4412.8p 0 4457.8p -0.33 4648.1p -0.33 4693.1p 0 4765.7p 0 4810.7p -0.33 5118.7p -0.33
-+ 5163.7p 0 5236.3p 0 5281.3p -0.33 5354.0p -0.33 5399.0p 0 5589.3p 0 5634.3p -0.33
-+ 5824.6p -0.33 5869.6p 0 6177.5p 0 6222.5p -0.33 6295.1p -0.33 6340.1p 0 6412.8p 0
-+ 6457.8p -0.33 6530.4p -0.33 6575.4p 0 6648.1p 0 6693.1p -0.33 6883.4p -0.33 6928.4p 0
-+ 7471.6p 0 7516.6p -0.33 7589.3p -0.33 7634.3p 0)
++ 0.0p 0 1118.7p 0 1163.7p -0.30 1824.6p -0.30 1869.6p 0 1942.2p 0 1987.2p -0.30
++ 2530.4p -0.30 2575.4p 0 2765.7p 0 2810.7p -0.30 3236.3p -0.30 3281.3p 0 3354.0p 0
++ 3399.0p -0.30 3471.6p -0.30 3516.6p 0 3589.3p 0 3634.3p -0.30 3942.2p -0.30 3987.2p 0
++ 4412.8p 0 4457.8p -0.30 4648.1p -0.30 4693.1p 0 4765.7p 0 4810.7p -0.30 5118.7p -0.30
++ 5163.7p 0 5236.3p 0 5281.3p -0.30 5354.0p -0.30 5399.0p 0 5589.3p 0 5634.3p -0.30
++ 5824.6p -0.30 5869.6p 0 6177.5p 0 6222.5p -0.30 6295.1p -0.30 6340.1p 0 6412.8p 0
++ 6457.8p -0.30 6530.4p -0.30 6575.4p 0 6648.1p 0 6693.1p -0.30 6883.4p -0.30 6928.4p 0
++ 7471.6p 0 7516.6p -0.30 7589.3p -0.30 7634.3p 0)
 vtop_tn stn tap_n {vcc}
 vdata_tn tap_n gnd pwl(
-+ 0.0p -0.33 1118.7p -0.33 1163.7p 0 1824.6p 0 1869.6p -0.33 1942.2p -0.33 1987.2p 0
-+ 2530.4p 0 2575.4p -0.33 2765.7p -0.33 2810.7p 0 3236.3p 0 3281.3p -0.33 3354.0p -0.33
-+ 3399.0p 0 3471.6p 0 3516.6p -0.33 3589.3p -0.33 3634.3p 0 3942.2p 0 3987.2p -0.33
-+ 4412.8p -0.33 4457.8p 0 4648.1p 0 4693.1p -0.33 4765.7p -0.33 4810.7p 0 5118.7p 0
-+ 5163.7p -0.33 5236.3p -0.33 5281.3p 0 5354.0p 0 5399.0p -0.33 5589.3p -0.33 5634.3p 0
-+ 5824.6p 0 5869.6p -0.33 6177.5p -0.33 6222.5p 0 6295.1p 0 6340.1p -0.33 6412.8p -0.33
-+ 6457.8p 0 6530.4p 0 6575.4p -0.33 6648.1p -0.33 6693.1p 0 6883.4p 0 6928.4p -0.33
-+ 7471.6p -0.33 7516.6p 0 7589.3p 0 7634.3p -0.33)
++ 0.0p -0.30 1118.7p -0.30 1163.7p 0 1824.6p 0 1869.6p -0.30 1942.2p -0.30 1987.2p 0
++ 2530.4p 0 2575.4p -0.30 2765.7p -0.30 2810.7p 0 3236.3p 0 3281.3p -0.30 3354.0p -0.30
++ 3399.0p 0 3471.6p 0 3516.6p -0.30 3589.3p -0.30 3634.3p 0 3942.2p 0 3987.2p -0.30
++ 4412.8p -0.30 4457.8p 0 4648.1p 0 4693.1p -0.30 4765.7p -0.30 4810.7p 0 5118.7p 0
++ 5163.7p -0.30 5236.3p -0.30 5281.3p 0 5354.0p 0 5399.0p -0.30 5589.3p -0.30 5634.3p 0
++ 5824.6p 0 5869.6p -0.30 6177.5p -0.30 6222.5p 0 6295.1p 0 6340.1p -0.30 6412.8p -0.30
++ 6457.8p 0 6530.4p 0 6575.4p -0.30 6648.1p -0.30 6693.1p 0 6883.4p 0 6928.4p -0.30
++ 7471.6p -0.30 7516.6p 0 7589.3p 0 7634.3p -0.30)
 rsp sp inp 50
 rsn sn inn 50
 rstp stp intp 50
@@ -92,6 +93,21 @@ xesd_mean esd_mean vcc gnd pad_esd
 .control
 set num_threads=1
 
+* DEVICES FOR THE HEADROOM CHECK
+* Collector, base and emitter of every npn13G2 in both predrivers and the output stage, then the cascodes.
+set hbts = ( ibq_pre ibq_pre xpre.eref xpre.a inp xpre.e1 xpre.b inn xpre.e2 xpre.cs1 ibq_pre xpre.es1
++ xpre.cs2 ibq_pre xpre.es2 xpre.c xpre.a xpre.t2 xpre.d xpre.b xpre.t2 xpre.t2 ibq_pre xpre.es3 vcc_pre
++ xpre.d mp vcc_pre xpre.c mn xpre.cs5 ibq_pre xpre.es5 xpre.cs6 ibq_pre xpre.es6 ibq_tap ibq_tap xtap.eref
++ xtap.a intp xtap.e1 xtap.b intn xtap.e2 xtap.cs1 ibq_tap xtap.es1 xtap.cs2 ibq_tap xtap.es2 xtap.c xtap.a
++ xtap.t2 xtap.d xtap.b xtap.t2 xtap.t2 ibq_tap xtap.es3 vcc_tap xtap.d tp vcc_tap xtap.c tn xtap.cs5 ibq_tap
++ xtap.es5 xtap.cs6 ibq_tap xtap.es6 xout.xp mp tmain xout.xp mp tmain xout.xn mn tmain xout.xn mn tmain
++ xout.xn tp ttap xout.xp tn ttap ibq_out ibq_out xout.eref xout.y ibq_out xout.eb )
+set cascodes = ( outp xout.vcb xout.xp outn xout.vcb xout.xn )
+if $#hbts ne 96 or $#cascodes ne 6
+  echo "output_stage_tt FAIL: device lists have the wrong length"
+  quit 1
+end
+
 * PAD CAPACITANCE
 * outp sits at its high level here, because the stream starts with ones.
 ac lin 1 4.25e9 4.25e9
@@ -102,11 +118,12 @@ let esd_mean_ff = real(imag(-i(vesd_mean)) / omega) * 1e15
 let stage_ff = node_ff - esd_high_ff
 echo "RESULT pad_node_cap_ff=$&node_ff output_stage_pad_cap_ff=$&stage_ff pad_esd_high_ff=$&esd_high_ff pad_esd_mean_ff=$&esd_mean_ff"
 
-* Run 0 puts all 13 mA in the main pair. Run 1 moves 11 of the 27 slices to the tap pair.
+* Run 0 puts all 13 mA in the main pair. Run 1 moves 7 of the 27 slices to the tap pair, as the
+* largest tap code does.
 foreach run 0 1
   if $run = 1
-    alterparam imain=7.7037m
-    alterparam itap=5.2963m
+    alterparam imain=9.6296m
+    alterparam itap=3.3704m
     reset
   end
   tran 1p 7.8n
@@ -164,6 +181,60 @@ foreach run 0 1
   echo "RESULT run=$run vce_cascode_min_v=$&vce_cas_min vce_cascode_max_v=$&vce_cas_max"
   echo "RESULT run=$run vce_main_min_v=$&vce_main_min vce_main_max_v=$&vce_main_max vce_tap_min_v=$&vce_tap_min vce_tap_max_v=$&vce_tap_max"
   echo "RESULT run=$run predriver_ma=$&ipre_ma tap_predriver_ma=$&itap_ma output_stage_ma=$&iout_ma"
+
+* NPN HEADROOM
+* A device counts as conducting while its Vbe is 0.75 V or more, as in the lane's operating-point report.
+  let settled = (time gt 0.9n) * (time lt 7.7n)
+  let vcemin = 9
+  let vcemax = 0
+  let vbemax = 0
+  let device = 0
+  while device < 32
+    let ic = 3 * device + 1
+    let ib = ic + 1
+    let ie = ic + 2
+    set nc = $hbts[$&ic]
+    set nb = $hbts[$&ib]
+    set ne = $hbts[$&ie]
+    let vce = v($nc) - v($ne)
+    let vbe = v($nb) - v($ne)
+    let on = settled * (vbe ge 0.75)
+    let low = vecmin(vce + 9 * (1 - on))
+    let high = vecmax(vce * on)
+    let peak = vecmax(vbe * settled)
+    if low < vcemin
+      let vcemin = low
+      set lowdevice = "$nc $nb $ne"
+    end
+    if high > vcemax
+      let vcemax = high
+      set highdevice = "$nc $nb $ne"
+    end
+    if peak > vbemax
+      let vbemax = peak
+      set vbedevice = "$nc $nb $ne"
+    end
+    let device = device + 1
+  end
+  let vcevmax = 0
+  let device = 0
+  while device < 2
+    let ic = 3 * device + 1
+    let ie = ic + 2
+    set nc = $cascodes[$&ic]
+    set ne = $cascodes[$&ie]
+    let high = vecmax((v($nc) - v($ne)) * settled)
+    if high > vcevmax
+      let vcevmax = high
+    end
+    let device = device + 1
+  end
+  echo "RESULT run=$run npn_vce_min_v=$&vcemin npn_vce_max_v=$&vcemax npn_vbe_max_v=$&vbemax npnv_vce_max_v=$&vcevmax"
+  echo "RESULT run=$run lowest_vce_at $lowdevice highest_vce_at $highdevice highest_vbe_at $vbedevice"
+  if tmain_min < 0.3 | vcemin < 0.4 | vcemax > 1.6 | vbemax > 0.96 | vcevmax > 2.2
+    echo "output_stage_tt FAIL: headroom rule missed in run $run"
+    quit 1
+  end
 
   let top = out_hi - out_lo
   let bottom = out_lo - out_hi

@@ -11,8 +11,8 @@ ibq_tap vcc ibq_tap 100u
 ibq_out vcc ibq_out 100u
 
 * SOURCE AT THE MUX4 OUTPUT LEVEL
-vsp sp gnd dc {vcc-0.165} ac 0.5
-vsn sn gnd dc {vcc-0.165} ac -0.5
+vsp sp gnd dc {vcc-0.15} ac 0.5
+vsn sn gnd dc {vcc-0.15} ac -0.5
 rsp sp inp 50
 rsn sn inn 50
 

@@ -6,33 +6,34 @@ Predriver transient at 8.5 Gb/s into the output stage
 
 * SUPPLY AND BIAS
 vvcc vcc gnd {vcc}
+vzero zero gnd 0 $ gives ground a vector name for the headroom loop
 vsense vcc vcc_pre 0
 ibq_pre vcc ibq_pre 100u
 ibq_tap vcc ibq_tap 100u
 ibq_out vcc ibq_out 100u
 
 * PRBS7 AT THE MUX4 OUTPUT LEVEL
-* The first 64 bits from an all-ones seed start at 200 ps, with a 0.33 V swing below vcc and 45 ps ramps.
+* The first 64 bits from an all-ones seed start at 200 ps, with a 0.30 V swing below vcc and 45 ps ramps.
 vtopp sp source_p {vcc}
 vdatap source_p gnd pwl(
-+ 0.0p 0 1001.0p 0 1046.0p -0.33 1706.9p -0.33 1751.9p 0 1824.6p 0 1869.6p -0.33 
-+ 2412.8p -0.33 2457.8p 0 2648.1p 0 2693.1p -0.33 3118.7p -0.33 3163.7p 0 3236.3p 0 
-+ 3281.3p -0.33 3354.0p -0.33 3399.0p 0 3471.6p 0 3516.6p -0.33 3824.6p -0.33 3869.6p 0 
-+ 4295.1p 0 4340.1p -0.33 4530.4p -0.33 4575.4p 0 4648.1p 0 4693.1p -0.33 5001.0p -0.33 
-+ 5046.0p 0 5118.7p 0 5163.7p -0.33 5236.3p -0.33 5281.3p 0 5471.6p 0 5516.6p -0.33 
-+ 5706.9p -0.33 5751.9p 0 6059.9p 0 6104.9p -0.33 6177.5p -0.33 6222.5p 0 6295.1p 0 
-+ 6340.1p -0.33 6412.8p -0.33 6457.8p 0 6530.4p 0 6575.4p -0.33 6765.7p -0.33 6810.7p 0 
-+ 7354.0p 0 7399.0p -0.33 7471.6p -0.33 7516.6p 0 7589.3p 0 7634.3p -0.33 )
++ 0.0p 0 1001.0p 0 1046.0p -0.30 1706.9p -0.30 1751.9p 0 1824.6p 0 1869.6p -0.30 
++ 2412.8p -0.30 2457.8p 0 2648.1p 0 2693.1p -0.30 3118.7p -0.30 3163.7p 0 3236.3p 0 
++ 3281.3p -0.30 3354.0p -0.30 3399.0p 0 3471.6p 0 3516.6p -0.30 3824.6p -0.30 3869.6p 0 
++ 4295.1p 0 4340.1p -0.30 4530.4p -0.30 4575.4p 0 4648.1p 0 4693.1p -0.30 5001.0p -0.30 
++ 5046.0p 0 5118.7p 0 5163.7p -0.30 5236.3p -0.30 5281.3p 0 5471.6p 0 5516.6p -0.30 
++ 5706.9p -0.30 5751.9p 0 6059.9p 0 6104.9p -0.30 6177.5p -0.30 6222.5p 0 6295.1p 0 
++ 6340.1p -0.30 6412.8p -0.30 6457.8p 0 6530.4p 0 6575.4p -0.30 6765.7p -0.30 6810.7p 0 
++ 7354.0p 0 7399.0p -0.30 7471.6p -0.30 7516.6p 0 7589.3p 0 7634.3p -0.30 )
 vtopn sn source_n {vcc}
 vdatan source_n gnd pwl(
-+ 0.0p -0.33 1001.0p -0.33 1046.0p 0 1706.9p 0 1751.9p -0.33 1824.6p -0.33 1869.6p 0 
-+ 2412.8p 0 2457.8p -0.33 2648.1p -0.33 2693.1p 0 3118.7p 0 3163.7p -0.33 3236.3p -0.33 
-+ 3281.3p 0 3354.0p 0 3399.0p -0.33 3471.6p -0.33 3516.6p 0 3824.6p 0 3869.6p -0.33 
-+ 4295.1p -0.33 4340.1p 0 4530.4p 0 4575.4p -0.33 4648.1p -0.33 4693.1p 0 5001.0p 0 
-+ 5046.0p -0.33 5118.7p -0.33 5163.7p 0 5236.3p 0 5281.3p -0.33 5471.6p -0.33 5516.6p 0 
-+ 5706.9p 0 5751.9p -0.33 6059.9p -0.33 6104.9p 0 6177.5p 0 6222.5p -0.33 6295.1p -0.33 
-+ 6340.1p 0 6412.8p 0 6457.8p -0.33 6530.4p -0.33 6575.4p 0 6765.7p 0 6810.7p -0.33 
-+ 7354.0p -0.33 7399.0p 0 7471.6p 0 7516.6p -0.33 7589.3p -0.33 7634.3p 0 )
++ 0.0p -0.30 1001.0p -0.30 1046.0p 0 1706.9p 0 1751.9p -0.30 1824.6p -0.30 1869.6p 0 
++ 2412.8p 0 2457.8p -0.30 2648.1p -0.30 2693.1p 0 3118.7p 0 3163.7p -0.30 3236.3p -0.30 
++ 3281.3p 0 3354.0p 0 3399.0p -0.30 3471.6p -0.30 3516.6p 0 3824.6p 0 3869.6p -0.30 
++ 4295.1p -0.30 4340.1p 0 4530.4p 0 4575.4p -0.30 4648.1p -0.30 4693.1p 0 5001.0p 0 
++ 5046.0p -0.30 5118.7p -0.30 5163.7p 0 5236.3p 0 5281.3p -0.30 5471.6p -0.30 5516.6p 0 
++ 5706.9p 0 5751.9p -0.30 6059.9p -0.30 6104.9p 0 6177.5p 0 6222.5p -0.30 6295.1p -0.30 
++ 6340.1p 0 6412.8p 0 6457.8p -0.30 6530.4p -0.30 6575.4p 0 6765.7p 0 6810.7p -0.30 
++ 7354.0p -0.30 7399.0p 0 7471.6p 0 7516.6p -0.30 7589.3p -0.30 7634.3p 0 )
 rsp sp inp 50
 rsn sn inn 50
 
@@ -54,6 +55,21 @@ xesdn outn vcc gnd pad_esd
 
 .control
 set num_threads=1
+
+* DEVICES FOR THE HEADROOM CHECK
+* Collector, base and emitter of every npn13G2 in both predrivers and the output stage, then the cascodes.
+set hbts = ( ibq_pre ibq_pre xpre.eref xpre.a inp xpre.e1 xpre.b inn xpre.e2 xpre.cs1 ibq_pre xpre.es1
++ xpre.cs2 ibq_pre xpre.es2 xpre.c xpre.a xpre.t2 xpre.d xpre.b xpre.t2 xpre.t2 ibq_pre xpre.es3 vcc_pre
++ xpre.d mp vcc_pre xpre.c mn xpre.cs5 ibq_pre xpre.es5 xpre.cs6 ibq_pre xpre.es6 ibq_tap ibq_tap xtap.eref
++ xtap.a vcc xtap.e1 xtap.b vcc xtap.e2 xtap.cs1 ibq_tap xtap.es1 xtap.cs2 ibq_tap xtap.es2 xtap.c xtap.a
++ xtap.t2 xtap.d xtap.b xtap.t2 xtap.t2 ibq_tap xtap.es3 vcc xtap.d tp vcc xtap.c tn xtap.cs5 ibq_tap xtap.es5
++ xtap.cs6 ibq_tap xtap.es6 xout.xp mp tmain xout.xp mp tmain xout.xn mn tmain xout.xn mn tmain xout.xn tp
++ ttap xout.xp tn ttap ibq_out ibq_out xout.eref xout.y ibq_out xout.eb )
+set cascodes = ( outp xout.vcb xout.xp outn xout.vcb xout.xn )
+if $#hbts ne 96 or $#cascodes ne 6
+  echo "predriver_tt FAIL: device lists have the wrong length"
+  quit 1
+end
 tran 1p 7.8n
 
 * LEVELS AND SWING, AFTER THE FIRST TRANSITION
@@ -88,6 +104,60 @@ echo "RESULT mp_high_v=$&hi_p mp_low_v=$&lo_p mn_high_v=$&hi_n mn_low_v=$&lo_n"
 echo "RESULT swing_mp_v=$&swing_p swing_mn_v=$&swing_n"
 echo "RESULT tmain_min_v=$&tail_min vce_input_min_v=$&vce_in_min vce_tia_min_v=$&vce_tia_min"
 echo "RESULT predriver_supply_ma=$&supply_ma"
+
+* NPN HEADROOM
+* A device counts as conducting while its Vbe is 0.75 V or more, as in the lane's operating-point report.
+let settled = (time gt 0.9n) * (time lt 7.7n)
+let vcemin = 9
+let vcemax = 0
+let vbemax = 0
+let device = 0
+while device < 32
+  let ic = 3 * device + 1
+  let ib = ic + 1
+  let ie = ic + 2
+  set nc = $hbts[$&ic]
+  set nb = $hbts[$&ib]
+  set ne = $hbts[$&ie]
+  let vce = v($nc) - v($ne)
+  let vbe = v($nb) - v($ne)
+  let on = settled * (vbe ge 0.75)
+  let low = vecmin(vce + 9 * (1 - on))
+  let high = vecmax(vce * on)
+  let peak = vecmax(vbe * settled)
+  if low < vcemin
+    let vcemin = low
+    set lowdevice = "$nc $nb $ne"
+  end
+  if high > vcemax
+    let vcemax = high
+    set highdevice = "$nc $nb $ne"
+  end
+  if peak > vbemax
+    let vbemax = peak
+    set vbedevice = "$nc $nb $ne"
+  end
+  let device = device + 1
+end
+let vcevmax = 0
+let device = 0
+while device < 2
+  let ic = 3 * device + 1
+  let ie = ic + 2
+  set nc = $cascodes[$&ic]
+  set ne = $cascodes[$&ie]
+  let high = vecmax((v($nc) - v($ne)) * settled)
+  if high > vcevmax
+    let vcevmax = high
+  end
+  let device = device + 1
+end
+echo "RESULT npn_vce_min_v=$&vcemin npn_vce_max_v=$&vcemax npn_vbe_max_v=$&vbemax npnv_vce_max_v=$&vcevmax"
+echo "RESULT lowest_vce_at $lowdevice highest_vce_at $highdevice highest_vbe_at $vbedevice"
+if tail_min < 0.3 | vcemin < 0.4 | vcemax > 1.6 | vbemax > 0.96 | vcevmax > 2.2
+  echo "predriver_tt FAIL: headroom rule missed"
+  quit 1
+end
 
 * 20-80 % EDGES OF THE DIFFERENTIAL OUTPUT
 let vd = v(mp) - v(mn)

@@ -112,7 +112,7 @@ xlvl2 l2 op2 on2 ibn2 vcc vdl gnd lvl_cml
 iibn3 vdb ibn3 100u
 xlvl3 l3 op3 on3 ibn3 vcc vdl gnd lvl_cml
 
-.tran 1p {r0+3*t265+ph1g+0.5n}
+.tran 1p {r0+3*t265+ph1g+0.5n} 0 5p
 
 .control
 set num_threads=1

@@ -7,8 +7,8 @@ Cwire_ibn ibn gnd 5f $ estimated wire, 50 um
 * MASTER, OPEN WHILE CLOCK IS LOW
 * The clock pins take I, so the lane is sampled on the rising edge of I. That edge is a quarter period after
 * the falling edge of Q where mux4 samples, so the delayed lane changes well clear of the tap mux4 masters.
-xrmp vcc mp gnd rppd w=1u l=1.83u b=0 $ 0.27 V at 0.5 mA
-xrmn vcc mn gnd rppd w=1u l=1.83u b=0 $ matched load
+xrmp vcc mp gnd rppd w=1u l=1.66u b=0 $ 0.25 V at 0.5 mA, as the mux4 latches
+xrmn vcc mn gnd rppd w=1u l=1.66u b=0 $ matched load
 xqmd1 mn dp m_d gnd npn13G2 Nx=1 $ Nx=1 at 0.5 mA, fT above 200 GHz
 xqmd2 mp dn m_d gnd npn13G2 Nx=1 $ matched pair
 xqmh1 mn mp m_h gnd npn13G2 Nx=1 $ hold pair sized as data pair
@@ -20,8 +20,8 @@ Cwire_mp mp gnd 3f $ estimated wire, 30 um
 Cwire_mn mn gnd 3f $ estimated wire, 30 um
 
 * SLAVE, OPEN WHILE CLOCK IS HIGH
-xrsp vcc qp gnd rppd w=1u l=1.83u b=0 $ as in master
-xrsn vcc qn gnd rppd w=1u l=1.83u b=0 $ as in master
+xrsp vcc qp gnd rppd w=1u l=1.66u b=0 $ as in master
+xrsn vcc qn gnd rppd w=1u l=1.66u b=0 $ as in master
 xqsd1 qn mp s_d gnd npn13G2 Nx=1 $ as in master
 xqsd2 qp mn s_d gnd npn13G2 Nx=1 $ matched pair
 xqsh1 qn qp s_h gnd npn13G2 Nx=1 $ hold pair sized as data pair

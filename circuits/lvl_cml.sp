@@ -36,17 +36,19 @@ xck1 e1 at_pre cap_cmim w=3.5u l=3.5u $ about 18 fF, near Cgd of the pair device
 xck2 e2 ac_pre cap_cmim w=3.5u l=3.5u $ about 18 fF, near Cgd of the pair device
 
 * CASCODES AND LOADS
-xq1 on vb e1 gnd npn13G2 Nx=1 $ 1.1 mA on one emitter, smallest collector capacitance
-xq2 op vb e2 gnd npn13G2 Nx=1 $ 1.1 mA on one emitter, smallest collector capacitance
+* The cascodes are npn13G2v because the off side sits at vcc less an emitter near 1.0 V, which is
+* 1.64 V at fast_cold and beyond the 1.6 V range of npn13G2.
+xq1 on vb e1 gnd npn13G2v Nx=2 $ 0.55 mA per Nx, well inside the 1.25 mA per Nx of the model card
+xq2 op vb e2 gnd npn13G2v Nx=2 $ matches xq1
 xrl1 vcc on gnd rppd w=2u l=2.19u b=0 $ 318 ohm, 0.35 V at 1.1 mA
 xrl2 vcc op gnd rppd w=2u l=2.19u b=0 $ 318 ohm, 0.35 V at 1.1 mA
 
 * CASCODE BASE
-* The diode in the lower leg makes vb follow Vbe with a gain of 0.44 and vcc with 0.56. This keeps the
-* off emitter between 0.85 and 1.02 V over the corners.
-xrb1 vcc vb gnd rppd w=0.5u l=24.7u b=0 $ 12.7 kohm, 60 uA
-xrb2 vb vd gnd rppd w=0.5u l=31.6u b=0 $ 16.2 kohm, vb 1.73 V at tt
-xqd vd vd gnd gnd npn13G2 Nx=1 $ same device as the cascodes so vb tracks their Vbe
+* The diode in the lower leg makes vb follow Vbe with a gain near one half, so the off emitter moves
+* little with temperature and stays below 1.1 V at fast_cold.
+xrb1 vcc vb gnd rppd w=0.5u l=27.2u b=0 $ 14.0 kohm, 60 uA
+xrb2 vb vd gnd rppd w=0.5u l=29.4u b=0 $ 15.1 kohm, vb 1.66 V at tt
+xqd vd vd gnd gnd npn13G2v Nx=1 $ same device as the cascodes so vb tracks their Vbe
 xcb vb gnd cap_cmim w=20u l=20u $ about 0.6 pF, holds vb against the base current steps
 
 * WIRE

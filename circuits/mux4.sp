@@ -130,43 +130,49 @@ Cwire_h3p h3p gnd 4f $ estimated wire, 40 um
 Cwire_h3n h3n gnd 4f $ estimated wire, 40 um
 
 * FIRST 2:1 BY I
-* Loads of the first-stage muxes hang 0.08 V below vcc and swing 0.22 V. This shares the Vce headroom at 85 C
+* A resistor between the two emitter nodes of each 2:1 keeps the pair that is not selected
+* conducting a few percent of the tail. Without it that emitter floats, is pumped up by its own
+* data and leaves a device with a high Vbe and a Vce near 0.37 V on the shared load.
+* Loads of the first-stage muxes hang 0.06 V below vcc and swing 0.18 V. This shares the Vce headroom at 85 C
 * between these pairs and the output pairs.
-xras vcc a_top gnd rppd w=2u l=0.5u b=0 $ drops the high level by 0.08 V at 0.8 mA
-xrap a_top ap gnd rppd w=1u l=0.8u b=0 $ 0.22 V at 0.8 mA
-xran a_top an gnd rppd w=1u l=0.8u b=0 $ matched load
-xqaa1 an s1p a_a gnd npn13G2 Nx=1 $ Nx=1 at 0.8 mA, fT near 290 GHz
-xqaa2 ap s1n a_a gnd npn13G2 Nx=1 $ matched pair
-xqab1 an h2p a_b gnd npn13G2 Nx=1 $ sized as a pair
-xqab2 ap h2n a_b gnd npn13G2 Nx=1 $ matched pair
-xqas1 a_a cip a_t gnd npn13G2 Nx=1 $ carries the full tail
-xqas2 a_b cin a_t gnd npn13G2 Nx=1 $ matched pair
+xras vcc a_top gnd rppd w=2u l=0.31u b=0 $ drops the high level by 0.06 V at 0.8 mA
+xrap a_top ap gnd rppd w=1u l=0.62u b=0 $ 0.18 V at 0.8 mA
+xran a_top an gnd rppd w=1u l=0.62u b=0 $ matched load
+xqaa1 an s1p a_a gnd npn13G2 Nx=2 $ 0.4 mA per Nx keeps Vbe below 0.96 V at slow_cold
+xqaa2 ap s1n a_a gnd npn13G2 Nx=2 $ matched pair
+xqab1 an h2p a_b gnd npn13G2 Nx=2 $ sized as a pair
+xqab2 ap h2n a_b gnd npn13G2 Nx=2 $ matched pair
+xqas1 a_a cip a_t gnd npn13G2 Nx=2 $ carries the full tail
+xqas2 a_b cin a_t gnd npn13G2 Nx=2 $ matched pair
+xrak a_a a_b gnd rppd w=0.5u l=9u b=0 $ 4.8 kohm, about 20 uA in the pair that is not selected
 xma a_t ibn gnd gnd sg13_lv_nmos w=64u l=1u ng=16 as=13.36p ad=12.16p ps=78.68u pd=70.08u $ 16 fingers of 50 uA
 Cwire_ap ap gnd 3f $ estimated wire, 30 um
 Cwire_an an gnd 3f $ estimated wire, 30 um
 
-xrbs vcc b_top gnd rppd w=2u l=0.5u b=0 $ drops the high level by 0.08 V at 0.8 mA
-xrbp b_top bp gnd rppd w=1u l=0.8u b=0 $ 0.22 V at 0.8 mA
-xrbn b_top bn gnd rppd w=1u l=0.8u b=0 $ matched load
-xqba1 bn s0p b_a gnd npn13G2 Nx=1 $ Nx=1 at 0.8 mA, fT near 290 GHz
-xqba2 bp s0n b_a gnd npn13G2 Nx=1 $ matched pair
-xqbb1 bn h3p b_b gnd npn13G2 Nx=1 $ sized as a pair
-xqbb2 bp h3n b_b gnd npn13G2 Nx=1 $ matched pair
-xqbs1 b_a cip b_t gnd npn13G2 Nx=1 $ carries the full tail
-xqbs2 b_b cin b_t gnd npn13G2 Nx=1 $ matched pair
+xrbs vcc b_top gnd rppd w=2u l=0.31u b=0 $ drops the high level by 0.06 V at 0.8 mA
+xrbp b_top bp gnd rppd w=1u l=0.62u b=0 $ 0.18 V at 0.8 mA
+xrbn b_top bn gnd rppd w=1u l=0.62u b=0 $ matched load
+xqba1 bn s0p b_a gnd npn13G2 Nx=2 $ as in the a branch
+xqba2 bp s0n b_a gnd npn13G2 Nx=2 $ matched pair
+xqbb1 bn h3p b_b gnd npn13G2 Nx=2 $ sized as a pair
+xqbb2 bp h3n b_b gnd npn13G2 Nx=2 $ matched pair
+xqbs1 b_a cip b_t gnd npn13G2 Nx=2 $ carries the full tail
+xqbs2 b_b cin b_t gnd npn13G2 Nx=2 $ matched pair
+xrbk b_a b_b gnd rppd w=0.5u l=9u b=0 $ as xrak
 xmb b_t ibn gnd gnd sg13_lv_nmos w=64u l=1u ng=16 as=13.36p ad=12.16p ps=78.68u pd=70.08u $ 16 fingers of 50 uA
 Cwire_bp bp gnd 3f $ estimated wire, 30 um
 Cwire_bn bn gnd 3f $ estimated wire, 30 um
 
 * OUTPUT 2:1 BY Q
-xrop vcc op gnd rppd w=2u l=1.1u b=0 $ 0.35 V at 2.0 mA
-xron vcc on gnd rppd w=2u l=1.1u b=0 $ matched load
-xqoa1 on ap o_a gnd npn13G2 Nx=2 $ Nx=2 at 2 mA, fT near 300 GHz
-xqoa2 op an o_a gnd npn13G2 Nx=2 $ matched pair
-xqob1 on bp o_b gnd npn13G2 Nx=2 $ sized as a pair
-xqob2 op bn o_b gnd npn13G2 Nx=2 $ matched pair
-xqos1 o_a cqp o_t gnd npn13G2 Nx=2 $ carries the full tail
-xqos2 o_b cqn o_t gnd npn13G2 Nx=2 $ matched pair
+xrop vcc op gnd rppd w=2u l=0.88u b=0 $ 0.30 V at 2.0 mA, enough to steer the predriver input pair
+xron vcc on gnd rppd w=2u l=0.88u b=0 $ matched load
+xqoa1 on ap o_a gnd npn13G2 Nx=4 $ 0.5 mA per Nx keeps Vbe below 0.96 V at slow_cold
+xqoa2 op an o_a gnd npn13G2 Nx=4 $ matched pair
+xqob1 on bp o_b gnd npn13G2 Nx=4 $ sized as a pair
+xqob2 op bn o_b gnd npn13G2 Nx=4 $ matched pair
+xqos1 o_a cqp o_t gnd npn13G2 Nx=4 $ carries the full tail
+xqos2 o_b cqn o_t gnd npn13G2 Nx=4 $ matched pair
+xrok o_a o_b gnd rppd w=1u l=3.6u b=0 $ 1 kohm, about 100 uA in the pair that is not selected
 xmo o_t ibn gnd gnd sg13_lv_nmos w=160u l=1u ng=40 as=31.6p ad=30.4p ps=183.8u pd=175.2u $ 40 fingers of 50 uA
 Cwire_op op gnd 2f $ estimated wire, 20 um
 Cwire_on on gnd 2f $ estimated wire, 20 um

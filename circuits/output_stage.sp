@@ -2,9 +2,13 @@
 
 * MAIN AND TAP SWITCH PAIRS
 * A high mp pulls outp down. tp pulls outn down, so the tap subtracts.
-xqmp xp mp tmain gnd npn13G2 Nx=10               $ Nx=10: 13 mA at 1.3 mA/Nx, near peak fT with a low Vbe for tail headroom
-xqmn xn mn tmain gnd npn13G2 Nx=10               $ matches xqmp
-xqtp xn tp ttap gnd npn13G2 Nx=5                 $ Nx=5: 6.7 mA at 1.3 mA/Nx, same density as the main pair
+* Each main switch is two Nx=10 devices, the largest the model card takes. At 1.3 mA/Nx a single one
+* reached a Vbe of 0.977 V at slow_cold.
+xqmp1 xp mp tmain gnd npn13G2 Nx=10              $ 13 mA over both halves at 0.65 mA/Nx
+xqmp2 xp mp tmain gnd npn13G2 Nx=10              $ second half of the switch
+xqmn1 xn mn tmain gnd npn13G2 Nx=10              $ matches xqmp1
+xqmn2 xn mn tmain gnd npn13G2 Nx=10              $ matches xqmp2
+xqtp xn tp ttap gnd npn13G2 Nx=5                 $ Nx=5: 3.4 mA at tap code 7, 0.67 mA/Nx as in the main pair
 xqtn xp tn ttap gnd npn13G2 Nx=5                 $ matches xqtp
 
 * CASCODES
@@ -22,7 +26,7 @@ xqref ibq ibq eref gnd npn13G2 Nx=1              $ Nx=1: 100 uA reference
 xrref eref gnd gnd rppd w=1u l=9.4u b=0          $ 2.5 kohm, 0.25 V drop
 xqb y ibq eb gnd npn13G2 Nx=1                    $ Nx=1: 200 uA level current
 xrb eb gnd gnd rppd w=1u l=4.2u b=0              $ 1.15 kohm: twice the reference current
-xrlev vcc vcb gnd rppd w=1u l=5.5u b=0           $ 1.5 kohm: vcb sits 0.3 V below vcc
+xrlev vcc vcb gnd rppd w=1u l=4.54u b=0          $ 1.25 kohm: vcb sits 0.25 V below vcc, which leaves the switches 0.4 V at slow_hot
 xrdrop vcb y gnd rppd w=1u l=19u b=0             $ 5 kohm: holds xqb's collector near 1.2 V so its Vce stays below 1.6 V
 xcvcb vcb gnd cap_cmim w=26u l=26u               $ 1 pF: holds vcb through the cascode base current steps
 

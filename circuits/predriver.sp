@@ -8,18 +8,20 @@ xcbias ibq gnd cap_cmim w=26u l=26u               $ 1 pF: holds the 2.8 kohm bia
 * INPUT STAGE, CAPACITIVE DEGENERATION
 xq1 a inp e1 gnd npn13G2 Nx=2                    $ Nx=2: 2 mA fully steered at 1 mA/Nx keeps Vbe under 1 V at slow_cold
 xq2 b inn e2 gnd npn13G2 Nx=2                    $ matches xq1
-xrl1 vcc a gnd rppd w=2u l=2.05u b=0             $ 300 ohm: the most that keeps xq1 above 0.4 V Vce when fully steered
-xrl2 vcc b gnd rppd w=2u l=2.05u b=0             $ matches xrl1
+xrl1 vcc a gnd rppd w=2u l=1.42u b=0             $ 220 ohm: keeps xq1 above 0.4 V Vce when fully steered, with rppd at +10 % and a fast HBT hot
+xrl2 vcc b gnd rppd w=2u l=1.42u b=0             $ matches xrl1
 xre e1 e2 gnd rppd w=4u l=1.27u b=0              $ R_E 100 ohm: low-frequency gain of 3 with R_F
-xce e1 e2 cap_cmim w=5.6u l=5.6u                 $ C_E 48 fF: zero at 33 GHz, on the dominant pole at the followers
-xqs1 e1 ibq es1 gnd npn13G2 Nx=2                 $ Nx=2: 1 mA split tail at 0.5 mA/Nx
+xce e1 e2 cap_cmim w=8u l=8u                     $ C_E 97 fF: zero at 16 GHz, on the dominant pole at the followers
+xrd1 e1 cs1 gnd rppd w=2u l=0.5u b=0             $ 100 ohm: takes 0.1 V of Vce, which reached 1.6 V on xqs1 with vcc at 2.625 V, hot
+xqs1 cs1 ibq es1 gnd npn13G2 Nx=2                $ Nx=2: 1 mA split tail at 0.5 mA/Nx
 xrs1 es1 gnd gnd rppd w=2u l=1.04u b=0           $ 170 ohm: 1 mA against the reference
-xqs2 e2 ibq es2 gnd npn13G2 Nx=2                 $ matches xqs1
+xrd2 e2 cs2 gnd rppd w=2u l=0.5u b=0             $ matches xrd1
+xqs2 cs2 ibq es2 gnd npn13G2 Nx=2                $ matches xqs1
 xrs2 es2 gnd gnd rppd w=2u l=1.04u b=0           $ matches xrs1
 
 * TRANSIMPEDANCE STAGE
-xq3 c a t2 gnd npn13G2 Nx=2                      $ Nx=2: 2.5 mA peak at 1.25 mA/Nx
-xq4 d b t2 gnd npn13G2 Nx=2                      $ matches xq3
+xq3 c a t2 gnd npn13G2 Nx=5                      $ Nx=5: 2.5 mA peak at 0.5 mA/Nx keeps Vbe below 0.96 V at slow_cold
+xq4 d b t2 gnd npn13G2 Nx=5                      $ matches xq3
 xrc1 vcc c gnd rppd w=4u l=1.27u b=0             $ 100 ohm: keeps the crossing level 0.12 V below vcc for tail headroom
 xrc2 vcc d gnd rppd w=4u l=1.27u b=0             $ matches xrc1
 xrf1 c a gnd rppd w=1u l=2.82u b=0               $ R_F 800 ohm: sets the transimpedance
@@ -29,11 +31,13 @@ xrs3 es3 gnd gnd rppd w=4u l=0.78u b=0           $ 68 ohm: 2.5 mA against the re
 
 * OUTPUT FOLLOWERS
 * outp follows inn, so the cell inverts. The output stage inverts again, and the pads follow inp.
-xq5 vcc d outp gnd npn13G2 Nx=4                  $ Nx=4: 2 mA at 0.5 mA/Nx keeps Vbe low for tail headroom
-xq6 vcc c outn gnd npn13G2 Nx=4                  $ matches xq5
-xqs5 outp ibq es5 gnd npn13G2 Nx=4               $ Nx=4: 2 mA pull-down at 0.5 mA/Nx
+xq5 vcc d outp gnd npn13G2 Nx=6                  $ Nx=6: 2 mA at 0.33 mA/Nx, room for the peaks that charge the switch bases
+xq6 vcc c outn gnd npn13G2 Nx=6                  $ matches xq5
+xrd5 outp cs5 gnd rppd w=4u l=0.65u b=0          $ 60 ohm: takes 0.12 V of Vce, which reached 1.63 V on xqs5 with vcc at 2.625 V, hot
+xqs5 cs5 ibq es5 gnd npn13G2 Nx=4                $ Nx=4: 2 mA pull-down at 0.5 mA/Nx
 xrs5 es5 gnd gnd rppd w=4u l=1.0u b=0            $ 82 ohm: 2 mA against the reference
-xqs6 outn ibq es6 gnd npn13G2 Nx=4               $ matches xqs5
+xrd6 outn cs6 gnd rppd w=4u l=0.65u b=0          $ matches xrd5
+xqs6 cs6 ibq es6 gnd npn13G2 Nx=4                $ matches xqs5
 xrs6 es6 gnd gnd rppd w=4u l=1.0u b=0            $ matches xrs5
 
 Cwire_outp outp gnd 10f                          $ estimated wire, 100 um

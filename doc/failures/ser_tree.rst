@@ -1,5 +1,5 @@
-Serialiser tree and lvl_cml design failures
-===========================================
+Serialiser tree design failures
+===============================
 
 Lanes sampled in their transitions
 ----------------------------------
@@ -26,25 +26,6 @@ spread cost 50 ps of the stable window.
 Fix: the true clock passes an always-on transmission gate (ckd) with the delay of the ckb inverter.
 The spread at the lane is now 26 ps.
 
-Tail dip and drain kick in lvl_cml
-----------------------------------
-
-With symmetric gate drivers the pair gates crossed near 0.5 V. The tail fell from 0.34 V to
-0.06 V at every crossing. The rising gate also kicked its own drain up through Cgd while the
-cascode above it carried almost nothing, and the lv drain reached 1.27 V.
-
-We tried 150 fF on the tail first. It held the dip at 0.27 V, but recharging it added a 170 mV
-undershoot to the outputs after every edge, so it was removed.
-
-Fix:
-
-- The last gate drivers have strong pmos and weak nmos. The gates rise fast and fall slowly, they
-  cross near 0.9 V, and the tail stays at 0.38 V (tt) and 0.27 V (slow_cold).
-- Each drain takes a kick down from the input of its own gate driver through about 18 fF of
-  cap_cmim.
-- A 50 uA keep-alive on each cascode emitter holds the off side near 0.96 V. The largest lv drain
-  voltage is now 1.00 V at tt.
-
 Order check read every bit as wrong
 -----------------------------------
 
@@ -52,10 +33,30 @@ In an ngspice ``let`` line ``>`` is output redirection, so ``let got = sample > 
 and kept the sampled voltage. The benches compare with ``gt``. Note also that ngspice treats a node
 named ``gnd`` as ground, so a ``vgnd gnd 0 0`` source is fatal and the benches leave it out.
 
-Open at fast_cold
------------------
+Stable window at the corners
+----------------------------
 
-At fast_cold the off cascode of lvl_cml sits at a Vce of 1.59 to 1.61 V and reaches 1.64 V for a
-few tens of picoseconds at each edge, while its emitter peaks at 1.07 V. The off emitter must stay
-between about 1.01 and 1.10 V at that corner to meet both the 1.6 V Vce and the 1.1 V drain rules,
-and the edge kicks take most of that range. An npn13G2v cascode would remove the Vce limit.
+The tree bench caps its time step at 5 ps. Against a run capped at 1 ps it gave the same worst
+window within 0.5 ps at tt (390.2 against 390.7 ps) in a third of the CPU time.
+
+Results of ``benches/run.sh benches/ser_tree_tt.sp CORNER`` (schematic, 96 lane bits, no
+errors at any corner):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Worst stable window (ps)
+     - Latest ck1g-to-lane delay (ps)
+   * - tt
+     - 390
+     - 324
+   * - slow_hot
+     - 354
+     - 451
+   * - slow_cold
+     - 363
+     - 441
+   * - fast_cold
+     - 413
+     - 236
