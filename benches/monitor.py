@@ -19,11 +19,21 @@ MID_CODE = 32
 
 # TRIP SEARCH
 # Every code's DAC output comes from a DC sweep. The trip point against that output is searched at
-# the codes below and joined linearly, because one decision costs about 0.8 CPU s. Each search is
-# centred on the trips found before it, so a narrow window does.
-SCALE_GUESS = 2.2e-3
-SEARCH_WINDOW = 24e-3
-SEARCH_STEPS = 8
+# every eighth code and joined linearly, because one decision costs about 0.8 CPU s. Code 32 and
+# the quarter codes are bisected over their whole window. The other codes are predicted from the
+# trips beside them and first tried just either side of the prediction, and only a miss bisects
+# the rest of the window. A trip in the outer eighth of a window fails, so a bend in the law cannot
+# hide at a window edge.
+TRIP_GAIN_GUESS = 0.47  # trip against DAC output
+MID_WINDOW = 32e-3
+MID_STEPS = 10
+QUARTER_WINDOW = 12e-3
+QUARTER_STEPS = 8
+PREDICTED_WINDOW = 12e-3
+BRACKET = 0.5e-3
+BRACKET_STEPS = 3
+MISS_STEPS = 7
+EDGE_FRACTION = 1 / 8
 DECISION_STOP = FIRST_EDGE + 5.5e-9  # in the reset phase, where the hold latch has the decision
 DECISION_STEP = 20e-12
 DECISION_MAX_STEP = 100e-12
@@ -125,28 +135,15 @@ def dac_deck(env):
     return "\n".join(lines)
 
 
-def search_deck(env):
+def search_deck(env, dac):
     vdd, vcc = env["vdd"], env["vcc"]
     cm = vcc - PAD_DROP
     lines = _bench(env, ["0"] * 6) + _nodesets(env)
     lines += [".control", "set num_threads=1", "setplot const", "let decision = -1"]
 
     lines.append("* TRIP SEARCH")
-    for code, (centre, window, steps) in search_plan().items():
-        lines += _set_code(code, vdd)
-        lines += ["setplot const", f"let low = {centre} - {window:.6f}", f"let high = {centre} + {window:.6f}",
-                  "let step = 0", f"while step < {steps}",
-                  "let middle = (const.low + const.high) / 2"]
-        lines += _decision_at(cm, "const.middle", f"search {code}")
-        lines += [f"if const.decision > {vdd / 2:g}",
-                  "let const.high = const.middle",
-                  "else",
-                  "let const.low = const.middle",
-                  "end",
-                  "let const.step = const.step + 1",
-                  "end",
-                  f"echo \"trip {code} $&const.low $&const.high\" >> {RESULTS}",
-                  "setplot const", f"let trip{code} = (const.low + const.high) / 2"]
+    for code, (centre, window, steps) in search_plan(dac).items():
+        lines += _set_code(code, vdd) + _search(code, centre, window, steps, cm, vdd)
 
     lines.append("* SENSE AT THE ENDS OF THE PAD RANGE")
     for index, (cm_case, diff, code, _) in enumerate(sense_cases(vcc)):
@@ -155,15 +152,62 @@ def search_deck(env):
     return "\n".join(lines)
 
 
-def search_plan():
-    """Centre, half width and steps of each code's search, in the order they run."""
-    quarter = 16 * SCALE_GUESS
+def _search(code, centre, window, steps, cm, vdd):
+    lines = ["setplot const", f"let centre = {centre}",
+             f"let edgelow = const.centre - {window:.6f}", f"let edgehigh = const.centre + {window:.6f}",
+             f"echo \"window {code} $&const.edgelow $&const.edgehigh\" >> {RESULTS}"]
+    if steps is None:
+        lines += [f"let low = const.centre - {BRACKET:.6f}", f"let high = const.centre + {BRACKET:.6f}",
+                  f"let steps = {BRACKET_STEPS}"]
+        lines += _decision_at(cm, "const.low", f"search {code}")
+        lines += [f"if const.decision > {vdd / 2:g}",
+                  "let const.high = const.low", "let const.low = const.edgelow", f"let const.steps = {MISS_STEPS}",
+                  "else"]
+        lines += _decision_at(cm, "const.high", f"search {code}")
+        lines += [f"if const.decision < {vdd / 2:g}",
+                  "let const.low = const.high", "let const.high = const.edgehigh", f"let const.steps = {MISS_STEPS}",
+                  "end", "end"]
+    else:
+        lines += ["let low = const.edgelow", "let high = const.edgehigh", f"let steps = {steps}"]
+
+    lines += ["setplot const", "let step = 0", "while const.step < const.steps",
+              "let middle = (const.low + const.high) / 2"]
+    lines += _decision_at(cm, "const.middle", f"search {code}")
+    lines += [f"if const.decision > {vdd / 2:g}",
+              "let const.high = const.middle",
+              "else",
+              "let const.low = const.middle",
+              "end",
+              "let const.step = const.step + 1",
+              "end",
+              f"echo \"trip {code} $&const.low $&const.high\" >> {RESULTS}",
+              "setplot const", f"let trip{code} = (const.low + const.high) / 2"]
+    return lines
+
+
+def search_plan(dac):
+    """Centre, half width and bisection steps of each code's search, in the order they run.
+
+    Steps of None mark a search that starts with a bracket around its predicted trip."""
+    dac = _dac_law(dac)
+
+    def guess(code):
+        return f"(const.trip{MID_CODE} + {TRIP_GAIN_GUESS * (dac[code] - dac[MID_CODE]):.7f})"
+
+    def line(code, first, second):
+        weight = (dac[code] - dac[first]) / (dac[second] - dac[first])
+        return f"(const.trip{first} + {weight:.7f} * (const.trip{second} - const.trip{first}))"
+
     return {
-        MID_CODE: ("0", SEARCH_WINDOW, SEARCH_STEPS + 1),
-        16: (f"(const.trip32 - {quarter:.6f})", SEARCH_WINDOW / 2, SEARCH_STEPS),
-        48: (f"(const.trip32 + {quarter:.6f})", SEARCH_WINDOW / 2, SEARCH_STEPS),
-        0: ("(2 * const.trip16 - const.trip32)", SEARCH_WINDOW / 3, SEARCH_STEPS),
-        63: ("(const.trip32 + 1.9375 * (const.trip48 - const.trip32))", SEARCH_WINDOW / 3, SEARCH_STEPS),
+        MID_CODE: ("0", MID_WINDOW, MID_STEPS),
+        16: (guess(16), QUARTER_WINDOW, QUARTER_STEPS),
+        48: (guess(48), QUARTER_WINDOW, QUARTER_STEPS),
+        24: (line(24, 16, 32), PREDICTED_WINDOW, None),
+        40: (line(40, 32, 48), PREDICTED_WINDOW, None),
+        8: (line(8, 16, 24), PREDICTED_WINDOW, None),
+        56: (line(56, 40, 48), PREDICTED_WINDOW, None),
+        0: (line(0, 8, 16), PREDICTED_WINDOW, None),
+        63: (line(63, 48, 56), PREDICTED_WINDOW, None),
     }
 
 
@@ -248,25 +292,35 @@ def parse_dac(text):
 
 
 def parse_search(text, codes, vdd):
-    """Trip point of each code: the middle of the last interval of a search that saw both answers."""
-    decisions, trips = {}, {}
+    """Trip point of each code: the middle of the last interval of a search that saw both answers,
+    away from the ends of its window."""
+    decisions, trips, windows = {}, {}, {}
     for line in text.splitlines():
-        match = re.match(r"^search (\d+) (\S+) (\S+)\s*$", line)
-        if match:
-            decisions.setdefault(int(match.group(1)), []).append(_decided(match.group(3), vdd, line))
-        match = re.match(r"^trip (\d+) (\S+) (\S+)\s*$", line)
-        if match:
-            trips[int(match.group(1))] = (_number(match.group(2), line), _number(match.group(3), line))
+        match = re.match(r"^(search|trip|window) (\d+) (\S+) (\S+)\s*$", line)
+        if not match:
+            continue
+        kind, code = match.group(1), int(match.group(2))
+        if kind == "search":
+            decisions.setdefault(code, []).append(_decided(match.group(4), vdd, line))
+        else:
+            pair = (_number(match.group(3), line), _number(match.group(4), line))
+            (trips if kind == "trip" else windows)[code] = pair
     result = {}
     for code in codes:
-        if code not in decisions or code not in trips or len(decisions[code]) < 2:
+        if code not in decisions or code not in trips or code not in windows or len(decisions[code]) < 2:
             raise MonitorError(f"trip search of code {code} is incomplete")
         if len(set(decisions[code])) < 2:
             raise MonitorError(f"code {code}: the trip point is outside the search window")
         low, high = trips[code]
         if not low < high:
             raise MonitorError(f"code {code}: search ended with low {low} not below high {high}")
-        result[code] = (low + high) / 2
+        edge_low, edge_high = windows[code]
+        margin = EDGE_FRACTION * (edge_high - edge_low)
+        trip = (low + high) / 2
+        if not edge_low + margin < trip < edge_high - margin:
+            raise MonitorError(f"code {code}: trip {trip * 1e3:.2f} mV is at the edge of its search window "
+                               f"{edge_low * 1e3:.2f} to {edge_high * 1e3:.2f} mV")
+        result[code] = trip
     return result
 
 
@@ -303,19 +357,22 @@ def _decided(field, vdd, line):
 
 # MEASUREMENTS
 
-def thresholds(dac, trips):
-    """Trip points of every code, from the DAC sweep and the trips searched at a few codes."""
+def _dac_law(dac):
     dac = np.asarray(dac, dtype=float)
     if len(dac) != CODES:
         raise MonitorError(f"DAC sweep has {len(dac)} codes, not {CODES}")
+    if not np.all(np.isfinite(dac)) or np.any(np.diff(dac) <= 0):
+        raise MonitorError("the DAC output is not monotonic")
+    return dac
+
+
+def thresholds(dac, trips):
+    """Trip points of every code, from the DAC sweep and the trips searched at a few codes."""
+    dac = _dac_law(dac)
     if MID_CODE not in trips or len(trips) < 2:
         raise MonitorError("the trip search needs code 32 and at least one other code")
     codes = sorted(trips)
     splits = dac[codes]
-    if np.any(np.diff(splits) <= 0):
-        raise MonitorError("the DAC output does not rise across the searched codes")
-    if np.any(np.diff(dac) <= 0):
-        raise MonitorError("the DAC output is not monotonic")
     levels = np.array([trips[code] for code in codes])
     slope_low = (levels[1] - levels[0]) / (splits[1] - splits[0])
     slope_high = (levels[-1] - levels[-2]) / (splits[-1] - splits[-2])
@@ -325,6 +382,18 @@ def thresholds(dac, trips):
     trip[above] = levels[-1] + slope_high * (dac[above] - splits[-1])
     offset = float(trips[MID_CODE])
     return [float(value - offset) for value in trip], offset
+
+
+def step_ratios(threshold):
+    """Smallest and largest step of one code against the mean step over the range."""
+    threshold = np.asarray(threshold, dtype=float)
+    if len(threshold) != CODES or not np.all(np.isfinite(threshold)):
+        raise MonitorError(f"threshold law needs {CODES} finite codes")
+    mean = (threshold[-1] - threshold[0]) / (CODES - 1)
+    if mean <= 0:
+        raise MonitorError("the threshold does not rise over the code range")
+    ratios = np.diff(threshold) / mean
+    return float(ratios.min()), float(ratios.max())
 
 
 def two_poles(t, v):
@@ -434,9 +503,10 @@ def measure(env, folder, mismatch=False):
     vdd, vcc = env["vdd"], env["vcc"]
 
     dac = parse_dac(_run(dac_deck(env), folder, "monitor_dac", "dac_done"))
-    text = _run(search_deck(env), folder, "monitor_search", "search_done")
-    trips = parse_search(text, tuple(search_plan()), vdd)
+    text = _run(search_deck(env, dac), folder, "monitor_search", "search_done")
+    trips = parse_search(text, tuple(search_plan(dac)), vdd)
     threshold, offset = thresholds(dac, trips)
+    ratio_min, ratio_max = step_ratios(threshold)
     cases = sense_cases(vcc)
     sense_ok = sense_result(trips, parse_sense(text, len(cases), vdd), [case[3] for case in cases])
 
@@ -463,7 +533,8 @@ def measure(env, folder, mismatch=False):
 
     return {"threshold_v": threshold, "offset_v": offset, "rc_gain": gain, "rc_tau_s": taus,
             "rc_settle_words": words, "sense_ok": sense_ok, "step_decided_next": step_ok,
-            "latency_words": latency_words, "dac_split_v": dac, "trip_v": trips}
+            "latency_words": latency_words, "threshold_step_ratio_min": ratio_min,
+            "threshold_step_ratio_max": ratio_max, "dac_split_v": dac, "trip_v": trips}
 
 
 def _run(deck, folder, name, done):
@@ -499,7 +570,9 @@ def design_run(corner, seed=None):
                       SIGNOFF_VCC=str(table["params"]["vcc"]))
     result = measure(sim.environment(), folder / "work", mismatch=seed is not None)
     figures = {"offset_mv": result["offset_v"] * 1e3, "threshold_code0_mv": result["threshold_v"][0] * 1e3,
-               "threshold_code63_mv": result["threshold_v"][63] * 1e3, "rc_gain": result["rc_gain"],
+               "threshold_code63_mv": result["threshold_v"][63] * 1e3,
+               "threshold_step_ratio_min": result["threshold_step_ratio_min"],
+               "threshold_step_ratio_max": result["threshold_step_ratio_max"], "rc_gain": result["rc_gain"],
                "rc_tau_slow_ns": result["rc_tau_s"][0] * 1e9, "rc_tau_fast_ns": result["rc_tau_s"][1] * 1e9,
                "rc_settle_words": result["rc_settle_words"], "sense_ok": result["sense_ok"],
                "step_decided_next": result["step_decided_next"], "latency_words": result["latency_words"]}

@@ -1,3 +1,5 @@
+import re
+
 import numpy as np
 import pytest
 
@@ -10,9 +12,11 @@ def dac_log(codes=range(64), step=3.75e-3):
     return "".join(f"dac {code} {step * (code - 32):.6e}\n" for code in codes)
 
 
-def search_log(trips, first=1.2, second=0.0):
+def search_log(trips, first=1.2, second=0.0, window=12e-3, centres=None):
     lines = []
     for code, trip in trips.items():
+        centre = trip if centres is None else centres[code]
+        lines.append(f"window {code} {centre - window:.7f} {centre + window:.7f}")
         lines.append(f"search {code} {trip:.6f} {first}")
         lines.append(f"search {code} {trip - 1e-4:.6f} {second}")
         lines.append(f"trip {code} {trip - 5e-5:.7f} {trip + 5e-5:.7f}")
@@ -46,9 +50,59 @@ def test_dac_sweep_with_a_garbled_value_fails():
 
 # TRIP SEARCH
 
-def test_search_plan_runs_code_32_first():
-    assert list(monitor.search_plan())[0] == 32
-    assert sorted(monitor.search_plan()) == [0, 16, 32, 48, 63]
+def linear_dac():
+    return [3.75e-3 * (code - 32) for code in range(64)]
+
+
+def evaluate(expression, trips):
+    return eval(re.sub(r"const\.trip(\d+)", lambda match: repr(trips[int(match.group(1))]), expression))
+
+
+def test_search_plan_runs_code_32_first_and_every_eighth_code():
+    plan = monitor.search_plan(linear_dac())
+    assert list(plan)[0] == 32
+    assert sorted(plan) == [0, 8, 16, 24, 32, 40, 48, 56, 63]
+
+
+def test_search_plan_predicts_only_from_codes_already_searched():
+    plan = monitor.search_plan(linear_dac())
+    done = set()
+    for code, (centre, _, _) in plan.items():
+        used = {int(number) for number in re.findall(r"const\.trip(\d+)", centre)}
+        assert used <= done, code
+        done.add(code)
+
+
+def test_search_plan_centres_fall_on_a_linear_law():
+    dac = linear_dac()
+    trips = {code: 0.003 + monitor.TRIP_GAIN_GUESS * dac[code] for code in range(64)}
+    trips[32] = 0.003
+    for code, (centre, _, _) in monitor.search_plan(dac).items():
+        if code != 32:
+            assert evaluate(centre, trips) == pytest.approx(trips[code], abs=1e-7), code
+
+
+def test_search_plan_follows_an_uneven_dac():
+    dac = linear_dac()
+    dac[24] += 1e-3
+    trips = {16: -0.036, 32: 0.0}
+    centre = monitor.search_plan(dac)[24][0]
+    assert evaluate(centre, trips) == pytest.approx(-0.018 + 0.036 * 1e-3 / 60e-3, abs=1e-7)
+
+
+def test_search_plan_needs_a_whole_rising_dac():
+    with pytest.raises(monitor.MonitorError):
+        monitor.search_plan(linear_dac()[:63])
+    with pytest.raises(monitor.MonitorError):
+        monitor.search_plan(list(reversed(linear_dac())))
+
+
+def test_search_deck_reports_every_window():
+    env = {"vdd": VDD, "vcc": 2.5, "corner": "tt", "header": "header.spice", "netlist": "netlist.spice"}
+    deck = monitor.search_deck(env, linear_dac())
+    for code in monitor.search_plan(linear_dac()):
+        assert deck.count(f'echo "window {code} ') == 1
+        assert deck.count(f'echo "trip {code} ') == 1
 
 
 def test_search_gives_the_middle_of_the_last_interval():
@@ -71,11 +125,34 @@ def test_search_with_a_missing_code_or_undecided_level_fails():
         monitor.parse_search(search_log({32: 0.0}, first=0.6), (32,), VDD)
 
 
+def test_search_at_the_edge_of_its_window_fails():
+    centres = {32: 0.0, 16: -0.036}
+    inside = {32: 0.0085, 16: -0.036 - 0.0085}
+    assert monitor.parse_search(search_log(inside, centres=centres), (32, 16), VDD) == pytest.approx(inside)
+    for trip in (0.0095, -0.0095):
+        with pytest.raises(monitor.MonitorError, match="edge"):
+            monitor.parse_search(search_log({32: trip}, centres={32: 0.0}), (32,), VDD)
+    with pytest.raises(monitor.MonitorError, match="edge"):
+        monitor.parse_search(search_log({16: -0.036 + 0.0095}, centres={16: -0.036}), (16,), VDD)
+
+
+def test_search_without_its_window_fails():
+    lines = [line for line in search_log({32: 0.0, 8: -0.054}).splitlines() if not line.startswith("window 8")]
+    with pytest.raises(monitor.MonitorError, match="incomplete"):
+        monitor.parse_search("\n".join(lines), (32, 8), VDD)
+
+
+def test_search_with_a_garbled_window_fails():
+    text = search_log({32: 0.0}).replace("window 32 -0.0120000", "window 32 -0.012x")
+    with pytest.raises(monitor.MonitorError):
+        monitor.parse_search(text, (32,), VDD)
+
+
 # THRESHOLDS
 
-def linear_case(offset, lsb=2e-3):
-    dac = [3.75e-3 * (code - 32) for code in range(64)]
-    trips = {code: offset + lsb * (code - 32) for code in (32, 0, 16, 48, 63)}
+def linear_case(offset, lsb=2e-3, codes=(32, 0, 16, 48, 63)):
+    dac = linear_dac()
+    trips = {code: offset + lsb * (code - 32) for code in codes}
     return dac, trips
 
 
@@ -106,6 +183,48 @@ def test_thresholds_need_a_rising_dac_and_code_32():
         monitor.thresholds(dac, trips)
     with pytest.raises(monitor.MonitorError):
         monitor.thresholds(dac[:63], linear_case(0.0)[1])
+
+
+
+
+
+def test_thresholds_follow_a_bend_between_every_eighth_code():
+    dac, trips = linear_case(0.0, codes=tuple(monitor.search_plan(linear_dac())))
+    trips[24] = -0.012
+    threshold, _ = monitor.thresholds(dac, trips)
+    assert threshold[20] == pytest.approx(-0.022)
+    assert threshold[28] == pytest.approx(-0.006)
+    assert threshold[12] == pytest.approx(-0.040)
+
+
+# STEP RATIOS
+
+def test_step_ratios_of_a_linear_law_are_one():
+    low, high = monitor.step_ratios([2e-3 * (code - 32) for code in range(64)])
+    assert low == pytest.approx(1.0)
+    assert high == pytest.approx(1.0)
+
+
+def test_step_ratios_find_the_worst_steps_in_either_order():
+    steps = [2e-3] * 63
+    steps[5], steps[50] = 4e-3, 0.5e-3
+    for ordered in (steps, list(reversed(steps))):
+        law = np.concatenate([[0.0], np.cumsum(ordered)])
+        mean = law[-1] / 63
+        low, high = monitor.step_ratios(law - 0.064)
+        assert low == pytest.approx(0.5e-3 / mean)
+        assert high == pytest.approx(4e-3 / mean)
+        assert high > 1.9 and low < 0.26
+
+
+def test_step_ratios_of_a_short_falling_or_garbled_law_fail():
+    law = [2e-3 * (code - 32) for code in range(64)]
+    with pytest.raises(monitor.MonitorError):
+        monitor.step_ratios(law[:63])
+    with pytest.raises(monitor.MonitorError):
+        monitor.step_ratios(list(reversed(law)))
+    with pytest.raises(monitor.MonitorError):
+        monitor.step_ratios(law[:20] + [float("nan")] + law[21:])
 
 
 # SENSE
