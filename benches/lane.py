@@ -5,71 +5,27 @@ import sys
 
 import numpy as np
 
-from benches import measure, op_report
-from benches.sim import (KIT, ROOT, VCC_RAMP, VDD_RAMP, SimError, bits_of, environment, includes,
-                          last_row, nodesets, powered_up, pwl, run_ngspice)
+from benches import blocks, evaluate, lane_deck, measure, op_report
+from benches.lane_deck import BIAS_CODE, UI
+from benches.sim import (KIT, VCC_RAMP, VDD_RAMP, SimError, bits_of, child_cpu_seconds, environment,
+                         includes, initial_solution, last_row, run_ngspice, run_statistics)
 
-
-# LINE RATE AND CLOCKS
-BITRATE = 8.5e9
-UI = 1.0 / BITRATE
-PERIOD_CKI = 4 * UI
-PERIOD_CK1G = 8 * UI
-PERIOD_CK531 = 16 * UI
-PERIOD_CK265 = 32 * UI
-
-# BENCH TIMING
-# Edges are 50 % points of the bench sources. The tree's phases follow its sampling margins:
-# ck531 rises 0.61 ns after every ck265 edge, ck1g 0.99 ns after every ck265 edge, and the data
-# word changes 0.88 ns before a rising edge of ck265. The lanes then change about 0.31 ns after
-# each ck1g edge. mux4 retimes on the falling edge of Q and wants the lane edges 176 ps after a
-# rising edge of cki, the middle of its window.
-CK265_RISE = 1.0e-9
-CK531_RISE = CK265_RISE + 0.61e-9
-CK1G_RISE = CK265_RISE + 0.99e-9
-DATA_CHANGE = CK265_RISE - 0.88e-9
-LANE_DELAY = 0.31e-9
-LANE_AFTER_CKI = 0.176e-9
-CKI_RISE = CK1G_RISE + LANE_DELAY - LANE_AFTER_CKI
-EDGE_0_100 = 50e-12
-CML_SWING = 0.4
-SETTLE = 13e-9
-TIME_STEP = 1e-12
-MAX_STEP = 1e-12
-
-# SIMULATOR AIDS
-# The lane's operating point fails in every stepping method (the HBT self-heating meets NaN on the
-# way), so it is found from a power-up. Every source ramps from zero with the clocks held, vdd
-# first and vcc after, and the state at the end seeds the operating point through nodesets. The
-# tail DAC's bias line carries some hundred pF and settles in about 5 us. Which ramp and shunt get
-# through changes with the corner, so POWER_UPS are tried in order. The DAC runs try OP_SHUNTS.
-# A 1 Gohm shunt costs 2.5 nA at vcc.
-POWER_UPS = ((1e-6, 2e-6, 1e9), (1e-6, 2e-6, 1e7), (2e-6, 4e-6, 1e9), (0.5e-6, 1e-6, 1e8))
-POWER_UP = 12e-6
-SHUNT = 1e9
-OP_SHUNTS = (1e9, 1e7, 1e8, 1e6)
+# EYE WINDOW
+# The first sent bit reaches the far end's sampling point 3.9 ns after the clocks start, at tt
+# and at slow_hot. The window opens 2 ns later.
+SETTLE = 6e-9
 COMPARED_BITS = 140
 
-# CODES
-BIAS_CODE = 15
-DCC_CODE = 16
-MOD_TARGET_MA = 12.0
-TAP_FILE = ROOT / "benches" / "tap_code.txt"
-TAIL_LEVEL = 0.6
-PAD_LEVEL = 2.0
+# SIMULATOR AIDS
+# The DAC runs find their operating point without a power-up, trying the shunts in turn. A power-up
+# that stops is tried again with the next shunt, then with ramps twice as slow. A 1 Gohm shunt
+# costs 2.5 nA at vcc.
+OP_SHUNTS = (1e9, 1e7, 1e8, 1e6)
+POWER_UP_RAMPS = ((VDD_RAMP, VCC_RAMP), (2 * VDD_RAMP, 2 * VCC_RAMP))
 
+WAVES = ["v(farp)", "v(farn)", "v(outp)", "v(outn)", "i(vvcc)", "i(vvdd)", "v(xslice.tmain)", "v(xslice.ttap)"]
 
 LaneError = SimError
-
-
-def tap_code():
-    for line in TAP_FILE.read_text().splitlines():
-        if line.strip() and not line.startswith("#"):
-            code = int(line.split()[0])
-            if not 0 <= code <= 7:
-                raise LaneError(f"tap code {code} out of range in {TAP_FILE}")
-            return code
-    raise LaneError(f"no tap code in {TAP_FILE}")
 
 
 # DC RUN OF THE CURRENT DACS
@@ -129,158 +85,38 @@ def dac_currents(env, folder, name, codes, tail_level, pad_level):
     raise LaneError(f"DAC run {name} found no operating point with any shunt of {OP_SHUNTS}")
 
 
-def choose_mod_code(env, folder):
-    codes = list(range(16))
-    currents = dac_currents(env, folder, "dac_sweep", codes, (TAIL_LEVEL, TAIL_LEVEL), PAD_LEVEL)
-    code = min(codes, key=lambda c: (abs(currents[c]["imod"] * 1e3 - MOD_TARGET_MA), c))
-    return code, currents
+def codes_for(env, folder):
+    """The blocks stage at this corner: codes found by the logic on the fitted model, and the pulses."""
+    result = blocks.stage(env, folder / "blocks")
+    return result["codes"], result["pulses"], result["figures"]
 
 
 # TRANSIENT LANE
 
-def data_source(bits, start, period, high, edge):
-    times = [0.0]
-    levels = [high * bits[0]]
-    for index in range(1, len(bits)):
-        change = start + index * period - edge / 2
-        if bits[index] != bits[index - 1]:
-            times += [change, change + edge]
-            levels += [high * bits[index - 1], high * bits[index]]
-    return pwl(times, levels)
+def power_up(env, folder, circuit):
+    attempt = 0
+    for vdd_ramp, vcc_ramp in POWER_UP_RAMPS:
+        for shunt in lane_deck.POWER_UP_SHUNTS:
+            deck = lane_deck.power_up_deck(env, circuit, vdd_ramp, vcc_ramp, shunt)
+            try:
+                text = run_ngspice(deck, folder, f"lane_power_up_{attempt}")
+            except LaneError:
+                attempt += 1
+                continue
+            if "lane_power_up_done" in text:
+                return last_row(folder / "lane_power_up.txt"), attempt
+            attempt += 1
+    raise LaneError(f"no power-up of the lane in {attempt} attempts")
 
 
-def clock(name, first, second, period, edge):
-    delay = (edge - EDGE_0_100 / 2) % period
-    width = period / 2 - EDGE_0_100
-    return [f"v{name} {name}_src 0 PULSE({first} {second} {delay * 1e12:.3f}p {EDGE_0_100 * 1e12:.1f}p "
-            f"{EDGE_0_100 * 1e12:.1f}p {width * 1e12:.3f}p {period * 1e12:.3f}p)",
-            f"r{name} {name}_src {name} 50"]
-
-
-def lane_circuit(env, sent, mod_code, tap):
-    vdd, vcc = env["vdd"], env["vcc"]
-    lines = [f"* lane {env['corner']}", includes(env),
-             f".include {ROOT}/circuits/ser_tree.sp",
-             f".include {ROOT}/circuits/tx_slice.sp",
-             f".include {ROOT}/benches/channel_ladder.sp", "",
-             "* Gear integration: the trapezoidal rule stops with 'timestep too small' at the first",
-             "* edge into the output stage.",
-             ".options method=gear",
-             f".options rshunt={SHUNT:g}", "",
-             "* SUPPLIES",
-             "vvcc vcc 0 {vcc}", "vvdd vdd 0 {vdd}", "vbench bench 0 {vdd}",
-             "iiref vdd iref 100u", ""]
-
-    lines.append("* STATIC CODES")
-    codes = {"mod": bits_of(mod_code, 4), "tap": bits_of(tap, 3), "bias": bits_of(BIAS_CODE, 4),
-             "dcci": bits_of(DCC_CODE, 5), "dccq": bits_of(DCC_CODE, 5), "thr": bits_of(32, 6)}
-    for bus, values in codes.items():
-        for index, bit in enumerate(values):
-            lines.append(f"v{bus}{index} {bus}{index} 0 {vdd * bit}")
-    lines += [f"vbias_en bias_en 0 {vdd}", ""]
-
-    lines.append("* DATA WORDS THROUGH KIT BUFFERS")
-    words = len(sent) // 32
-    for index in range(32):
-        stream = [int(sent[32 * word + index]) for word in range(words)]
-        lines.append(f"vdr{index} dr{index} 0 {data_source(stream, DATA_CHANGE, PERIOD_CK265, vdd, EDGE_0_100)}")
-        lines.append(f"Xdbuf{index} d{index} dr{index} bench gnd sg13g2_buf_2")
-    lines.append("")
-
-    lines.append("* CLOCKS THROUGH 50 OHM")
-    lines += clock("ck265", 0, vdd, PERIOD_CK265, CK265_RISE)
-    lines += clock("ck531", 0, vdd, PERIOD_CK531, CK531_RISE)
-    lines += clock("ck1g", 0, vdd, PERIOD_CK1G, CK1G_RISE)
-    lines += clock("ckw", 0, vdd, 2 * PERIOD_CK265, CK265_RISE)
-    low = vcc - CML_SWING
-    lines += clock("cki_p", low, vcc, PERIOD_CKI, CKI_RISE)
-    lines += clock("cki_n", vcc, low, PERIOD_CKI, CKI_RISE)
-    lines += clock("ckq_p", low, vcc, PERIOD_CKI, CKI_RISE + PERIOD_CKI / 4)
-    lines += clock("ckq_n", vcc, low, PERIOD_CKI, CKI_RISE + PERIOD_CKI / 4)
-    lines.append("")
-
-    lines.append("* SLICE")
-    ports = (["vcc", "vdd", "gnd", "iref"] + [f"d{index}" for index in range(32)]
-             + ["ck265", "ck531", "ck1g", "cki_p", "cki_n", "ckq_p", "ckq_n", "ckw"]
-             + [f"mod{index}" for index in range(4)] + [f"tap{index}" for index in range(3)]
-             + [f"bias{index}" for index in range(4)] + ["bias_en"]
-             + [f"dcci{index}" for index in range(5)] + [f"dccq{index}" for index in range(5)]
-             + [f"thr{index}" for index in range(6)] + ["outp", "outn", "cmp"])
-    lines.append("Xslice " + " ".join(ports) + " tx_slice")
-    lines += ["rcmp cmp gnd 1meg", ""]
-
-    lines += ["* CHANNEL AND FAR END",
-              "Xflexp outp farp gnd flex50", "Xflexn outn farn gnd flex50",
-              "Xesdfarp farp vcc gnd pad_esd", "Xesdfarn farn vcc gnd pad_esd",
-              "rfarp farp vcc 50", "rfarn farn vcc 50", ""]
-
-    return lines
-
-
-def operating_point(env, folder, circuit):
-    for attempt, (vdd_ramp, vcc_ramp, shunt) in enumerate(POWER_UPS):
-        lines = [line if not line.startswith(".options rshunt=") else f".options rshunt={shunt:g}"
-                 for line in powered_up(circuit, vdd_ramp, vcc_ramp)]
-        lines += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
-                  f"tran {POWER_UP / 1000 * 1e9:g}n {POWER_UP * 1e6:g}u 0 {POWER_UP / 40 * 1e9:g}n uic",
-                  "wrdata lane_power_up.txt all", "echo \"lane_power_up_done\"", ".endc", ".end", ""]
-        try:
-            run_ngspice("\n".join(lines), folder, f"lane_power_up_{attempt}")
-        except LaneError:
-            continue
-        start = last_row(folder / "lane_power_up.txt")
-        lines = circuit + nodesets(start) + [
-            ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
-            "op", "wrdata lane_op.txt all", "listing e > lane_listing.txt",
-            "echo \"lane_op_done\"", ".endc", ".end", ""]
-        try:
-            text = run_ngspice("\n".join(lines), folder, f"lane_op_{attempt}")
-        except LaneError:
-            continue
-        if "lane_op_done" in text and "could not be simulated" not in text:
-            return op_report.read_voltages(folder / "lane_op.txt")
-    raise LaneError(f"no operating point of the lane from any of {len(POWER_UPS)} power-ups")
-
-
-def transient(lines, stop):
-    return lines + [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
-                    "save v(farp) v(farn) v(outp) v(outn) i(vvcc) i(vvdd) v(xslice.tmain) v(xslice.ttap)",
-                    f"tran {TIME_STEP * 1e12:g}p {stop * 1e9:.4f}n 0 {MAX_STEP * 1e12:g}p",
-                    "wrdata lane_wave.txt v(farp) v(farn) v(outp) v(outn) i(vvcc) i(vvdd) v(xslice.tmain) "
-                    "v(xslice.ttap)",
-                    "echo \"lane_transient_done\"", ".endc", ".end", ""]
-
-
-def run_lane(env, folder, mod_code, tap):
-    words = int(np.ceil((SETTLE + (COMPARED_BITS + 8) * UI) / PERIOD_CK265)) + 1
-    sent = measure.prbs7(32 * words)
-    stop = SETTLE + (COMPARED_BITS + 4) * UI
-    circuit = lane_circuit(env, sent, mod_code, tap)
-    voltages = operating_point(env, folder, circuit)
-    circuit += nodesets(voltages)
-    text = run_ngspice("\n".join(transient(circuit, stop)), folder, "lane")
+def eye_run(folder, circuit, start, stop, stress_nodes, max_step=None):
+    deck = lane_deck.eye_deck(circuit, start, stop, WAVES, stress_nodes, max_step)
+    text = run_ngspice(deck, folder, "lane")
     if "lane_transient_done" not in text:
         raise LaneError("lane transient did not finish")
-    names = ["time", "v(farp)", "v(farn)", "v(outp)", "v(outn)", "i(vvcc)", "i(vvdd)",
-             "v(xslice.tmain)", "v(xslice.ttap)"]
-    wave = measure.read_wrdata(folder / "lane_wave.txt", names)
-    return sent, wave
-
-
-def evaluate(env, sent, wave, ibias):
-    time = wave["time"]
-    far = wave["v(farp)"] - wave["v(farn)"]
-    eye = measure.eye(time, far, UI, SETTLE, COMPARED_BITS)
-    received = measure.decide(time, far, UI, SETTLE, COMPARED_BITS, eye.phase, eye.threshold)
-    errors, bits, lag = measure.compare(received, sent)
-    stop = SETTLE + COMPARED_BITS * UI
-    energy = measure.energy_pj_per_bit(time, wave["i(vvcc)"], wave["i(vvdd)"], env["vcc"], env["vdd"],
-                                       ibias, BITRATE, SETTLE, stop)
-    window = (time >= SETTLE) & (time < stop)
-    levels = {name: float(np.mean(wave[name][window]))
-              for name in ("v(xslice.tmain)", "v(xslice.ttap)", "v(outp)")}
-    return {"eye": eye, "errors": errors, "bits": bits, "lag": lag, "energy": energy, "levels": levels,
-            "far": far}
+    wave = measure.read_wrdata(folder / "lane_wave.txt", ["time"] + WAVES)
+    columns = measure.read_wrdata(folder / "lane_stress.txt", ["time"] + [f"v({node})" for node in stress_nodes])
+    return text, wave, columns
 
 
 def main(argv=None):
@@ -292,39 +128,70 @@ def main(argv=None):
     folder = env["dir"]
     folder.mkdir(parents=True, exist_ok=True)
     shutil.copy(KIT / "libs.tech" / "ngspice" / ".spiceinit", folder / ".spiceinit")
+    cpu_start = child_cpu_seconds()
 
-    mod_code, sweep = choose_mod_code(env, folder)
-    tap = tap_code() if args.tap is None else args.tap
-    sent, wave = run_lane(env, folder, mod_code, tap)
+    # CODES AND STIMULUS
+    codes, pulses, _ = codes_for(env, folder)
+    if args.tap is not None:
+        codes["tap"] = args.tap
+    words = int(np.ceil((SETTLE + (COMPARED_BITS + 8) * UI) / lane_deck.PERIOD_CK265)) + 1
+    sent = measure.prbs7(32 * words)
+    stop = SETTLE + (COMPARED_BITS + 4) * UI
+    circuit = lane_deck.lane_circuit(env, sent, codes)
 
-    first = evaluate(env, sent, wave, sweep[mod_code]["ibias"])
-    levels = first["levels"]
-    tails = (levels["v(xslice.tmain)"], levels["v(xslice.ttap)"] if tap else levels["v(xslice.tmain)"])
-    at_eye = dac_currents(env, folder, "dac_eye", [mod_code], tails, levels["v(outp)"])[mod_code]
-    result = evaluate(env, sent, wave, at_eye["ibias"])
-
+    # POWER-UP, OPERATING POINT AND EYE RUN
+    cpu_codes = child_cpu_seconds()
+    start, attempts = power_up(env, folder, circuit)
     devices = op_report.inside(op_report.read_devices(folder / "lane_listing.txt"), "xslice")
-    voltages = op_report.read_voltages(folder / "lane_op.txt")
+    stress = evaluate.stress_devices(devices)
+    cpu_power_up = child_cpu_seconds()
+    text, wave, columns = eye_run(folder, circuit, start, stop, stress.nodes())
+    cpu_eye = child_cpu_seconds()
+    voltages = initial_solution(text)
+    statistics = run_statistics(text)
+
+    # FIGURES
+    eye_stop = SETTLE + COMPARED_BITS * UI
+    levels = evaluate.window_means(wave, WAVES[4:] + ["v(outp)"], SETTLE, eye_stop)
+    tails = (levels["v(xslice.tmain)"], levels["v(xslice.ttap)"] if codes["tap"] else levels["v(xslice.tmain)"])
+    at_eye = dac_currents(env, folder, "dac_eye", [codes["mod"]], tails, levels["v(outp)"])[codes["mod"]]
+    result = evaluate.lane_figures(wave, sent, UI, SETTLE, COMPARED_BITS, (env["vcc"], env["vdd"]),
+                                   at_eye["ibias"])
     operating = op_report.report(devices, voltages)
     missing = [name for name, (device, _) in operating.items() if device is None]
     if missing:
         raise LaneError(f"operating-point report has no device for {', '.join(missing)}")
     (folder / "lane_op_report.txt").write_text("\n".join(op_report.table(devices, voltages)) + "\n")
-    window = (wave["time"] >= SETTLE) & (wave["time"] < SETTLE + COMPARED_BITS * UI)
-
+    lv_device, lv_max = evaluate.lv_max_transient(stress.lv, columns)
+    cascode, vcb = evaluate.vcb_min(stress.cascodes, columns)
+    tail_low, tail_node = evaluate.lowest(wave, ["v(xslice.tmain)", "v(xslice.ttap)"] if codes["tap"]
+                                          else ["v(xslice.tmain)"], 0.0, stop)
+    model_error, model_height, model_phase = evaluate.model_eye_error_pct(
+        pulses, codes["tap"], wave["time"], result["far"], SETTLE, COMPARED_BITS, result["eye"].phase,
+        result["eye"].height)
     np.savetxt(folder / "lane_far.txt", np.column_stack([wave["time"], result["far"]]),
                header="time far_differential (generated by benches/lane.py)")
-    print(f"mod_code = {mod_code}")
-    print(f"tap_code = {tap}")
+    cpu = child_cpu_seconds() - cpu_start
+
+    print(f"mod_code = {codes['mod']}")
+    print(f"tap_code = {codes['tap']}")
     print(f"bias_code = {BIAS_CODE}")
-    print(f"dcc_code = {DCC_CODE}")
+    print(f"dcci_code = {codes['dcci']}")
+    print(f"dccq_code = {codes['dccq']}")
+    print(f"blocks_cpu_s = {cpu_codes - cpu_start:.1f}")
     print(f"imod_ma = {at_eye['imod'] * 1e3:.4f}")
     print(f"ibias_ma = {at_eye['ibias'] * 1e3:.4f}")
     print(f"tail_main_v = {levels['v(xslice.tmain)']:.4f}")
-    print(f"tail_main_min_v = {np.min(wave['v(xslice.tmain)'][window]):.4f}")
+    print(f"tail_min_v = {tail_low:.4f}")
+    print(f"tail_min_node: {tail_node}")
     for name, (device, value) in operating.items():
         print(f"op_{name} = {value:.4f}")
         print(f"op_{name}_device: {device}")
+    print(f"lv_max_transient_v = {lv_max:.4f}")
+    print(f"lv_max_transient_device: {lv_device}")
+    print(f"lv_transient_devices = {len(stress.lv)}")
+    print(f"bias_cascode_vcb_min_v = {vcb:.4f}")
+    print(f"bias_cascode_device: {cascode}")
     print(f"threshold_mv = {result['eye'].threshold * 1e3:.3f}")
     print(f"sample_phase_ui = {result['eye'].phase:.4f}")
     print(f"prbs_lag = {result['lag']}")
@@ -333,12 +200,22 @@ def main(argv=None):
     print(f"eye_height_mv = {result['eye'].height * 1e3:.3f}")
     print(f"eye_width_ui = {result['eye'].width:.4f}")
     print(f"energy_pj_per_bit = {result['energy']:.4f}")
+    print(f"model_eye_height_mv = {model_height * 1e3:.3f}")
+    print(f"model_phase_ui = {model_phase:.4f}")
+    print(f"model_eye_error_pct = {model_error:.3f}")
+    print(f"power_up_attempts = {attempts + 1}")
+    print(f"lane_op_iterations = {statistics['iterations'] - statistics['transient_iterations']:.0f}")
+    print(f"lane_time_points = {statistics['accepted_points']:.0f}")
+    print(f"lane_simulated_ns = {stop * 1e9:.3f}")
+    print(f"lane_power_up_cpu_s = {cpu_power_up - cpu_codes:.1f}")
+    print(f"lane_eye_cpu_s = {cpu_eye - cpu_power_up:.1f}")
+    print(f"lane_cpu_s = {cpu:.1f}")
     return 0
 
 
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (LaneError, ValueError, OSError) as problem:
+    except (RuntimeError, ValueError, OSError, KeyError) as problem:
         print(f"lane failed: {problem}", file=sys.stderr)
         sys.exit(1)

@@ -1,5 +1,6 @@
 import os
 import re
+import resource
 import subprocess
 from pathlib import Path
 
@@ -116,3 +117,64 @@ def nodesets(voltages):
             raise SimError(f"node {name} is {value} in the starting state")
         lines.append(f".nodeset v({name})={value:.6f}")
     return lines
+
+
+# RUN RECORDS
+
+def child_cpu_seconds():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+def initial_solution(text):
+    # The node table ngspice prints after a transient's own operating point. It holds the
+    # circuit nodes and source branches, never a device's internal nodes.
+    lines = text.splitlines()
+    starts = [index for index, line in enumerate(lines) if line.strip() == "Initial Transient Solution"]
+    if not starts:
+        raise SimError("no initial transient solution in the log")
+    if len(starts) > 1:
+        raise SimError(f"{len(starts)} initial transient solutions in the log, expected one")
+    voltages = {}
+    for line in lines[starts[0] + 1:]:
+        words = line.split()
+        if not words:
+            if voltages:
+                break
+            continue
+        if words[0] in ("Node", "----") or set(line.strip()) <= set("-"):
+            continue
+        if len(words) != 2:
+            raise SimError(f"unreadable line in the initial transient solution: {line.strip()!r}")
+        try:
+            value = float(words[1])
+        except ValueError:
+            raise SimError(f"unreadable value in the initial transient solution: {line.strip()!r}") from None
+        if not np.isfinite(value):
+            raise SimError(f"node {words[0]} is {words[1]} in the initial transient solution")
+        voltages[words[0].lower()] = value
+    if not voltages:
+        raise SimError("empty initial transient solution in the log")
+    voltages["0"] = 0.0
+    voltages["gnd"] = 0.0
+    return voltages
+
+
+RUN_STATISTICS = {"accepted_points": "Accepted timepoints", "rejected_points": "Rejected timepoints",
+                  "iterations": "Total iterations", "transient_iterations": "Transient iterations",
+                  "equations": "Circuit Equations", "analysis_s": "Total analysis time (seconds)",
+                  "transient_s": "Transient analysis time"}
+
+
+def run_statistics(text):
+    # Figures of the last 'rusage all' in the log
+    values = {}
+    for key, label in RUN_STATISTICS.items():
+        found = re.findall(rf"^{re.escape(label)}\s*=\s*(\S+)\s*$", text, re.MULTILINE)
+        if not found:
+            raise SimError(f"no '{label}' in the run statistics")
+        try:
+            values[key] = float(found[-1])
+        except ValueError:
+            raise SimError(f"unreadable '{label}' in the run statistics: {found[-1]!r}") from None
+    return values

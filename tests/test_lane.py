@@ -1,8 +1,11 @@
 import math
+from pathlib import Path
 
 import pytest
 
-from benches import lane
+from benches import lane, lane_deck, sim
+
+CASES = Path(__file__).resolve().parent / "cases"
 
 DAC_LOG = """\
 dac_code 0
@@ -32,11 +35,11 @@ def test_dac_log_with_a_missing_code_fails():
 
 
 def test_power_up_orders_the_supplies():
-    lines = lane.powered_up(["vvcc vcc 0 {vcc}", "vvdd vdd 0 {vdd}", "iiref vdd iref 100u",
+    lines = sim.powered_up(["vvcc vcc 0 {vcc}", "vvdd vdd 0 {vdd}", "iiref vdd iref 100u",
                              "vcki_p cki_p_src 0 PULSE(2.1 2.5 10p 50p 50p 185p 470p)",
                              "vdr0 dr0 0 PWL(0.000p 1.2000 100p 0)", "rck ck_src ck 50"])
-    vdd_end = f"{lane.VDD_RAMP * 1e9:g}n"
-    vcc_end = f"{(lane.VDD_RAMP + lane.VCC_RAMP) * 1e9:g}n"
+    vdd_end = f"{sim.VDD_RAMP * 1e9:g}n"
+    vcc_end = f"{(sim.VDD_RAMP + sim.VCC_RAMP) * 1e9:g}n"
     assert lines[0] == f"vvcc vcc 0 PWL(0 0 {vdd_end} 0 {vcc_end} {{vcc}})"
     assert lines[1] == f"vvdd vdd 0 PWL(0 0 {vdd_end} {{vdd}})"
     assert lines[2] == f"iiref vdd iref PWL(0 0 {vdd_end} 100u)"
@@ -46,41 +49,98 @@ def test_power_up_orders_the_supplies():
 
 
 def test_nodesets_skip_device_nodes_and_refuse_nan():
-    lines = lane.nodesets({"vcc": 2.5, "xslice.tmain": 0.7, "vcc#branch": -0.04, "0": 0.0,
+    lines = sim.nodesets({"vcc": 2.5, "xslice.tmain": 0.7, "vcc#branch": -0.04, "0": 0.0,
                            "q.x1.xq1.qnpn13g2#collci": 1.0})
     assert lines == [".nodeset v(vcc)=2.500000", ".nodeset v(xslice.tmain)=0.700000"]
     with pytest.raises(lane.LaneError):
-        lane.nodesets({"xslice.tmain": math.nan})
+        sim.nodesets({"xslice.tmain": math.nan})
 
 
 def test_last_row(tmp_path):
     good = tmp_path / "good.txt"
     good.write_text(" time v(a) b\n 0 1 2\n 1e-6 3 4\n")
-    assert lane.last_row(good) == {"time": 1e-6, "v(a)": 3.0, "b": 4.0}
+    assert sim.last_row(good) == {"time": 1e-6, "v(a)": 3.0, "b": 4.0}
     short = tmp_path / "short.txt"
     short.write_text(" time v(a) b\n 0 1\n")
     with pytest.raises(lane.LaneError):
-        lane.last_row(short)
+        sim.last_row(short)
     empty = tmp_path / "empty.txt"
     empty.write_text(" time v(a)\n")
     with pytest.raises(lane.LaneError):
-        lane.last_row(empty)
-
-
-def test_tap_code_file(tmp_path, monkeypatch):
-    path = tmp_path / "tap_code.txt"
-    monkeypatch.setattr(lane, "TAP_FILE", path)
-    path.write_text("# comment\n5\n# 0 0 140 300.0 0.9\n")
-    assert lane.tap_code() == 5
-    path.write_text("# comment\n9\n")
-    with pytest.raises(lane.LaneError):
-        lane.tap_code()
-    path.write_text("# only comments\n")
-    with pytest.raises(lane.LaneError):
-        lane.tap_code()
+        sim.last_row(empty)
 
 
 def test_not_run_by_signoff(monkeypatch):
     monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
     with pytest.raises(lane.LaneError):
-        lane.environment()
+        sim.environment()
+
+
+ENV = {"corner": "tt", "vdd": 1.2, "vcc": 2.5, "header": Path("h.spice"), "netlist": Path("n.spice")}
+CODES = {"mod": 14, "tap": 3, "dcci": 16, "dccq": 17}
+
+
+def circuit():
+    return lane_deck.lane_circuit(ENV, [1, 0] * 64, CODES)
+
+
+def test_lane_circuit_codes():
+    lines = circuit()
+    assert "vmod1 mod1 0 1.2" in lines and "vmod0 mod0 0 0.0" in lines
+    assert "vtap0 tap0 0 1.2" in lines and "vtap2 tap2 0 0.0" in lines
+    assert "vdccq0 dccq0 0 1.2" in lines and "vdcci0 dcci0 0 0.0" in lines
+    assert "vthr5 thr5 0 1.2" in lines and "vthr0 thr0 0 0.0" in lines
+    assert f".options {lane_deck.SOLVER}" in lines
+
+
+def test_power_up_deck_step_follows_the_currents(monkeypatch):
+    monkeypatch.setattr(lane_deck, "LATE_BIAS_ENABLE", False)
+    deck = lane_deck.power_up_deck(ENV, circuit(), 1e-6, 2e-6, 1e7)
+    tran = [line for line in deck.splitlines() if line.startswith("tran ")]
+    assert tran == ["tran 10n 12u 11.97u 10n uic"]
+    assert ".options rshunt=1e+07" in deck.splitlines()
+    assert "vbias_en bias_en 0 PWL(0 0 1000n 1.2)" in deck.splitlines()
+
+
+def test_late_bias_enable(monkeypatch):
+    monkeypatch.setattr(lane_deck, "LATE_BIAS_ENABLE", True)
+    deck = lane_deck.power_up_deck(ENV, circuit(), 1e-6, 2e-6, 1e9).splitlines()
+    assert "vbias_en bias_en 0 PWL(0 0 3000n 0 3200n 1.2)" in deck
+    assert "vvcc vcc 0 PWL(0 0 1000n 0 3000n {vcc})" in deck
+
+
+def test_eye_deck_solves_no_separate_operating_point():
+    deck = lane_deck.eye_deck(circuit(), {"xslice.tmain": 0.6}, 20e-9, ["v(farp)"], ["xslice.a"], 2e-12)
+    lines = deck.splitlines()
+    assert ".nodeset v(xslice.tmain)=0.600000" in lines
+    assert "op" not in lines and not any(line.endswith(" uic") for line in lines)
+    assert "tran 1p 20.0000n 0 2p" in lines
+    assert "wrdata lane_stress.txt v(xslice.a)" in lines
+
+
+def test_initial_solution_and_statistics():
+    text = (CASES / "lane_log.txt").read_text()
+    voltages = sim.initial_solution(text)
+    assert voltages["xslice.tmain"] == pytest.approx(0.612345)
+    assert voltages["vvcc#branch"] == pytest.approx(-0.0412)
+    assert voltages["gnd"] == 0.0 and "reference" not in voltages
+    statistics = sim.run_statistics(text)
+    assert statistics["accepted_points"] == 24871
+    assert statistics["iterations"] - statistics["transient_iterations"] == 311
+    assert statistics["analysis_s"] == pytest.approx(912.5)
+
+
+def test_missing_or_garbled_run_records_fail():
+    text = (CASES / "lane_log.txt").read_text()
+    with pytest.raises(lane.LaneError):
+        sim.initial_solution(text.replace("Initial Transient Solution", "Initial solution"))
+    with pytest.raises(lane.LaneError):
+        sim.initial_solution(text.replace("0.612345", "nan"))
+    with pytest.raises(lane.LaneError):
+        sim.initial_solution(text.replace("0.612345", "0.61 V"))
+    with pytest.raises(lane.LaneError):
+        sim.initial_solution(text + "\nInitial Transient Solution\n\nvcc 2.5\n")
+    with pytest.raises(lane.LaneError):
+        sim.run_statistics(text.replace("Accepted timepoints = 24871\n", ""))
+    with pytest.raises(lane.LaneError):
+        sim.run_statistics(text.replace("= 912.5", "= many"))

@@ -1,0 +1,166 @@
+from dataclasses import dataclass
+
+import numpy as np
+
+from benches import measure
+
+# Blocks whose lv devices see the data or the clocks. In dcc only the sinks under its HBTs
+# swing, and its decoders sit at DC.
+SWINGING = ("xlvl", "xmuxm", "xmuxt", "xdff")
+SINKS = ("xdcci", "xdccq")
+GROUND = ("0", "gnd")
+SLICE = "xslice"
+BIAS_DAC = "xbdac"
+PAD = "outp"
+TAILS = ("xslice.tmain", "xslice.ttap")
+
+
+# EYE, ERRORS AND ENERGY
+
+def lane_figures(wave, sent, ui, settle, bits, supplies, ibias):
+    time = wave["time"]
+    far = wave["v(farp)"] - wave["v(farn)"]
+    eye = measure.eye(time, far, ui, settle, bits)
+    received = measure.decide(time, far, ui, settle, bits, eye.phase, eye.threshold)
+    errors, compared, lag = measure.compare(received, sent)
+    stop = settle + bits * ui
+    vcc, vdd = supplies
+    energy = measure.energy_pj_per_bit(time, wave["i(vvcc)"], wave["i(vvdd)"], vcc, vdd, ibias, 1.0 / ui,
+                                       settle, stop)
+    return {"eye": eye, "errors": errors, "bits": compared, "lag": lag, "energy": energy, "far": far}
+
+
+def window_means(wave, names, start, stop):
+    time = wave["time"]
+    inside = (time >= start) & (time < stop)
+    if not inside.any():
+        raise ValueError(f"no samples between {start} and {stop}")
+    return {name: float(np.mean(wave[name][inside])) for name in names}
+
+
+# TRANSIENT STRESS
+
+@dataclass
+class Stress:
+    lv: list  # devices whose largest terminal difference is checked
+    cascodes: list  # bias DAC HBTs with the pad as collector
+
+    def nodes(self):
+        names = {node for device in self.lv + self.cascodes for node in device.nodes}
+        return sorted(name for name in names if name not in GROUND)
+
+
+def _block(device):
+    parts = device.name.split(".")
+    return parts[2] if len(parts) > 3 and parts[1] == SLICE else None
+
+
+def stress_devices(devices):
+    lv, cascodes = [], []
+    hbt_nodes = {}
+    for device in devices:
+        block = _block(device)
+        if block and device.kind.startswith("npn"):
+            hbt_nodes.setdefault(block, set()).update(device.nodes)
+    for device in devices:
+        block = _block(device)
+        if block is None:
+            continue
+        if device.kind.startswith("lv"):
+            if block.startswith(SWINGING):
+                lv.append(device)
+            elif block.startswith(SINKS) and set(device.nodes) & hbt_nodes.get(block, set()) - set(GROUND):
+                lv.append(device)
+        elif block == BIAS_DAC and device.nodes[0] == PAD:
+            cascodes.append(device)
+    for name, found in (("swinging sg13_lv device", lv), ("bias DAC cascode", cascodes)):
+        if not found:
+            raise ValueError(f"no {name} in the listing")
+    return Stress(lv, cascodes)
+
+
+def _level(columns, node):
+    if node in GROUND:
+        return 0.0
+    key = f"v({node})"
+    if key not in columns:
+        raise ValueError(f"no waveform of node {node}")
+    return columns[key]
+
+
+def lv_max_transient(devices, columns):
+    worst = (None, -np.inf)
+    for device in devices:
+        levels = np.broadcast_arrays(*[_level(columns, node) for node in device.nodes])
+        spread = float(np.max(np.max(levels, axis=0) - np.min(levels, axis=0)))
+        if spread > worst[1]:
+            worst = (device.name, spread)
+    return worst
+
+
+def vcb_min(devices, columns):
+    lowest = (None, np.inf)
+    for device in devices:
+        collector, base = device.nodes[0], device.nodes[1]
+        value = float(np.min(_level(columns, collector) - _level(columns, base)))
+        if value < lowest[1]:
+            lowest = (device.name, value)
+    return lowest
+
+
+def lowest(wave, names, start, stop):
+    time = wave["time"]
+    inside = (time >= start) & (time <= stop)
+    if not inside.any():
+        raise ValueError(f"no samples between {start} and {stop}")
+    return min((float(np.min(wave[name][inside])), name) for name in names)
+
+
+# STEP CAP AGAINST A REFERENCE
+
+def crossings(time, value, level):
+    above = value > level
+    index = np.nonzero(above[1:] != above[:-1])[0]
+    fraction = (level - value[index]) / (value[index + 1] - value[index])
+    return time[index] + fraction * (time[index + 1] - time[index])
+
+
+def wave_agreement(reference, candidate, start, stop):
+    """Largest voltage difference and largest crossing shift of candidate against reference.
+
+    Both are (time, value) pairs; crossings are taken at the reference's mean over the window.
+    """
+    for name, (time, _) in (("reference", reference), ("candidate", candidate)):
+        if start < time[0] or stop > time[-1]:
+            raise ValueError(f"{name} does not cover {start} to {stop}")
+    time, value = reference
+    inside = (time >= start) & (time <= stop)
+    grid = time[inside]
+    difference = np.interp(grid, *candidate) - value[inside]
+    level = float(np.mean(value[inside]))
+
+    edges = []
+    for trace in (reference, candidate):
+        found = crossings(*trace, level)
+        edges.append(found[(found > start) & (found < stop)])
+    if edges[0].size == 0:
+        raise ValueError("no crossing in the window")
+    if edges[0].size != edges[1].size:
+        raise ValueError(f"{edges[0].size} reference crossings against {edges[1].size}")
+    return float(np.max(np.abs(difference))), float(np.max(np.abs(edges[1] - edges[0])))
+
+
+# MODEL COMPARISON
+
+def model_eye_error_pct(pulses, tap, wave_time, far, settle, bits, phase_ui, lane_height):
+    """Model eye height at the lane's sampling point against the lane's own, in percent.
+
+    The lane's phase counts from its eye window and the model's from each bit's launch, so the
+    model aligns the two on the PRBS7 before it samples.
+    """
+    from model import eye as model_eye
+
+    if not lane_height > 0:
+        raise ValueError(f"lane eye height {lane_height} is not open")
+    compared = model_eye.compare_lane(pulses, tap, wave_time, far, settle, bits, phase_ui, lane_height)
+    return abs(compared["error_pct"]), compared["height_v"], compared["phase_ui"]

@@ -1,0 +1,184 @@
+from benches.sim import ROOT, bits_of, includes, nodesets, powered_up, pwl
+
+CIRCUITS = ROOT / "circuits"
+
+# LINE RATE AND CLOCKS
+BITRATE = 8.5e9
+UI = 1.0 / BITRATE
+PERIOD_CKI = 4 * UI
+PERIOD_CK1G = 8 * UI
+PERIOD_CK531 = 16 * UI
+PERIOD_CK265 = 32 * UI
+
+# BENCH TIMING
+# Edges are 50 % points of the bench sources. The tree's phases follow its sampling margins:
+# ck531 rises 0.61 ns after every ck265 edge, ck1g 0.99 ns after every ck265 edge, and the data
+# word changes 0.88 ns before a rising edge of ck265. The lanes then change about 0.31 ns after
+# each ck1g edge. mux4 retimes on the falling edge of Q and wants the lane edges 176 ps after a
+# rising edge of cki, the middle of its window.
+CK265_RISE = 1.0e-9
+CK531_RISE = CK265_RISE + 0.61e-9
+CK1G_RISE = CK265_RISE + 0.99e-9
+DATA_CHANGE = CK265_RISE - 0.88e-9
+LANE_DELAY = 0.31e-9
+LANE_AFTER_CKI = 0.176e-9
+CKI_RISE = CK1G_RISE + LANE_DELAY - LANE_AFTER_CKI
+EDGE_0_100 = 50e-12
+CML_SWING = 0.4
+
+# STATIC CODES
+BIAS_CODE = 15
+THRESHOLD_CODE = 32
+
+# POWER-UP
+# The power-up's step must follow the currents: while vcc passes 0.9 V the bias DAC's cascode
+# current grows about 25 % in 10 ns, and a 300 ns step lost it at three corners. The tail DAC's
+# bias line carries some hundred pF and settles in about 5 us. Only the last few points are
+# written, because a row holds every node of the lane.
+POWER_UP = 12e-6
+POWER_UP_STEP = 10e-9
+POWER_UP_SAVED = 3 * POWER_UP_STEP
+POWER_UP_SHUNTS = (1e9, 1e7)
+SHUNT = 1e9
+
+# bias_en rises only after vcc is up, as the sequencer raises it. Without LATE_BIAS_ENABLE it
+# ramps with vdd.
+LATE_BIAS_ENABLE = True
+BIAS_ENABLE_RAMP = 0.2e-6
+
+# EYE RUN
+# The transient starts at its own operating point, seeded by the power-up's end state, and
+# writes that operating point to the log for the report. Against a 0.5 ps step cap at tt, a 1 ps
+# cap moves the far-end crossings by at most 0.27 ps (3.0 mV near an edge) and a 2 ps cap by
+# 1.04 ps (11.3 mV), so the cap stays at 1 ps.
+SOLVER = "klu"
+TIME_STEP = 1e-12
+MAX_STEP = 1e-12
+INITIAL = "nodeset"
+
+
+def data_source(bits, start, period, high, edge):
+    times = [0.0]
+    levels = [high * bits[0]]
+    for index in range(1, len(bits)):
+        change = start + index * period - edge / 2
+        if bits[index] != bits[index - 1]:
+            times += [change, change + edge]
+            levels += [high * bits[index - 1], high * bits[index]]
+    return pwl(times, levels)
+
+
+def clock(name, first, second, period, edge):
+    delay = (edge - EDGE_0_100 / 2) % period
+    width = period / 2 - EDGE_0_100
+    return [f"v{name} {name}_src 0 PULSE({first} {second} {delay * 1e12:.3f}p {EDGE_0_100 * 1e12:.1f}p "
+            f"{EDGE_0_100 * 1e12:.1f}p {width * 1e12:.3f}p {period * 1e12:.3f}p)",
+            f"r{name} {name}_src {name} 50"]
+
+
+def slice_ports():
+    return (["vcc", "vdd", "gnd", "iref"] + [f"d{index}" for index in range(32)]
+            + ["ck265", "ck531", "ck1g", "cki_p", "cki_n", "ckq_p", "ckq_n", "ckw"]
+            + [f"mod{index}" for index in range(4)] + [f"tap{index}" for index in range(3)]
+            + [f"bias{index}" for index in range(4)] + ["bias_en"]
+            + [f"dcci{index}" for index in range(5)] + [f"dccq{index}" for index in range(5)]
+            + [f"thr{index}" for index in range(6)] + ["outp", "outn", "cmp"])
+
+
+def lane_circuit(env, sent, codes, solver=None):
+    vdd, vcc = env["vdd"], env["vcc"]
+    solver = SOLVER if solver is None else solver
+    lines = [f"* lane {env['corner']}", includes(env),
+             f".include {CIRCUITS}/ser_tree.sp",
+             f".include {CIRCUITS}/tx_slice.sp",
+             f".include {ROOT}/benches/channel_ladder.sp", "",
+             "* Gear integration: the trapezoidal rule stops with 'timestep too small' at the first",
+             "* edge into the output stage.",
+             ".options method=gear",
+             f".options {solver}",
+             f".options rshunt={SHUNT:g}", "",
+             "* SUPPLIES",
+             "vvcc vcc 0 {vcc}", "vvdd vdd 0 {vdd}", "vbench bench 0 {vdd}",
+             "iiref vdd iref 100u", ""]
+
+    lines.append("* STATIC CODES")
+    buses = {"mod": bits_of(codes["mod"], 4), "tap": bits_of(codes["tap"], 3),
+             "bias": bits_of(BIAS_CODE, 4), "dcci": bits_of(codes["dcci"], 5),
+             "dccq": bits_of(codes["dccq"], 5), "thr": bits_of(THRESHOLD_CODE, 6)}
+    for bus, values in buses.items():
+        for index, bit in enumerate(values):
+            lines.append(f"v{bus}{index} {bus}{index} 0 {vdd * bit}")
+    lines += [f"vbias_en bias_en 0 {vdd}", ""]
+
+    lines.append("* DATA WORDS THROUGH KIT BUFFERS")
+    words = len(sent) // 32
+    for index in range(32):
+        stream = [int(sent[32 * word + index]) for word in range(words)]
+        lines.append(f"vdr{index} dr{index} 0 {data_source(stream, DATA_CHANGE, PERIOD_CK265, vdd, EDGE_0_100)}")
+        lines.append(f"Xdbuf{index} d{index} dr{index} bench gnd sg13g2_buf_2")
+    lines.append("")
+
+    lines.append("* CLOCKS THROUGH 50 OHM")
+    lines += clock("ck265", 0, vdd, PERIOD_CK265, CK265_RISE)
+    lines += clock("ck531", 0, vdd, PERIOD_CK531, CK531_RISE)
+    lines += clock("ck1g", 0, vdd, PERIOD_CK1G, CK1G_RISE)
+    lines += clock("ckw", 0, vdd, 2 * PERIOD_CK265, CK265_RISE)
+    low = vcc - CML_SWING
+    lines += clock("cki_p", low, vcc, PERIOD_CKI, CKI_RISE)
+    lines += clock("cki_n", vcc, low, PERIOD_CKI, CKI_RISE)
+    lines += clock("ckq_p", low, vcc, PERIOD_CKI, CKI_RISE + PERIOD_CKI / 4)
+    lines += clock("ckq_n", vcc, low, PERIOD_CKI, CKI_RISE + PERIOD_CKI / 4)
+    lines.append("")
+
+    lines.append("* SLICE")
+    lines.append("Xslice " + " ".join(slice_ports()) + " tx_slice")
+    lines += ["rcmp cmp gnd 1meg", ""]
+
+    lines += ["* CHANNEL AND FAR END",
+              "Xflexp outp farp gnd flex50", "Xflexn outn farn gnd flex50",
+              "Xesdfarp farp vcc gnd pad_esd", "Xesdfarn farn vcc gnd pad_esd",
+              "rfarp farp vcc 50", "rfarn farn vcc 50", ""]
+    return lines
+
+
+def late_enable(lines, vdd, start):
+    # bias_en held low until start, then ramped to vdd
+    end = start + BIAS_ENABLE_RAMP
+    return [f"vbias_en bias_en 0 PWL(0 0 {start * 1e9:g}n 0 {end * 1e9:g}n {vdd})"
+            if line.startswith("vbias_en ") else line for line in lines]
+
+
+def power_up_deck(env, circuit, vdd_ramp, vcc_ramp, shunt):
+    lines = [line if not line.startswith(".options rshunt=") else f".options rshunt={shunt:g}"
+             for line in powered_up(circuit, vdd_ramp, vcc_ramp)]
+    if LATE_BIAS_ENABLE:
+        lines = late_enable(lines, env["vdd"], vdd_ramp + vcc_ramp)
+    saved_from = POWER_UP - POWER_UP_SAVED
+    lines += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+              "listing e > lane_listing.txt",
+              f"tran {POWER_UP_STEP * 1e9:g}n {POWER_UP * 1e6:g}u {saved_from * 1e6:g}u "
+              f"{POWER_UP_STEP * 1e9:g}n uic",
+              "wrdata lane_power_up.txt all", "rusage all", "echo \"lane_power_up_done\"",
+              ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def eye_deck(circuit, start, stop, saved, stress_nodes, max_step=None, initial=None):
+    max_step = MAX_STEP if max_step is None else max_step
+    initial = INITIAL if initial is None else initial
+    stress = " ".join(f"v({node})" for node in stress_nodes)
+    if initial == "ic":
+        seeds = [line.replace(".nodeset", ".ic", 1) for line in nodesets(start)]
+        options = " uic"
+    else:
+        seeds = nodesets(start)
+        options = ""
+    lines = circuit + seeds + [
+        ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+        "save " + " ".join(saved) + (" " + stress if stress else ""),
+        f"tran {TIME_STEP * 1e12:g}p {stop * 1e9:.4f}n 0 {max_step * 1e12:g}p{options}",
+        "wrdata lane_wave.txt " + " ".join(saved)]
+    if stress:
+        lines.append("wrdata lane_stress.txt " + stress)
+    lines += ["rusage all", "echo \"lane_transient_done\"", ".endc", ".end", ""]
+    return "\n".join(lines)
