@@ -1,9 +1,10 @@
 PYTHON ?= python3
 CORNER ?= tt
+CROSSED := ss_cold_high ff_hot_low ss_rbcs_cold ss_rbcs_hot ff_rwcs_cold ff_rwcs_hot
 BLOCK_DECKS := $(wildcard benches/*_tt.sp) $(filter-out benches/dac_pad_dc.sp,$(wildcard benches/*_dc.sp)) \
 	$(wildcard benches/*_ac.sp) benches/dcc_headroom.sp
 
-.PHONY: all test lane blocks dac-pad sizing channel tap-sweep eye-plot logic rtl-check clean
+.PHONY: all test lane blocks dac-pad sizing channel tap-sweep eye-plot logic rtl-check bench-blocks bench-mismatch crossed clean
 
 all: test
 
@@ -33,6 +34,21 @@ tap-sweep:
 
 eye-plot:
 	$(PYTHON) -m benches.eye_plot build/signoff/lane.sim.lane/spec/lane/$(CORNER) doc/lane_eye_$(CORNER).png
+
+bench-blocks:
+	signoff sim signoff/lane.toml blocks --corner $(CORNER)
+
+bench-mismatch:
+	signoff sim signoff/lane.toml mismatch --corner slow_hot
+
+crossed:
+	@failed=""; for corner in $(CROSSED); do \
+		for deck in $(BLOCK_DECKS); do echo "== $$deck $$corner"; \
+			benches/run.sh $$deck $$corner || failed="$$failed $$deck@$$corner"; done; \
+		echo "== dcc_trim $$corner"; $(PYTHON) -m benches.design $$corner dcc_trim || failed="$$failed dcc_trim@$$corner"; \
+		echo "== monitor $$corner"; $(PYTHON) -m benches.monitor $$corner || failed="$$failed monitor@$$corner"; \
+		echo "== dac_pad $$corner"; $(PYTHON) -m benches.dac_pad --corner $$corner || failed="$$failed dac_pad@$$corner"; \
+	done; if [ -n "$$failed" ]; then echo "failed:$$failed"; exit 1; fi
 
 logic:
 	$(PYTHON) -m tb.logic_bench

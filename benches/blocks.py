@@ -92,6 +92,14 @@ def monitor_figures(watch):
             "threshold_step_ratio_max": watch["threshold_step_ratio_max"]}
 
 
+def check_monitor(watch):
+    """The loop cannot train on a monitor with the wrong sense or a late decision, so neither is a figure."""
+    if watch["sense_ok"] != 1:
+        raise ValueError("cmp does not rise with the average of outp - outn above the threshold")
+    if watch["step_decided_next"] != 1:
+        raise ValueError("a threshold step is not decided at the next decision")
+
+
 def training_figures(outcome, count):
     cases = outcome["cases"]
     if len(cases) != count:
@@ -122,6 +130,7 @@ def stage(env, folder, mismatch=False):
     watch = monitor.measure(env, part_folder(folder, "monitor"), mismatch=mismatch)
     clock.lap("monitor")
     figures.update(monitor_figures(watch))
+    check_monitor(watch)
     path = part_folder(folder, "output_path")
     states = output_path.settle(env, path, mod)
     levels = output_path.pad_levels(states)

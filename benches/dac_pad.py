@@ -14,11 +14,13 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="bias, modulation and de-emphasis at the pads")
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--run", type=Path, help="run folder")
+    parser.add_argument("--mismatch", action="store_true", help="draw a mismatch sample")
+    parser.add_argument("--seed", type=int, default=1, help="seed of the sample")
     args = parser.parse_args(argv)
 
     folder = (args.run or ROOT / "build" / "bench" / f"dac_pad-{args.corner}").resolve()
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / "header.spice").write_text(header(args.corner) + ".option seed=1\n")
+    (folder / "header.spice").write_text(header(args.corner, mismatch=args.mismatch) + f".option seed={args.seed}\n")
     (folder / "cells.spice").write_text("".join(f".include {ROOT}/circuits/{cell}.sp\n" for cell in CELLS))
     env = {"header": folder / "header.spice", "netlist": folder / "cells.spice", "dir": folder,
            "corner": args.corner}

@@ -1,23 +1,40 @@
 .subckt bias_gen iref ibn_lvl0 ibn_lvl1 ibn_lvl2 ibn_lvl3 ibn_muxm ibn_muxt ibn_dff ibn_dcci ibn_dccq ibn_tail ibn_bias ibq_prem ibq_pret ibq_out ibp_dcci ibp_dccq vcc vdd gnd
 
 * REFERENCE INPUT
-XMiref iref iref gnd gnd sg13_lv_nmos w=10u l=2u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u $ long L for matching, about 0.56 V at 100 uA
+* Every mirror here is a composite pair: a long lower device held in triode by a wide upper one on the
+* same gate. Its copies then keep their ratio with drains 0.2 to 0.4 V apart, which is how far the
+* diodes and the consumers' ports drift over vdd and corner.
+XMirefb irefm iref gnd gnd sg13_lv_nmos w=10u l=2u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u $ long L for matching
+XMireft iref iref irefm gnd sg13_lv_nmos w=160u l=1u ng=16 as=33.4p ad=30.4p ps=186.7u pd=166.1u $ W/L 32x the lower one, about 0.64 V at 100 uA and 85 C
 Cwire_iref iref gnd 20f $ estimated wire, 200 um
 
 * N-TYPE OUTPUTS FROM VDD
-XMnsink pgate iref gnd gnd sg13_lv_nmos w=10u l=2u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u $ copy of the reference
-XMpdiode pgate pgate vdd vdd sg13_lv_pmos w=60u l=2u ng=6 as=14.4p ad=11.4p ps=82.88u pd=62.28u $ Vov near 0.2 V leaves 0.3 V for the outputs
-XMplvl0 ibn_lvl0 pgate vdd vdd sg13_lv_pmos w=60u l=2u ng=6 as=14.4p ad=11.4p ps=82.88u pd=62.28u $ same as the diode
-XMplvl1 ibn_lvl1 pgate vdd vdd sg13_lv_pmos w=60u l=2u ng=6 as=14.4p ad=11.4p ps=82.88u pd=62.28u $ same as the diode
-XMplvl2 ibn_lvl2 pgate vdd vdd sg13_lv_pmos w=60u l=2u ng=6 as=14.4p ad=11.4p ps=82.88u pd=62.28u $ same as the diode
-XMplvl3 ibn_lvl3 pgate vdd vdd sg13_lv_pmos w=60u l=2u ng=6 as=14.4p ad=11.4p ps=82.88u pd=62.28u $ same as the diode
-XMpmuxm ibn_muxm pgate vdd vdd sg13_lv_pmos w=60u l=2u ng=6 as=14.4p ad=11.4p ps=82.88u pd=62.28u $ same as the diode
-XMpmuxt ibn_muxt pgate vdd vdd sg13_lv_pmos w=60u l=2u ng=6 as=14.4p ad=11.4p ps=82.88u pd=62.28u $ same as the diode
-XMpdff ibn_dff pgate vdd vdd sg13_lv_pmos w=60u l=2u ng=6 as=14.4p ad=11.4p ps=82.88u pd=62.28u $ same as the diode
-XMpdcci ibn_dcci pgate vdd vdd sg13_lv_pmos w=60u l=2u ng=6 as=14.4p ad=11.4p ps=82.88u pd=62.28u $ same as the diode
-XMpdccq ibn_dccq pgate vdd vdd sg13_lv_pmos w=60u l=2u ng=6 as=14.4p ad=11.4p ps=82.88u pd=62.28u $ same as the diode
-XMptail ibn_tail pgate vdd vdd sg13_lv_pmos w=60u l=2u ng=6 as=14.4p ad=11.4p ps=82.88u pd=62.28u $ same as the diode
-XMpbias ibn_bias pgate vdd vdd sg13_lv_pmos w=60u l=2u ng=6 as=14.4p ad=11.4p ps=82.88u pd=62.28u $ same as the diode
+XMnsinkb nsinkm iref gnd gnd sg13_lv_nmos w=10u l=2u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u $ copy of the reference
+XMnsinkt pgate iref nsinkm gnd sg13_lv_nmos w=160u l=1u ng=16 as=33.4p ad=30.4p ps=186.7u pd=166.1u $ drain at pgate, 0.19 V under iref at slow_hot and 0.15 V over at fast_cold
+XMpdiodea pdiodem pgate vdd vdd sg13_lv_pmos w=60u l=2u ng=6 as=14.4p ad=11.4p ps=82.88u pd=62.28u $ lower device, in triode
+XMpdiodeb pgate pgate pdiodem vdd sg13_lv_pmos w=240u l=0.5u ng=24 as=48.6p ad=45.6p ps=269.7u pd=249.1u $ W/L 16x the lower one, the pair still saturates by 0.3 V
+XMplvl0a lvl0m pgate vdd vdd sg13_lv_pmos w=60u l=2u ng=6 as=14.4p ad=11.4p ps=82.88u pd=62.28u $ same as the diode
+XMplvl0b ibn_lvl0 pgate lvl0m vdd sg13_lv_pmos w=240u l=0.5u ng=24 as=48.6p ad=45.6p ps=269.7u pd=249.1u $ same as the diode
+XMplvl1a lvl1m pgate vdd vdd sg13_lv_pmos w=60u l=2u ng=6 as=14.4p ad=11.4p ps=82.88u pd=62.28u $ same as the diode
+XMplvl1b ibn_lvl1 pgate lvl1m vdd sg13_lv_pmos w=240u l=0.5u ng=24 as=48.6p ad=45.6p ps=269.7u pd=249.1u $ same as the diode
+XMplvl2a lvl2m pgate vdd vdd sg13_lv_pmos w=60u l=2u ng=6 as=14.4p ad=11.4p ps=82.88u pd=62.28u $ same as the diode
+XMplvl2b ibn_lvl2 pgate lvl2m vdd sg13_lv_pmos w=240u l=0.5u ng=24 as=48.6p ad=45.6p ps=269.7u pd=249.1u $ same as the diode
+XMplvl3a lvl3m pgate vdd vdd sg13_lv_pmos w=60u l=2u ng=6 as=14.4p ad=11.4p ps=82.88u pd=62.28u $ same as the diode
+XMplvl3b ibn_lvl3 pgate lvl3m vdd sg13_lv_pmos w=240u l=0.5u ng=24 as=48.6p ad=45.6p ps=269.7u pd=249.1u $ same as the diode
+XMpmuxma muxmm pgate vdd vdd sg13_lv_pmos w=60u l=2u ng=6 as=14.4p ad=11.4p ps=82.88u pd=62.28u $ same as the diode
+XMpmuxmb ibn_muxm pgate muxmm vdd sg13_lv_pmos w=240u l=0.5u ng=24 as=48.6p ad=45.6p ps=269.7u pd=249.1u $ same as the diode
+XMpmuxta muxtm pgate vdd vdd sg13_lv_pmos w=60u l=2u ng=6 as=14.4p ad=11.4p ps=82.88u pd=62.28u $ same as the diode
+XMpmuxtb ibn_muxt pgate muxtm vdd sg13_lv_pmos w=240u l=0.5u ng=24 as=48.6p ad=45.6p ps=269.7u pd=249.1u $ same as the diode
+XMpdffa dffm pgate vdd vdd sg13_lv_pmos w=60u l=2u ng=6 as=14.4p ad=11.4p ps=82.88u pd=62.28u $ same as the diode
+XMpdffb ibn_dff pgate dffm vdd sg13_lv_pmos w=240u l=0.5u ng=24 as=48.6p ad=45.6p ps=269.7u pd=249.1u $ same as the diode
+XMpdccia dccim pgate vdd vdd sg13_lv_pmos w=60u l=2u ng=6 as=14.4p ad=11.4p ps=82.88u pd=62.28u $ same as the diode
+XMpdccib ibn_dcci pgate dccim vdd sg13_lv_pmos w=240u l=0.5u ng=24 as=48.6p ad=45.6p ps=269.7u pd=249.1u $ same as the diode
+XMpdccqa dccqm pgate vdd vdd sg13_lv_pmos w=60u l=2u ng=6 as=14.4p ad=11.4p ps=82.88u pd=62.28u $ same as the diode
+XMpdccqb ibn_dccq pgate dccqm vdd sg13_lv_pmos w=240u l=0.5u ng=24 as=48.6p ad=45.6p ps=269.7u pd=249.1u $ same as the diode
+XMptaila tailm pgate vdd vdd sg13_lv_pmos w=60u l=2u ng=6 as=14.4p ad=11.4p ps=82.88u pd=62.28u $ same as the diode
+XMptailb ibn_tail pgate tailm vdd sg13_lv_pmos w=240u l=0.5u ng=24 as=48.6p ad=45.6p ps=269.7u pd=249.1u $ same as the diode
+XMpbiasa biasm pgate vdd vdd sg13_lv_pmos w=60u l=2u ng=6 as=14.4p ad=11.4p ps=82.88u pd=62.28u $ same as the diode
+XMpbiasb ibn_bias pgate biasm vdd sg13_lv_pmos w=240u l=0.5u ng=24 as=48.6p ad=45.6p ps=269.7u pd=249.1u $ same as the diode
 Cwire_pgate pgate gnd 50f $ estimated wire, 500 um
 XCpgate pgate vdd cap_cmim w=26u l=26u $ 1 pF: holds the vdd mirror gate against kicks from the outputs
 Cwire_ibn_lvl0 ibn_lvl0 gnd 50f $ estimated wire, 500 um
@@ -67,7 +84,8 @@ XRcasc ecasc gnd gnd rppd w=0.5u l=21.05u b=0 $ 0.55 V at 50 uA, puts the Q-type
 
 * Q-TYPE OUTPUTS FROM VCC
 * The sink under qgate is cascoded by an npn because qgate sits near 1.3 V.
-XMqsink qsink iref gnd gnd sg13_lv_nmos w=10u l=2u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u $ copy of the reference
+XMqsinkb qsinkm iref gnd gnd sg13_lv_nmos w=10u l=2u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u $ copy of the reference
+XMqsinkt qsink iref qsinkm gnd sg13_lv_nmos w=160u l=1u ng=16 as=33.4p ad=30.4p ps=186.7u pd=166.1u $ same as the reference
 XQqcasc qgate cascb qsink gnd npn13G2 Nx=1 $ Nx=1: 100 uA cascode
 XMqdiode qgate qgate vcc vcc sg13_hv_pmos w=40u l=2u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u $ long L for output resistance
 XCqgate qgate vcc cap_cmim w=26u l=26u $ 1 pF: holds the vcc mirror gate against kicks from the outputs

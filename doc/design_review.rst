@@ -23,9 +23,9 @@ built yet, the case says so and stands in the pending list of the sign-off confi
        perfect DAC still fails a bias limit at some corner.
      - serious
      - Law of 4.6 + 0.4 x code mA, sunk through an npn13G2 cascode of Nx = 5.
-     - ``make dac-pad`` (``benches/dac_pad_dc.sp``), bias and modulation measured at the pads,
-       typical corner, schematic: bias 4.66 mA at code 0 to 10.71 mA at code 15 in 15 rising
-       steps. The blocks bench sweep at every corner is not built yet.
+     - The blocks bench (``benches/dacs.py``) sweeps the bias DAC at the pad at every corner and
+       in the eight mismatch samples at slow_hot (rows ibias_low, ibias_high, ibias_monotonic and
+       ibias_monotonic_mismatch). The fault ``bias_msb_switch`` must fail ibias_monotonic.
    * - 2
      - Training used the register's tap and modulation codes. With tap code 7 and 15 ps on Q the
        I loop nulls a mix of both clocks and leaves I 5.25 ps off. The self-test reads
@@ -33,8 +33,10 @@ built yet, the case says so and stands in the pending list of the sign-off confi
      - serious
      - The sequencer forces tap 0, bias off and modulation code 15 for duty training, tap 0 and
        bias off for the self-test, and restores the registers afterwards.
-     - Logic bench cases with a nonzero register tap, a low modulation code and unequal errors on
-       I and Q. Not built yet (logic).
+     - ``python3 -m tb.logic_bench`` (model, nominal plant): cases with register taps 2 to 7,
+       modulation codes 0 to 2 and unequal errors on I and Q, each checking the residual and the
+       restored registers. The blocks bench trains at every corner from a register state with
+       modulation code 2, the model's tap and the bias on.
    * - 3
      - A search that ends on threshold code 0 or 63 was taken as valid. A stuck comparator gives
        equal codes and a false null with 15 ps left. A 30 mV offset (3 sigma of a 1 um2 pair)
@@ -42,8 +44,10 @@ built yet, the case says so and stands in the pending list of the sign-off confi
      - serious
      - Flag every rail code, accept a null only on a real sign change, restore trim code 16 on
        failure, and size the comparator pair for an offset sigma of 5 mV or less.
-     - Logic bench cases for a stuck comparator and a bias-on retrain; comparator offset from the
-       mismatch samples. Not built yet (logic, comparator).
+     - ``python3 -m tb.logic_bench``: comparator stuck at 0 and at 1 (both clocks flagged, trim
+       16 kept), a bias-on retrain, offsets of +-15 mV (3 sigma), errors beyond the trim reach on
+       one and on both clocks (flagged). The mismatch bench feeds each sample's transistor offset
+       into the plant (comparator_offset_mv, row duty_residual_mismatch).
    * - 4
      - At slow_cold the switch base near 1.2 V with Vbe near 1.0 V leaves the lv tail 0.2 V, and
        less through the crossing dip. Modulation code 15 had 3 % margin. An npn13G2 cascode sees
@@ -51,18 +55,19 @@ built yet, the case says so and stands in the pending list of the sign-off confi
      - serious
      - Modulation law of 3.5 to 13.0 mA at typical, a Vbe-tracking switch base that keeps the
        tail at 0.3 V, npn13G2v cascodes.
-     - ``make dac-pad``, typical corner, schematic: modulation 3.52 mA at code 0 to 12.84 mA at
-       code 15 in 15 rising steps, 11.62 mA at code 13. The lane prints the lowest tail voltage
-       through the eye run and the largest Vce of the npn13G2v cascodes at every corner it runs
-       (figures in the README for the typical corner). The blocks bench sweep at every corner is
-       not built yet.
+     - The blocks bench sweeps the modulation and de-emphasis at the pads at every corner (rows
+       imod_low, imod_high, imod_monotonic, deemph_*). The lane prints the lowest tail voltage
+       through the eye run and the operating-point report of every npn13G2 and npn13G2v at every
+       corner.
    * - 5
      - A threshold DAC added at the RC node settles through a 100 ns pole while the search
        decides every 7.5 ns, so the second decision sees about 3 mV of a 32 mV step.
      - serious
      - The threshold is added inside the comparator from a low-impedance DAC.
-     - Comparator block bench with a threshold step decided on the next word clock. Not built
-       yet (comparator, thr_dac).
+     - ``benches/monitor.py`` in the blocks bench at every corner: a 16-code threshold step in
+       both directions, decided correctly at the next decision by a kit flip-flop on cmp
+       (step_decided_next = 1 at tt, slow_hot, slow_cold, fast_cold and the six crossed corners,
+       ``python3 -m benches.monitor CORNER``, schematic).
    * - 6
      - The reach and step rows allow a 1.5 to 1 spread of the trim step. A fixed-current crossing
        shift spreads 1.54 to 1 from -40 to 85 C, and a binary mid-code transition adds 11 %
@@ -70,8 +75,11 @@ built yet, the case says so and stands in the pending list of the sign-off confi
      - serious
      - PTAT tail in the dcc stage, trim unit from iref, 31 thermometer units, 1.25 ps a code at
        typical.
-     - ``benches/dcc_tt.sp`` trim sweep at typical (run in this release). The blocks bench sweep
-       of both clocks at every corner and the mismatch samples are not built yet.
+     - ``benches/dcc_trim.py`` in the blocks bench, both clocks at every corner (rows
+       duty_reach_low, duty_reach_high, duty_step) and in the mismatch samples at slow_hot
+       (duty_step_mismatch). The trim unit comes from iref and the stage's tail is PTAT. The
+       crossed corners with the passives at the opposite spread still miss (see the crossed
+       corners note).
    * - 7
      - With the bias on, outp sits up to 265 mV below outn at the load. A decision at 0 V reads
        every isolated one of PRBS7 as a zero on a working lane.
@@ -79,23 +87,24 @@ built yet, the case says so and stands in the pending list of the sign-off confi
      - The lane runs with bias code 15 on and decides bits and measures the eye about the mean of
        the far-end differential.
      - ``tests/test_measure.py``: a PRBS7 waveform offset by -250 mV gives zero errors and the
-       same eye height. The lane at the typical corner runs with bias code 15.
+       same eye height. The lane runs with bias code 15 at every corner.
    * - 8
      - Two equal RC sections have a slow pole at 2.62 RC. After 64 word clocks 2.7 % of a pattern
        step remains, about 2 threshold steps in the self-test.
      - minor
      - Second section at ten times the first's impedance, 128 word clocks after each pattern
        change.
-     - rc_avg block bench, settling of an 86 mV step to 0.5 mV within 128 word clocks at
-       slow_hot. Not built yet (rc_avg).
+     - ``benches/monitor.py`` in the blocks bench at every corner (rc_settle_words): 45 word
+       clocks at tt and 55 at slow_hot against 128 (``python3 -m benches.monitor CORNER``,
+       schematic).
    * - 9
      - A CML stage fed at vcc level puts its tail near 1.6 V, so an lv NMOS sink there sees
        1.6 V against its 1.32 V rating.
      - minor
      - lv sinks only on nodes below 1.1 V, npn13G2 sources with rppd degeneration elsewhere.
      - The lane's operating-point report of the largest terminal voltage of every sg13_lv device
-       and the Vce and Vbe of every conducting npn13G2 in tx_slice, at every corner the lane runs
-       (figures in the README for the typical corner, the table per device in the run folder).
+       and the Vce and Vbe of every conducting npn13G2 in tx_slice, at every corner (the table per
+       device in the run folder).
    * - 10
      - The comparator and the logic share ckw and a new threshold code may take a word clock to
        settle, so each search step reads the decision of the previous code. With thr parked at
@@ -105,7 +114,11 @@ built yet, the case says so and stands in the pending list of the sign-off confi
      - One decision every two word clocks, cmp held through the comparator's reset phase, the
        cocotb comparator given the same clocked latency, and one search checked against the
        transistor comparator's timing.
-     - Not built yet (logic, comparator); stands in the pending list.
+     - The logic decides once every two word clocks (``rtl/duty_loop.sv``) and the cocotb plant
+       returns the decision one word clock after the threshold it used (``model/duty.py``). The
+       transistor comparator's latency is measured at every corner (latency_words = 2, step
+       decided at the next decision). The fault ``logic_early_decision`` reads cmp one word clock
+       early and must fail the logic bench.
    * - 11
      - The sense of thr and cmp was not defined. A circuit with cmp = (average + thr > 0) and
        logic that expects cmp = (average > thr) run every search to code 63, and no row with
@@ -114,7 +127,9 @@ built yet, the case says so and stands in the pending list of the sign-off confi
      - cmp is 1 when the average of outp - outn exceeds the threshold, and the threshold rises
        with thr (datasheet port table). The blocks bench checks both senses on the transistor
        rc_avg, thr_dac and comparator.
-     - Not built yet (monitor blocks, blocks bench); stands in the pending list.
+     - ``benches/monitor.py`` in the blocks bench at every corner checks both senses on the
+       transistor rc_avg, thr_dac and comparator at both ends of the pad range and with the bias
+       on (threshold_sense_ok), and the threshold law rises with thr at every eighth code.
    * - 12
      - Eye and return-loss rows were judged on the schematic. A layout with 550 fF per pad
        instead of 350 fF gives 9.3 dB of return loss at 4.25 GHz against the 10 dB limit, while
@@ -124,3 +139,128 @@ built yet, the case says so and stands in the pending list of the sign-off confi
        these rows. A missing extraction fails the run.
      - Not built yet (output stage layout); the eye and return-loss rows stay pending until it
        exists.
+
+Review of the first lane
+------------------------
+
+The first transistor lane was read and run at tt and slow_hot from a clean clone, and its cost
+was profiled. Each finding was mended in the circuits or the lane bench.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 26 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R1
+     - No operating point at slow_hot, slow_cold and fast_cold. The power-up's 300 ns maximum
+       step could not follow the bias cascode's collector current while vcc passed 0.9 V. The
+       self-heating note and the device named by 'timestep too small' had misled the first
+       diagnosis.
+     - serious
+     - Power-up with a 10 ns maximum step, bias_en raised only after vcc is up, the power-up's
+       end state seeding the one operating point. The bias DAC's replica keeps its self-heating,
+       and its comment now gives the kit's rth (about 0.9 K at 0.17 mW for npn13G2v).
+     - The lane at every corner in CI (power_up_attempts is printed). The cause and the runs are
+       in the lane failure note.
+   * - R2
+     - The bias cascode had Vcb of 0.28 V at slow_hot and 0.13 V at slow_cold at the operating
+       point, while outp swings about 300 mV below its mean, so it saturated on every low bit.
+     - serious
+     - Three npn13G2v of Nx = 4 whose base comes from a replica Vbe over rppd to gnd, so the
+       emitter sits near 0.44 to 0.55 V. The disabled DAC holds the emitter near vdd.
+     - ``benches/bias_dac_dc.sp`` with the pad at 1.78 V: Vcb 0.39, 0.47, 0.27 and 0.37 V at tt,
+       slow_hot, slow_cold and fast_cold (schematic). The lane prints the lowest Vcb of the
+       cascode through the eye run at every corner (bias_cascode_vcb_min_v).
+   * - R3
+     - lvl_cml cascode Vce 1.61 to 1.64 V at fast_cold, mux4 Vce 0.37 V and dcc Vce 0.398 V at
+       slow_hot, Vbe 0.97 to 0.99 V in dcc, mux4 and the bias cascode at slow_cold.
+     - serious
+     - npn13G2v cascodes in lvl_cml, defined currents in the unselected mux4 branches and larger
+       mux4 devices, a shared load resistor in the dcc first stage, npn13G2v in the bias cascode.
+     - Block benches at the four corners (lvl_cml cascode Vce 1.68 V on npn13G2v at fast_cold,
+       mux4 Vce at least 0.412 V, dcc at least 0.445 V, Vbe at most 0.943 V in dcc and 0.936 V in
+       mux4 at slow_cold). The lane's operating-point report at every corner.
+   * - R4
+     - The operating-point report covered the op only, and the swinging lv nodes were never
+       checked against the sg13_lv rating.
+     - minor
+     - The lane records the largest sg13_lv terminal voltage over the eye run on the lvl_cml pair
+       drains, the mux4 and cml_dff tails and the dcc sinks; every cell bench prints it too.
+     - lv_max_transient_v at every corner of the lane.
+   * - R5
+     - One lane run cost 58 CPU minutes at tt, with the operating point solved twice.
+     - serious
+     - One operating point, KLU, 6 ns of settling, a dcc decoder of 165 instead of 354 MOSFETs a
+       cell, a bias DAC of 24 instead of 63. The step cap stays at 1 ps: a 2 ps cap differs from a
+       0.5 ps reference by 11.3 mV and 1.04 ps on the far-end differential, the 1 ps cap by 3.0 mV
+       and 0.27 ps.
+     - The lane prints its time points and CPU seconds at every corner. The 20-minute target is
+       not met (see the lane failure note).
+
+Review of the second design round
+---------------------------------
+
+The changed parts of the plan (the bias DAC's enable and headroom, the power-up, the comparator's
+timing and threshold DAC, the duty loop's search, the dcc decoder) were reviewed by a reviewer who
+read only the specification and the changed plan, worked the cases by hand and ran single-device
+checks.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 26 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run
+   * - S1
+     - The threshold pair's gates were taken to sit at vdd x code/64 near 0.6 V, below the hv
+       threshold, which would make the threshold law strongly bent (code 20 at +10 mV instead of
+       -27 mV at tt).
+     - serious (claimed)
+     - None needed. Output dividers put both gates near 0.68 vcc, where the input pair sits, and
+       the ladder swings them by about +-156 mV. Measured trips at 16 codes are on a line (local
+       steps 0.91 to 1.04 of the mean at tt, slow_cold and slow_hot).
+     - ``benches/monitor.py`` measures every eighth code at every corner and prints
+       threshold_step_ratio_min and threshold_step_ratio_max; a trip at the edge of its search
+       window fails.
+   * - S2
+     - When both clocks need a trim code of 30 or more, training takes 3365 word clocks, more than
+       the 3085 quoted, so a time-out sized from that figure would fire before the saturation flag.
+     - minor
+     - The training time-out is 8192 word clocks.
+     - Logic bench cases with +17 ps on both clocks (trained) and +25 ps on both (both saturation
+       flags, no time-out).
+   * - S3
+     - The self-test's nine-ones trip at modulation code 15 (43.8 mV at the pad) plus 4 sigma of
+       offset (23.8 mV) passes the threshold's end at slow_cold (+64.8 mV).
+     - minor
+     - Open with the self-test: the threshold range or the self-test's modulation code must leave
+       room for 4 sigma at slow_cold.
+     - The self-test's rows, with offsets of +-4 sigma at slow_cold, when the self-test is built.
+   * - S4
+     - The dcc step spreads 1.59 to 1 over the crossed corners with the passives at the opposite
+       spread, more than the 1.5 to 1 that the reach and step rows allow together.
+     - minor
+     - Not mended: the unit would have to track the degeneration resistor. The locked corners
+       pass.
+     - Crossed-corner runs of ``benches/dcc_trim.py`` (crossed corners note).
+   * - S5
+     - A loss of vcc with vdd held must clear bias_en, or the laser sees the bias current during
+       the next vcc ramp.
+     - minor
+     - The sequencer allows the bias only in its ready state with vcc good (synchronised), and
+       returns to waiting for supplies on a loss.
+     - Logic bench case supply_sequence (vcc dropped during mission).
+   * - S6
+     - The lane's state must be seeded at least 600 ns after bias_en at slow_hot (about 110 ns time
+       constant), or the outp mean still drifts through the compared bits.
+     - minor
+     - The lane raises bias_en when vcc is up and ends the power-up several microseconds later.
+     - The lane's power-up at every corner; its eye is measured about the mean of the compared
+       window.

@@ -84,3 +84,13 @@ def test_row_lists_hold_the_contract_names():
     assert len(blocks.BLOCK_ROWS) == 16 and "ber_log10" in blocks.BLOCK_ROWS
     assert set(blocks.MISMATCH_ROWS) == {"dcc_residual_ps", "dcc_max_step_ps", "imod_rising_steps",
                                          "ibias_rising_steps", "deemph_rising_steps", "comparator_offset_mv"}
+
+
+def test_monitor_with_a_wrong_sense_or_a_late_decision_fails():
+    blocks.check_monitor({"sense_ok": 1, "step_decided_next": 1})
+    with pytest.raises(ValueError):
+        blocks.check_monitor({"sense_ok": 0, "step_decided_next": 1})
+    with pytest.raises(ValueError):
+        blocks.check_monitor({"sense_ok": 1, "step_decided_next": 0})
+    with pytest.raises(KeyError):
+        blocks.check_monitor({"sense_ok": 1})

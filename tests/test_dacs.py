@@ -1,7 +1,9 @@
 import numpy as np
 import pytest
 
-from benches.dacs import parse_figures, rising_steps, settle_time, settled_level, step_settling
+from benches.dacs import (MAIN_HIGH_TIME, MAIN_LOW_TIME, hold_levels, laws_from_levels, main_flip, main_low_level,
+                          parse_figures, rising_steps, schedule_sources, settle_time, settled_level, step_settling,
+                          sweep_schedule)
 from benches.sim import SimError
 
 
@@ -151,3 +153,111 @@ def test_step_settling_checks_the_size_against_the_sweep():
         step_settling(t, y, 1e-6, 4e-6, None, 2.5, 0.1296)
     with pytest.raises(SimError, match="step of"):
         step_settling(t, y, 1e-6, 4e-6, None, -1.25, 0.1296)
+
+
+# CODE SWEEP
+
+BIAS = 10.8
+TERMINATION = 6.0
+
+
+def pad_currents(main_on_outn, main, tap, tap_on_outn):
+    # Currents of the pad sources in mA, as ngspice signs them, for the tail currents given
+    outn = TERMINATION - (main if main_on_outn else 0) - (tap if tap_on_outn else 0)
+    outp = TERMINATION - BIAS - (0 if main_on_outn else main) - (0 if tap_on_outn else tap)
+    return -(outp + outn), outn - outp
+
+
+def synthetic_levels(imod, spread=0.0):
+    levels = {}
+    for label, code, tap, main_high, alike, _ in sweep_schedule():
+        full = imod[code]
+        main, tapped = full * (27 - tap) / 27, full * tap / 27
+        total, pads = pad_currents(main_high, main, tapped, main_high != alike)
+        levels[label] = (total, pads, spread)
+    total, pads = pad_currents(False, imod[13], 0.0, True)
+    levels["main_low"] = (total, pads, spread)
+    return levels
+
+
+def test_laws_from_levels_recover_a_known_law():
+    laws = laws_from_levels(synthetic_levels(IMOD))
+    assert laws["imod"] == pytest.approx(IMOD, abs=1e-9)
+    assert laws["deemph"] == pytest.approx(DEEMPH, abs=1e-9)
+
+
+def test_laws_from_levels_catch_swapped_data_states():
+    levels = synthetic_levels(IMOD)
+    levels["mod13"], levels["main_low"] = levels["main_low"], levels["mod13"]
+    laws = laws_from_levels(levels)
+    assert laws["imod"][13] == pytest.approx(-IMOD[13], abs=1e-9)
+
+
+def test_laws_from_levels_fail_on_a_missing_hold():
+    levels = synthetic_levels(IMOD)
+    del levels["tap5_unlike"]
+    with pytest.raises(SimError, match="tap5_unlike"):
+        laws_from_levels(levels)
+
+
+def test_laws_from_levels_fail_when_a_hold_is_still_moving():
+    with pytest.raises(SimError, match="not settled"):
+        laws_from_levels(synthetic_levels(IMOD, spread=0.1))
+    laws_from_levels(synthetic_levels(IMOD, spread=0.02))
+
+
+def test_laws_from_levels_fail_on_nan():
+    levels = synthetic_levels(IMOD)
+    levels["mod4"] = (float("nan"), 1.0, 0.0)
+    with pytest.raises(SimError, match="finite"):
+        laws_from_levels(levels)
+
+
+def test_schedule_covers_every_code_once():
+    labels = [hold[0] for hold in sweep_schedule()]
+    assert len(labels) == len(set(labels))
+    assert {f"mod{code}" for code in range(16)} <= set(labels)
+    assert {f"tap{tap}_{kind}" for tap in range(1, 8) for kind in ("alike", "unlike")} <= set(labels)
+
+
+def test_schedule_sources_step_only_the_changed_bits():
+    holds = [("a", 13, 0, True, True, 1e-6), ("b", 12, 0, True, True, 2e-6), ("c", 12, 3, False, True, 1e-6)]
+    lines, stop = schedule_sources(holds)
+    assert stop == pytest.approx(4e-6)
+    sources = {line.split()[0]: line for line in lines}
+    assert sources["vmod0"] == "vmod0 mod0 0 PWL(0.000n {vdd} 1000.000n {vdd} 1002.000n 0)"
+    assert sources["vmod2"] == "vmod2 mod2 0 PWL(0.000n {vdd})"
+    assert sources["vtap1"] == "vtap1 tap1 0 PWL(0.000n 0 3000.000n 0 3002.000n {vdd})"
+    assert sources["vmainp"] == "vmainp mainp 0 PWL(0.000n {vcc} 3000.000n {vcc} 3002.000n {vcc-0.33})"
+    assert sources["vmainn"] == "vmainn mainn 0 PWL(0.000n {vcc-0.33} 3000.000n {vcc-0.33} 3002.000n {vcc})"
+    assert sources["vtapp"] == "vtapp tapp 0 PWL(0.000n {vcc})"
+
+
+def test_hold_levels_average_the_end_of_each_hold():
+    holds = [("a", 13, 0, True, True, 1e-6), ("b", 12, 0, True, True, 2e-6)]
+    t = np.arange(0, 3e-6 + 1e-12, 10e-9)
+    total = np.where(t <= 1e-6, 10.0, 9.0)
+    pads = np.where(t <= 1e-6, -1.0, 2.0)
+    levels = hold_levels(t, total, pads, holds)
+    assert levels["a"] == pytest.approx((10.0, -1.0, 0.0))
+    assert levels["b"] == pytest.approx((9.0, 2.0, 0.0))
+    with pytest.raises(SimError, match="fewer than 3"):
+        hold_levels(t[:50], total[:50], pads[:50], holds)
+
+
+def test_main_low_level_moves_the_sweep_level_by_the_power_up_change():
+    t = np.arange(0, MAIN_HIGH_TIME + 0.2e-6, 10e-9)
+    low = (t > MAIN_LOW_TIME) & (t <= MAIN_HIGH_TIME)
+    total = np.full(t.shape, 10.6)
+    pads = np.where(low, 22.5, -0.9)
+    level = main_low_level(t, total, pads, (10.8, -0.7, 0.001))
+    assert level == pytest.approx((10.8, 22.7, 0.001))
+
+
+def test_main_flip_appends_a_fall_and_a_rise():
+    line = main_flip("vmainp mainp 0 PWL(0 0 1000n 0 3000n {vcc})")
+    assert line == ("vmainp mainp 0 PWL(0 0 1000n 0 3000n {vcc} 11000.000n {vcc} 11000.050n {vcc-0.33} "
+                    "11500.000n {vcc-0.33} 11500.050n {vcc})")
+    assert main_flip("vtapp tapp 0 PWL(0 0 1000n 0 3000n {vcc})").endswith("3000n {vcc})")
+    with pytest.raises(SimError):
+        main_flip("vmainn mainn 0 {vcc-0.33}")

@@ -41,14 +41,34 @@ but the PTAT pair heats by about 1 K against 0.25 K, which moves the PTAT voltag
 self-heating stays on. The 'timestep too small' that the lane reports at xqptat1 and xqptat8 with a
 step cap above 3 ps was not reproduced in the block bench and was not traced further.
 
-Open: n-type outputs follow vdd
--------------------------------
+N-type outputs followed vdd
+---------------------------
 
-The vdd mirror gives 100.2 uA at tt but 97.1 uA at slow_hot and slow_cold and 104.1 uA at fast_cold
-(`benches/bias_gen_tt.sp`). Its diode sits at Vsd = Vsg while the outputs see vdd less the consumer's
-port, and the NMOS copy of iref sees pgate instead of the iref level. Both differences follow vdd.
-The error reaches the DAC laws at the pads: at slow_hot the modulation at code 15 is 11.92 mA, under
-the specification's 12 mA, and the bias at code 15 is 10.26 mA (`python3 -m benches.dac_pad --corner
-slow_hot`). Doubling every L of the mirror took back only 0.9 % at slow_hot and 0.6 % at fast_cold and
-quadrupled the gate load on pgate, so it was not kept. The fix needs a diode branch whose drain sits
-at the outputs' port level.
+The vdd mirror gave 100.2 uA at tt but 97.1 uA at slow_hot and slow_cold and 104.1 uA at fast_cold
+(`benches/bias_gen_tt.sp`). Its diode sat at Vsd = Vsg, about 0.67 V at slow_hot, while an output sees
+vdd less its consumer's port, which leaves the tail DAC's copy 0.37 V at slow_hot and 0.66 V at
+fast_cold. The NMOS copy of iref had the same fault, with its drain on pgate, 0.19 V under iref at
+slow_hot and 0.15 V over it at fast_cold. At slow_hot the modulation at code 15 came out 11.92 mA at
+the pads, under the specification's 12 mA. Doubling every L took back only 0.9 %.
+
+Fix: the reference diode, both NMOS copies and every vdd output are now composite pairs, as in the tail
+DAC. The old device stays as the lower one, and a wide upper device on the same gate holds its drain
+(W/L 16x for the PMOS, 32x for the NMOS), so the lower devices keep their ratio over the drain spread
+above. The PMOS pair still saturates with the 0.37 V left at slow_hot. A cascoded mirror would have
+needed its own bias branch and more headroom. The cost is 14 MOSFETs and about 1400 um2 more gate on
+pgate.
+
+The n-type outputs into the bench's model consumers (`benches/run.sh benches/bias_gen_tt.sp CORNER`,
+schematic) and the laws at the pads (`python3 -m benches.dac_pad --corner CORNER`, schematic) are:
+
+============  ==============  ==============  ====================  ====================
+Corner        n-type before   n-type now      imod code 0 / 15      ibias code 0 / 15
+============  ==============  ==============  ====================  ====================
+tt            100.2 uA        99.95 uA        3.52 / 13.00 mA       4.71 / 10.81 mA
+slow_hot      97.1 uA         99.26 uA        3.21 / 12.32 mA       4.63 / 10.53 mA
+slow_cold     97.1 uA         99.41 uA        3.48 / 12.77 mA       4.70 / 10.79 mA
+fast_cold     104.1 uA        100.52 uA       3.61 / 13.28 mA       4.75 / 10.93 mA
+============  ==============  ==============  ====================  ====================
+
+The Q-type and PTAT outputs did not move by more than 0.1 %, and the start-up still ends at the
+operating point at every corner.

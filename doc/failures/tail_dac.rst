@@ -40,14 +40,45 @@ from the nodesets of the power-up (bias disabled, or code 0 first) was not found
 with its tails held by sources, and the output stage fed by ideal tail currents, each converge
 directly after the first point. The cause inside the pair was not found.
 
-Work-around in the bench: every sweep starts at the state of the nodesets (code 13, tap 0, bias on)
-and walks away from it, the modulation law takes one data state plus one operating point, and the
-bias law runs on its own small deck. The pad-level run still costs 118 CPU s at tt and 145 to 188 s
-at slow_cold and slow_hot, against 60 s planned. Skipping the direct iteration (noopiter) halved the
-time while the point stayed close to the nodesets and failed otherwise, so it is not used.
+The bench worked around it by starting every sweep at the state of the nodesets. That still cost 118
+CPU s at tt and 145 to 188 s at slow_cold and slow_hot, and at fast_cold the modulation sweep lost its
+operating point at code 11 or 12 ('timestep too small' in the transient operating point, naming
+xqptat1 of bias_gen, also with self-heating off there). The failing run went through the transient
+operating point of every later point and took over 10 CPU minutes before it was stopped.
 
-Open: at fast_cold the modulation sweep loses its operating point at code 11 or 12 with 'timestep
-too small' in the transient operating point, naming xqptat1 of bias_gen. It does the same with
-self-heating off in every HBT of bias_gen, so that device is only the last one checked. The failing
-run goes on through the transient operating point of every later point and took over 10 CPU minutes
-before it was stopped, so the pad-level figures at fast_cold are missing.
+Fix: the pad-level laws come from one transient now (`benches/dacs.py`). It starts from an operating
+point seeded by the end of the power-up, steps the codes and data levels through a schedule and reads
+each level as the mean of its last 0.3 us, which must be flat within a quarter of 1 % of the code 15
+current. Every code is held 2.5 us, because the master drives about 0.6 nF of slice gates (a time
+constant near 0.5 us), and a tap code 2 us. A failure now ends the run at once. The power-up's code
+step from 13 to 15 must match the sweep's law to 5 %.
+
+Three numerical hazards shaped the schedule:
+
+- The damped trapezoidal rule lost the nominal slow_hot sweep at a tap data change, and gear passes
+  there. The power-up keeps the damped trapezoidal rule, because gear stopped it at slow_hot.
+- In mismatch samples at slow_hot, a data change with current in a switch pair stopped the transient
+  with 'timestep too small' after a NaN in an HBT's temperature limiting, in five of eight samples.
+  The tap data now change only at tap code 0. The main data fall and rise once in the power-up, with
+  50 ps edges that keep the steps near 5 ps while the pairs switch. With 2 ns edges the steps grew to
+  0.4 ns and three samples were lost.
+- Four of the same samples lost the power-up at 1.73 to 1.80 us, as vcc passed 0.9 V. With the step
+  held near 5 ns from 1.5 to 2.3 us (flat breakpoints on the enable source) every sample passes.
+- At the crossed corner ff_hot_low the power-up stopped 0.2 ns after the bias enable edge. Flat
+  breakpoints every 10 ps for 1 ns after the edge and every 0.1 ns for the next 9 ns carry it
+  through, at 6 to 17 CPU s a run.
+
+The run now costs 56 to 62 CPU s at the four locked corners and 52 to 69 s for the eight mismatch
+samples at slow_hot (`python3 -m benches.dac_pad --corner slow_hot --mismatch --seed N`, N = 1 to 8,
+schematic). In those samples the modulation at code 15 spans 12.21 to 12.40 mA and at code 0 3.13 to
+3.28 mA, the bias at code 0 4.60 to 4.65 mA and at code 15 10.48 to 10.60 mA, and de-emphasis at tap 7
+6.23 to 6.37 dB, with every step rising. Note that the bias law comes from its own deck, so its
+mismatch draw differs from the one of the pad-level deck.
+
+Open: ss_rbcs_hot at the pads
+-----------------------------
+
+At the crossed corner ss_rbcs_hot the modulation at code 15 is 11.81 mA at the pads, under the
+specification's 12 mA, although the DAC alone gives 12.77 mA there with tails at 0.6 V
+(`python3 -m benches.dac_pad --corner ss_rbcs_hot`, schematic). The loss between the tails and the
+pads was not traced. About 3 % more full scale would cover it and move tt to about 3.6 / 13.4 mA.
