@@ -1,0 +1,222 @@
+Crossed corners
+===============
+
+The locked corners of the sign-off (tt, slow_hot, slow_cold and fast_cold) keep the HBTs and the
+passives at the spread of the MOS process, with low supplies for slow and high supplies for fast.
+The supply and temperature ranges allow other crossings too, so we run six more corners outside CI
+as design checks (CROSSED in ``benches/header.py``). The locked corners stay as they are.
+
+.. table:: Crossed corners (the diode models follow the MOS process)
+
+   ============  ===  ===  ========  =======  =======  ========
+   Corner        MOS  HBT  Res, cap  vdd (V)  vcc (V)  Temp (C)
+   ============  ===  ===  ========  =======  =======  ========
+   ss_cold_high  ss   wcs  wcs       1.26     2.625    -40
+   ff_hot_low    ff   bcs  bcs       1.14     2.375    85
+   ss_rbcs_cold  ss   wcs  bcs       1.14     2.375    -40
+   ss_rbcs_hot   ss   wcs  bcs       1.14     2.375    85
+   ff_rwcs_cold  ff   bcs  wcs       1.26     2.625    -40
+   ff_rwcs_hot   ff   bcs  wcs       1.26     2.625    85
+   ============  ===  ===  ========  =======  =======  ========
+
+ss_cold_high and ff_hot_low swap the supplies of the locked corners, so slow devices are checked
+cold at the highest supplies and fast devices hot at the lowest. The ``rbcs`` and ``rwcs`` corners
+put rppd and cap_cmim at the spread opposite to the MOS and HBT devices, at both temperature ends.
+A swing or trim step that a device current sets through rppd moves furthest there.
+
+Running them
+------------
+
+At each of the six corners ``make crossed`` reruns every block deck with ``benches/run.sh DECK
+CORNER`` (``*_tt.sp``, ``*_dc.sp`` without ``dac_pad_dc.sp``, ``*_ac.sp`` and ``dcc_headroom.sp``),
+the dcc trim sweep (``python3 -m benches.design CORNER dcc_trim``), the monitor (``python3 -m
+benches.monitor CORNER``) and the pad-level DAC sweep (``python3 -m benches.dac_pad --corner
+CORNER``). A failed run does not stop the loop, and the failures are listed at the end.
+
+The figures below are from the schematic and come from the runs made while the blocks were
+mended, not from one pass of ``make crossed``. The run folders named below are scratch folders
+under build/. The dcc and monitor runs went through scratch drivers that wrote the same model header
+and netlist (``python3 -m benches.monitor`` gave identical figures at tt and slow_hot).
+``make crossed`` is the command that reproduces them.
+
+Bias and DACs
+-------------
+
+``bias_dac_dc.sp`` and ``tail_dac_dc.sp`` feed ibn from an ideal 100 uA (run folders
+``build/bias/blk``), and ``bias_gen_tt.sp`` loads bias_gen with model consumers (``build/bias2/blk``,
+after the mirror change below). The pad-level sweep is a transient of bias_gen and both DACs,
+measured at the pads (``build/bias2``). The rows are:
+
+- bias, code 0 at most 5 mA and code 15 at least 10 mA (pad at 2.0 V), cascode Vcb reversed at a
+  pad of 1.78 V, and Vce of 2.2 V or less with the pad at vcc,
+- modulation, code 0 at most 4 mA and code 15 at least 12 mA (tails at 0.6 V),
+- de-emphasis of at least 6 dB at tap 7, and 15, 15 and 7 rising steps in the three laws,
+- a bias_gen start-up from zero supplies (vdd ramped, then vcc, 10 ns largest step).
+
+.. table:: Bias and DACs (schematic, ``benches/run.sh benches/DECK.sp CORNER`` and
+   ``python3 -m benches.dac_pad --corner CORNER``)
+
+   ================================  =============  ===============  =============  ==============  ==============  ===============
+   Row                               ss_cold_high   ff_hot_low       ss_rbcs_cold   ss_rbcs_hot     ff_rwcs_cold    ff_rwcs_hot
+   ================================  =============  ===============  =============  ==============  ==============  ===============
+   bias_dac code 0 / 15 (mA)         4.73 / 10.87   4.70 / 10.78     4.70 / 10.79   4.63 / 10.21    4.76 / 10.94    4.73 / 10.85
+   bias_dac Vcb, pad 1.78 V (V)      0.260          0.503            0.385          0.572           0.248           0.377
+   bias_dac Vce (V) at pad           2.02 (vcc)     2.11 (2.6 V)     2.12 (2.6 V)   2.02 (vcc)      1.97 (vcc)      2.02 (vcc)
+   bias_dac off (uA)                 0.01           0.28             0.01           0.15            0.01            0.31
+   tail_dac code 0 / 15 (mA)         3.53 / 13.04   3.56 / 13.07     3.51 / 12.95   3.47 / 12.77    3.56 / 13.17    3.58 / 13.13
+   tail_dac code 15, 0.3-1.1 V (mA)  12.83-13.23    12.75-13.24      12.75-13.15    12.43-12.96     12.99-13.34     12.80-13.30
+   tail_dac tap 7 (dB)               6.35           6.34             6.35           6.35            6.35            6.34
+   bias_gen n-type / PTAT (uA)       99.90 / 71.37  100.05 / 130.65  99.41 / 85.65  99.26 / 133.11  100.52 / 69.86  100.43 / 109.14
+   bias_gen start-up kick (V)        0.085          0.064            0.069          0.065           0.084           0.073
+   pad imod code 0 / 15 (mA)         3.55 / 13.04   3.40 / 12.85     3.46 / 12.74   2.70 / 11.81    3.61 / 13.29    3.63 / 13.21
+   pad ibias code 0 / 15 (mA)        4.73 / 10.86   4.69 / 10.77     4.67 / 10.72   4.59 / 10.11    4.78 / 11.00    4.74 / 10.89
+   pad tap 7 (dB)                    6.34           6.31             6.33           6.25            6.34            6.32
+   pad CPU (s)                       45             62               54             51              56              60
+   pad result                        pass           pass             pass           fail            pass            pass
+   ================================  =============  ===============  =============  ==============  ==============  ===============
+
+bias_dac, tail_dac and bias_gen pass at every corner, every step count is met, and the start-up
+released its kick and settled at the PTAT current of the table. At ss_rbcs_hot the bias DAC is only
+2.1 % above 10 mA at code 15, and its 2.25 V of Vce was taken with the pad at 2.6 V, above vcc.
+
+bias_gen was changed after the first round. Its earlier vdd mirror, whose diode and outputs sit at
+different Vds, gave 97.16 and 97.06 uA on ibn at ss_rbcs_cold and ss_rbcs_hot and 104.09 uA at
+ff_rwcs_cold, and the error reached both laws at the pads (imod 11.92 mA at code 15 at slow_hot).
+It now has a composite vdd mirror with NMOS copies. bias_dac and tail_dac did not change.
+
+At ff_hot_low the 50 ps enable edge of the bias DAC (about 11 mA switched) stopped the power-up
+transient at 4.0002 us (ngspice named xbdac.xqr). ``benches/dacs.py`` now adds flat breakpoints
+after the edge (10 ps for 1 ns, then 0.1 ns for 9 ns). The other pad-level columns were run before this change, which
+moved no figure at the locked corners by more than 0.01 mA.
+
+CML path
+--------
+
+The benches are ``lvl_cml_tt.sp``, ``mux4_tt.sp`` (mux4 and cml_dff), ``ser_tree_tt.sp`` (ser_tree
+and ser_cell), ``output_stage_tt.sp`` (predriver, output_stage and pad_esd, the "output" rows) and
+``predriver_ac.sp``, with run folders in ``build/cml``. A column passes when the bench prints no
+ERROR or FAIL line.
+
+.. table:: CML path (schematic, ``benches/run.sh benches/DECK.sp CORNER``)
+
+   ===================================  =============  =============  =============  =============  =============  =============
+   Row                                  ss_cold_high   ff_hot_low     ss_rbcs_cold   ss_rbcs_hot    ff_rwcs_cold   ff_rwcs_hot
+   ===================================  =============  =============  =============  =============  =============  =============
+   lvl_cml swing (V)                    0.370          0.324          0.297          0.300          0.395          0.401
+   lvl_cml lv drain / tail (V)          0.969 / 0.365  0.933 / 0.391  0.846 / 0.279  0.899 / 0.306  0.989 / 0.441  1.053 / 0.485
+   lvl_cml cascode Vce (V)              1.689          1.494          1.567          1.518          1.679          1.615
+   lvl_cml lv terminal (V)              1.328          1.185          1.210          1.196          1.315          1.305
+   lvl_cml result                       ERROR          pass           ERROR          pass           pass           ERROR
+   mux4 Vce (V)                         0.446-1.312    0.474-1.259    0.511-1.304    0.506-1.319    0.422-1.308    0.421-1.260
+   mux4 Vbe (V)                         0.937          0.811          0.936          0.838          0.912          0.811
+   mux4 lv / tail (V)                   0.793 / 0.586  0.669 / 0.470  0.558 / 0.339  0.648 / 0.447  0.807 / 0.605  0.918 / 0.717
+   mux4 phases without errors           7 of 8         6 of 8         6 of 8         6 of 8         7 of 8         6 of 8
+   ser_tree window (ps) / bit errors    387 / 0 of 96  393 / 0 of 96  363 / 0 of 96  355 / 0 of 96  413 / 0 of 96  403 / 0 of 96
+   output tail / Vbe (V)                0.688 / 0.957  0.726 / 0.826  0.471 / 0.953  0.717 / 0.844  0.701 / 0.933  0.936 / 0.832
+   output Vce (V)                       0.554-1.473    0.508-1.401    0.633-1.277    0.503-1.430    0.477-1.453    0.419-1.585
+   output npn13G2v (V)                  1.212          1.010          1.143          1.052          1.166          1.085
+   output eye (V)                       0.669          0.603          0.608          0.561          0.671          0.672
+   output pad node (fF)                 272            245            243            251            267            273
+   predriver gain (dB) / -3 dB (GHz)    11.7 / 33.1    8.1 / 33.7     9.6 / 31.0     4.9 / 20.4     13.9 / 51.8    10.6 / 36.4
+   predriver peaking (dB)               0.29           0.05           0.05           0.04           1.21           0.54
+   ===================================  =============  =============  =============  =============  =============  =============
+
+Every column passes except three of lvl_cml, which report "single-ended swing outside 0.3 to
+0.4 V" at ss_rbcs_cold and ff_rwcs_hot and "lv terminal voltage above 1.32 V" at ss_cold_high. The
+mux4 phase count includes phase 7, which puts the lane edges on the falling Q sampling edge and
+fails at every corner by design. The output and predriver columns are from the final cells, and
+the other blocks have not changed since their columns were run.
+
+The predriver was mended at ff_rwcs_hot. Its input pair fell to 0.295 V of Vce when fully steered
+(the load drop grows with rppd while the tail is a copy of the fixed reference current), and the
+follower pull-downs and input tail sources saw 1.63 V and 1.60 V. The input pair loads went from
+300 to 220 ohm, and rppd of 60 and 100 ohm was placed in series with the collectors of the
+pull-downs and tail sources. The column now reads 0.419 to 1.585 V. The locked corners were rerun and pass.
+
+DCC
+---
+
+The trim sweep (``benches/dcc_trim.py``) runs both dcc cells (I and Q) with bias_gen, both mux4
+cells and cml_dff as load, and bench CML clocks through 50 ohm (run folders in ``build/dcc``).
+Reach and step are the worse of the two clocks. The rows ask for 15 ps of reach or more on each
+side and a step of 1.5 ps or less.
+
+.. table:: dcc trim sweep (schematic, ``python3 -m benches.design CORNER dcc_trim``), locked
+   corners first
+
+   ============================  ================  ================  ====================  ====================  =======  =====================
+   Corner                        Reach below (ps)  Reach above (ps)  Largest step (ps)     Mean step I / Q (ps)  CPU (s)  Row
+   ============================  ================  ================  ====================  ====================  =======  =====================
+   tt                            19.65             18.64             1.257                 1.240 / 1.238         126      pass
+   slow_hot                      19.60             18.75             1.284                 1.237 / 1.250         101      pass
+   slow_cold                     17.90             16.92             1.141                 1.123 / 1.130         104      pass
+   fast_cold                     18.95             17.33             1.210                 1.179 / 1.170         107      pass
+   slow_hot mismatch, seeds 1-8  19.19 worst       18.48 worst       1.383 worst (seed 6)                        102-142  pass
+   ss_cold_high                  19.05             17.80             1.210                 1.189 / 1.198         106      pass
+   ff_hot_low                    19.59             18.57             1.255                 1.236 / 1.231         181      pass
+   ss_rbcs_cold                  15.08             **14.44**         0.976                 0.962 / 0.955         106      reach above fails
+   ss_rbcs_hot                   16.69             15.98             1.074                 1.054 / 1.055         106      pass
+   ff_rwcs_cold                  22.39             20.60             1.415                 1.387 / 1.387         109      pass, 0.085 ps margin
+   ff_rwcs_hot                   24.35             22.99             **1.556**             1.527 / 1.538         166      step fails
+   ============================  ================  ================  ====================  ====================  =======  =====================
+
+The CPU column counts every ngspice process of the sweep with the sparse solver, on a shared
+machine. The bench now tries KLU first for the knot transient, which left the locked corners and
+seed 6 unchanged to the last digit shown. The crossed corners were not rerun that way.
+
+Monitor
+-------
+
+``benches/monitor.py`` runs rc_avg, thr_dac and the comparator, with pad_esd on both pads and a kit
+flip-flop on cmp (run folders in ``build/monitor``). Offset and thresholds are referred to the
+pads (average of outp - outn). The offset is the trip point at code 32 and is removed from the
+thresholds.
+
+.. table:: Monitor (schematic, ``python3 -m benches.monitor CORNER``)
+
+   ============  ===========  =====================  =======  ===========  ==============  ========  =================  =============  =======
+   Corner        Offset (mV)  Threshold 0 / 63 (mV)  rc_gain  rc_tau (ns)  Settle (words)  sense_ok  step_decided_next  latency_words  CPU (s)
+   ============  ===========  =====================  =======  ===========  ==============  ========  =================  =============  =======
+   ss_cold_high  -0.05        -73.6 / 71.5           0.8000   67.7 / 35.9  54              1         1                  2              57.6
+   ff_hot_low    -0.14        -72.2 / 70.2           0.8000   46.6 / 24.7  37              1         1                  2              45.1
+   ss_rbcs_cold  -0.14        -69.2 / 67.2           0.8000   45.7 / 24.2  36              1         1                  2              50.2
+   ss_rbcs_hot   -0.14        -75.9 / 73.8           0.8000   46.6 / 24.7  37              1         1                  2              43.4
+   ff_rwcs_cold  -0.05        -69.3 / 67.3           0.8000   67.7 / 35.9  54              1         1                  2              53.7
+   ff_rwcs_hot   -0.05        -76.3 / 74.0           0.8000   69.1 / 36.6  55              1         1                  2              47.1
+   ============  ===========  =====================  =======  ===========  ==============  ========  =================  =============  =======
+
+Every crossed corner passes, with the threshold covering at least -69.2 to +67.2 mV and the RC
+settled within 55 of the 128 word clocks allowed. The sense cases (both ends of the pad range, outp
+pulled down by 265 mV) decide correctly, and a 16-code threshold step is decided at the next word
+clock.
+
+Misses
+------
+
+These crossed-corner misses were not mended.
+
+- The dcc reaches only 14.44 ps above code 16 at ss_rbcs_cold and has a 1.556 ps step at
+  ff_rwcs_hot. The step follows the degeneration rppd and rises about 10 % from -40 to 85 C, so
+  the mean step spans 0.96 to 1.53 ps (1.59 to 1) against the 1.5 to 1 that the reach and step
+  rows allow together. The unit current would have to track rppd, which was not tried.
+- The modulation at the pads is 11.81 mA at code 15 at ss_rbcs_hot. The tail DAC alone gives
+  12.77 mA there, so about 1 mA is lost between the tail DAC and the pads, not traced. About 3 %
+  more full scale would cover it, at the cost of moving tt to about 3.6 / 13.4 mA.
+- The lvl_cml swing is 0.297 V at ss_rbcs_cold and 0.401 V at ff_rwcs_hot, outside its 0.30 to
+  0.40 V design window. It is a fixed tail current (a copy of iref) times rppd, which spreads 10 %
+  either way, plus about 5 % from the mirror. It needs a tail current that follows rppd.
+- lvl_cml sees 1.328 V on its input gates at ss_cold_high, above the 1.32 V rating. This is the
+  overshoot of the kit buffer that drives the bench (sg13g2_buf_2) above vdd of 1.26 V, 63 mV for
+  about 30 ps before each falling edge, and not a node of the CML path. A 1 kohm series input
+  resistor only brought it to 1.323 V and was taken out.
+- mux4 phase 0 (lane edges on the rising I edge where cml_dff samples) takes tap errors, 1 at tt,
+  slow_hot, fast_cold and ff_rwcs_hot, 3 at ss_rbcs_cold, 5 at ff_hot_low and ss_rbcs_hot, and none
+  at slow_cold, ss_cold_high and ff_rwcs_cold. The nominal phase (3) is clean at every corner.
+- The predriver peaks by 1.21 dB at ff_rwcs_cold and 0.54 dB at ff_rwcs_hot (0.12 dB at tt). There
+  is no limit on peaking.
+
+The whole lane, the return loss and the blocks stage as a whole have not been run at the crossed
+corners. No crossed-corner figures are recorded for ``comparator_tt.sp``, ``dcc_tt.sp``,
+``dcc_headroom.sp``, ``predriver_tt.sp`` and ``rc_avg_tt.sp``, which ``make crossed`` also runs.
+The first-round bias records predate the change of bias_gen's mirror, and the second-round rows
+supersede them for bias_gen and the pad level.
