@@ -203,3 +203,27 @@ every ngspice run of the bench.
 The eye run CPU seconds include the operating point. The same bench with the 1 ps cap took 1859 CPU
 s at tt (power-up 101 s, eye run 1743 s with a 2179-iteration operating point, 24648 time points),
 against the 20 CPU minutes we aim at.
+
+Tap of one slot at tt
+---------------------
+
+With the tap code that the model chooses (3), the lane at tt gave 0 errors in 140 bits but an eye
+of 276.3 mV against the model's 348.0 mV at the same sampling point, 25.9 % apart. At slow_cold
+the two agree within 1.1 % (366 mV). Both runs are ``signoff sim signoff/lane.toml lane --corner
+CORNER`` on the schematic.
+
+A least-squares fit of the far-end samples of each slot against the neighbouring bits shows the
+cause. In three slots the sample depends on the bit before it (+3 to +11 mV) and not on later
+bits, as a post-cursor tap should. In the fourth slot at tt it depends on the previous bit by
++26.9 mV and on the bit three UI later by -24.7 mV. That slot's tap therefore carries L3 of the same
+word cycle, a pre-cursor three bits early, instead of L3 of the previous cycle. cml_dff samples L3
+on the rising edge of I and the tap mux4 samples on the falling edge of Q, so the lanes must change
+between those two edges. At tt they do not: the lane edges, set in the bench by the tree's delay
+measured on the first lane's circuits, sit outside that window, while at slow_cold the slower tree
+puts them back inside it. The tree alone gives 298 to 324 ps from ck1g at tt, 399 to 441 ps at
+slow_cold and 219 to 236 ps at fast_cold (``benches/ser_tree_tt.sp``).
+
+The same fault explains the first lane's tap sweep, where every tap code above 0 lost eye (the
+record in ``benches/tap_code.txt``). The phase of the bench clocks against the tree, or the edge on
+which cml_dff samples, must be set again so that the lane edges fall inside the window at every
+corner, and the model's agreement row waits for that.
