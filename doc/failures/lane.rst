@@ -145,6 +145,69 @@ asks for crossings within 0.17 ps. No cap tried meets both 2 mV and 0.5 ps. The 
 stopped early to make room for the 1 ps run, so caps above 2 ps and the free step were not tried
 on the mended circuits.
 
+Integration method and step cap
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+A second set of runs at tt (the same deck, stopped at 15 ns, only the tran line and the options
+changed, compared with the same 0.5 ps Gear reference over 5 to 15 ns) tried tighter error control
+and the trapezoidal rule. CPU seconds a ns leave out the operating point.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Setting
+     - Largest difference
+     - Largest crossing shift
+     - Time points a ns
+     - CPU s a ns
+   * - Gear, 1 ps cap (the bench)
+     - 3.03 mV
+     - 0.265 ps
+     - 1074
+     - 87
+   * - Gear, 1.5 ps cap
+     - 7.16 mV
+     - 0.643 ps
+     - 739
+     - 60
+   * - Gear, 2 ps cap, trtol=1
+     - 8.71 mV
+     - 0.790 ps
+     - 628
+     - 53
+   * - Gear, 2 ps cap, reltol=5e-4
+     - 10.25 mV
+     - 0.934 ps
+     - 586
+     - 50
+   * - Gear, 3 ps cap, trtol=1
+     - 12.68 mV
+     - 1.184 ps
+     - 508
+     - 47
+   * - trap, xmu=0.4, 2 ps cap
+     - 11.59 mV
+     - 0.546 ps
+     - 577
+     - 43
+   * - trap, xmu=0.5, 2 ps cap
+     - 3.64 mV
+     - 0.313 ps
+     - 577
+     - 46.5
+   * - trap, xmu=0.5, 1.5 ps cap
+     - 1.74 mV
+     - 0.146 ps
+     - 738
+     - 59
+
+Gear keeps a lag in the crossings (+0.3 to +0.58 ps on average) that tighter tolerances do not
+remove, because almost every step sits at the cap. The plain trapezoidal rule with a 1.5 ps cap is
+the only setting that meets both 2 mV and 0.5 ps, at two thirds of the bench's cost, and no trap
+run stopped with 'timestep too small' on the mended circuits. It has been run at tt only, so the
+bench still uses Gear with a 1 ps cap. At 59 CPU s a ns the eye run would take about 1350 s, and
+the bench with its blocks stage about 1800 s, still above 20 CPU minutes.
+
 Cost of the lane
 ----------------
 
