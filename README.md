@@ -19,7 +19,67 @@ outp, outn --> rc_avg --> comparator (thr_dac 6 b, ckw) --> cmp --> tx_logic (du
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from the CI run of this release, `signoff run signoff/lane.toml`
+(benches lane, blocks, mismatch and logic), on the schematics: no layout has been drawn or
+extracted yet. The eye and return-loss rows of the specification are meant for the extracted
+output stage, so these figures stand until the extraction exists. Corners: tt (27 C, vdd 1.2 V,
+vcc 2.5 V), slow_hot (ss, 85 C, 1.14 V, 2.375 V, passives and HBT wcs), slow_cold (the same at
+-40 C), fast_cold (ff, -40 C, 1.26 V, 2.625 V, passives and HBT bcs). The lane rows come from the
+lane bench, the others from the blocks bench; the residual duty error and the error rate come from
+the model, everything else from transistors.
+
+| Figure | Limit | tt | slow_hot | slow_cold | fast_cold |
+|---|---|---|---|---|---|
+| PRBS7 errors | 0 | 0 | 0 | 0 | 0 |
+| Bits compared | 127 or more | 140 | 140 | 140 | 140 |
+| Eye height at the dummy load (mV) | 200 or more | 276 | 343 | 366 | 328 |
+| Eye width (UI) | 0.6 or more | 0.91 | 0.91 | 0.92 | 0.92 |
+| Modulation of the eye run (mA) | 11.5 to 12.5 | 11.84 | 12.09 | 12.19 | 12.02 |
+| Energy, bias excluded (pJ/bit) | 35 or less | 19.3 | 17.3 (recorded) | 18.0 (recorded) | 21.3 (recorded) |
+| Model eye against the lane (%) | 20 or less | 25.9 | 2.3 | 1.1 | 0.7 |
+| Return loss to 4.25 GHz (dB) | 10 or more | 12.2 | 12.4 | 11.5 | 11.7 |
+| Return loss to 6.4 GHz (dB), stretch | 12 or more | 9.7 | 9.7 | 9.3 | 9.9 |
+| Modulation at code 0 (mA) | 4 or less | 3.52 | 3.21 | 3.48 | 3.61 |
+| Modulation at code 15 (mA) | 12 or more | 13.00 | 12.32 | 12.77 | 13.28 |
+| Modulation rising steps | 15 | 15 | 15 | 15 | 15 |
+| Bias at code 0 (mA) | 5 or less | 4.71 | 4.63 | 4.70 | 4.75 |
+| Bias at code 15 (mA) | 10 or more | 10.81 | 10.53 | 10.79 | 10.93 |
+| Bias rising steps | 15 | 15 | 15 | 15 | 15 |
+| De-emphasis at tap 0 (dB) | 0.1 or less | -0.001 | -0.005 | -0.001 | -0.000 |
+| De-emphasis at tap 7 (dB) | 6 or more | 6.33 | 6.30 | 6.34 | 6.34 |
+| De-emphasis rising steps | 7 | 7 | 7 | 7 | 7 |
+| Duty reach below (ps) | 15 or more | 19.6 | 19.9 | 18.2 | 18.3 |
+| Duty reach above (ps) | 15 or more | 18.6 | 19.1 | 17.2 | 16.7 |
+| Largest trim step (ps) | 1.5 or less | 1.25 | 1.31 | 1.17 | 1.17 |
+| Residual duty error, model (ps) | 3 or less | 1.11 | 0.81 | 0.20 | 0.95 |
+| Error rate, model, log10, stretch | -12 or less | -40 | -40 | -40 | -40 |
+
+The energy row is judged at tt only, as the specification states it; the other corners are
+recorded by the same run. The de-emphasis at tap code 0 is zero within the resolution of the
+pad-level sweep, so its sign is noise. The stretch rows are printed and gate nothing: the return
+loss to 6.4 GHz misses, as the plan expected without peaking.
+
+The mismatch bench (eight fixed-seed samples at slow_hot) gave a residual duty error of 0.55 to
+1.11 ps (model, with each sample's comparator offset of -7.8 to +10.4 mV), a largest trim step of
+1.31 to 1.43 ps, and 15, 15 and 7 rising steps of modulation, bias and de-emphasis in every sample.
+The logic bench ran 22 cases with no failure and no unknown output after reset (Icarus, model).
+
+Recorded figures of the same lane runs (schematic):
+
+| Figure | tt | slow_hot | slow_cold | fast_cold |
+|---|---|---|---|---|
+| Codes: modulation, tap, dcc I, dcc Q | 13, 3, 16, 16 | 14, 3, 15, 15 | 14, 3, 16, 16 | 13, 3, 17, 17 |
+| Model eye height at the lane's sampling point (mV) | 348 | 351 | 370 | 331 |
+| Largest sg13_lv terminal voltage through the eye run (V) | 1.240 | 1.197 | 1.210 | 1.302 |
+| Lowest Vcb of the bias cascode through the eye run (V) | 0.439 | 0.545 | 0.196 | 0.497 |
+| Lowest output tail voltage through the eye run (V) | 0.744 | 0.699 | 0.447 | 0.741 |
+| npn13G2 Vce lowest / highest at the operating point (V) | 0.541 / 1.329 | 0.501 / 1.290 | 0.600 / 1.291 | 0.609 / 1.446 |
+| npn13G2 Vbe highest at the operating point (V) | 0.874 | 0.839 | 0.927 | 0.912 |
+| npn13G2v Vce highest at the operating point (V) | 1.403 | 1.512 | 1.547 | 1.674 |
+| Time points of the eye run | 24648 | 24648 | 24650 | 24652 |
+| CPU seconds: blocks stage, eye run, whole bench | 365, 1820, 2288 | 353, 1738, 2187 | 383, 1856, 2345 | 394, 1865, 2368 |
+
+![far-end eye at tt, tap code 3](doc/lane_eye_tt.png)
 
 ## Lane bench
 
@@ -39,7 +99,9 @@ Its end state seeds the one operating point the transient solves. The eye run us
 integration, KLU and a 1 ps maximum step ([doc/failures/lane.rst](doc/failures/lane.rst) has the
 step comparison and the cost).
 
-LANE_COST
+The lane bench costs 2187 to 2368 CPU seconds a corner in the CI run above, 36 to 39 CPU minutes,
+against a target of 20. The trapezoidal rule with a 1.5 ps cap met the accuracy limits at tt at two
+thirds of the eye run's cost, but has not been run at the other corners yet.
 
 ## Model
 
@@ -65,7 +127,26 @@ schematic). The error rate it prints (ber_log10) is an estimate under those assu
 
 ## Status
 
-STATUS
+This release holds the lane on transistors at every corner, the monitor blocks (rc_avg, thr_dac and
+the comparator), the logic with its benches, the model, the blocks and mismatch benches and three
+planted faults (two in circuits, one in the logic). CI runs every lane, blocks, mismatch and logic
+row at every corner it is written for. What is still open stands in
+[signoff/pending](signoff/pending), which CI prints:
+
+- The model's eye agrees with the lane within 0.7 to 2.3 % at slow_hot, slow_cold and fast_cold
+  but misses by 25.9 % at tt. At tt
+  one slot's tap carries L3 of the same word cycle instead of the previous bit, because the lane
+  edges fall outside the window between cml_dff's and the tap mux4's sampling edges
+  ([doc/failures/lane.rst](doc/failures/lane.rst)). The tree-to-mux4 phase must be set again.
+- The lane bench costs 36 to 39 CPU minutes a corner, against the 20-minute target.
+- The self-test, the OpenROAD flow of the logic, the drawn and extracted output stage and its fault
+  are not built. The eye and return-loss rows are judged on the schematic until the extraction
+  exists.
+- At the crossed design corners the dcc trim, the pad-level modulation at ss_rbcs_hot and the
+  lvl_cml swing miss ([doc/crossed_corners.rst](doc/crossed_corners.rst)). CI holds only the locked
+  corners.
+- On a machine with 2 cores, CI would take close to its 120-minute limit: the lane's four corners
+  alone are about 145 CPU minutes.
 
 ## Tools
 
