@@ -145,8 +145,10 @@ row at every corner it is written for. What is still open stands in
 - At the crossed design corners the dcc trim, the pad-level modulation at ss_rbcs_hot and the
   lvl_cml swing miss ([doc/crossed_corners.rst](doc/crossed_corners.rst)). CI holds only the locked
   corners.
-- On a machine with 2 cores, CI would take close to its 120-minute limit: the lane's four corners
-  alone are about 145 CPU minutes.
+- CI took 57 minutes on 8 cores for this release (against an aim of 30): the four lane corners run
+  side by side for about 40 minutes and the three faults follow for 13. On a machine with 2 cores it
+  would come close to its 120-minute limit, because the lane's four corners alone are about 150 CPU
+  minutes.
 
 ## Tools
 
