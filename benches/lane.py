@@ -88,7 +88,7 @@ def dac_currents(env, folder, name, codes, tail_level, pad_level):
 def codes_for(env, folder):
     """The blocks stage at this corner: codes found by the logic on the fitted model, and the pulses."""
     result = blocks.stage(env, folder / "blocks")
-    return result["codes"], result["pulses"], result["figures"]
+    return result["codes"], result["pulses"]
 
 
 # TRANSIENT LANE
@@ -131,7 +131,7 @@ def main(argv=None):
     cpu_start = child_cpu_seconds()
 
     # CODES AND STIMULUS
-    codes, pulses, _ = codes_for(env, folder)
+    codes, pulses = codes_for(env, folder)
     if args.tap is not None:
         codes["tap"] = args.tap
     words = int(np.ceil((SETTLE + (COMPARED_BITS + 8) * UI) / lane_deck.PERIOD_CK265)) + 1
