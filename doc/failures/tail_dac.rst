@@ -82,3 +82,14 @@ At the crossed corner ss_rbcs_hot the modulation at code 15 is 11.81 mA at the p
 specification's 12 mA, although the DAC alone gives 12.77 mA there with tails at 0.6 V
 (`python3 -m benches.dac_pad --corner ss_rbcs_hot`, schematic). The loss between the tails and the
 pads was not traced. About 3 % more full scale would cover it and move tt to about 3.6 / 13.4 mA.
+
+De-emphasis at tap code 0 printed below zero
+--------------------------------------------
+
+The first CI try of the blocks bench at slow_hot printed -0.0046 dB for the de-emphasis at tap code
+0 (``python3 -m benches.blocks`` through signoff, schematic). At tap code 0 the tap pair carries no
+current, so the figure is the ratio of two pad differences that should be equal, and the drift
+between the two holds of the pad-level sweep sets its sign. signoff fails a figure that meets a lone
+maximum only by being negative, so the row would have failed on noise. The blocks bench now lists
+deemph_code0_db (and ber_log10, a log of a rate) in as_printed. The limit of 0.1 dB is unchanged,
+and the CI run gave -0.005 to -0.000 dB at the four corners.
