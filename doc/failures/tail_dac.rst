@@ -86,8 +86,9 @@ pads was not traced. About 3 % more full scale would cover it and move tt to abo
 De-emphasis at tap code 0 printed below zero
 --------------------------------------------
 
-The first CI try of the blocks bench at slow_hot printed -0.0046 dB for the de-emphasis at tap code
-0 (``python3 -m benches.blocks`` through signoff, schematic). At tap code 0 the tap pair carries no
+A blocks bench run at slow_hot printed -0.0046 dB for the de-emphasis at tap code 0 (``signoff sim
+signoff/lane.toml blocks --corner slow_hot``, schematic, on a copy that carried the bias DAC fault,
+which leaves the tail DAC alone). At tap code 0 the tap pair carries no
 current, so the figure is the ratio of two pad differences that should be equal, and the drift
 between the two holds of the pad-level sweep sets its sign. signoff fails a figure that meets a lone
 maximum only by being negative, so the row would have failed on noise. The blocks bench now lists
