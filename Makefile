@@ -4,7 +4,7 @@ CROSSED := ss_cold_high ff_hot_low ss_rbcs_cold ss_rbcs_hot ff_rwcs_cold ff_rwcs
 BLOCK_DECKS := $(wildcard benches/*_tt.sp) $(filter-out benches/dac_pad_dc.sp,$(wildcard benches/*_dc.sp)) \
 	$(wildcard benches/*_ac.sp) benches/dcc_headroom.sp
 
-.PHONY: all test lane blocks dac-pad sizing channel tap-sweep eye-plot logic rtl-check bench-blocks bench-mismatch crossed clean
+.PHONY: all test lane lane-timing blocks dac-pad sizing channel tap-sweep eye-plot logic rtl-check bench-blocks bench-mismatch crossed step-check clean
 
 all: test
 
@@ -16,6 +16,9 @@ test:
 
 lane:
 	signoff sim signoff/lane.toml lane --corner $(CORNER)
+
+lane-timing:
+	$(PYTHON) -m benches.design $(CORNER) lane_timing
 
 channel:
 	$(PYTHON) -m model.channel
@@ -40,6 +43,9 @@ bench-blocks:
 
 bench-mismatch:
 	signoff sim signoff/lane.toml mismatch --corner slow_hot
+
+step-check:
+	$(PYTHON) -m benches.design $(CORNER) step_check build/step/$(CORNER)
 
 crossed:
 	@failed=""; for corner in $(CROSSED); do \

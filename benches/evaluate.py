@@ -30,6 +30,17 @@ def lane_figures(wave, sent, ui, settle, bits, supplies, ibias):
     return {"eye": eye, "errors": errors, "bits": compared, "lag": lag, "energy": energy, "far": far}
 
 
+def tap_copy(wave, ui, settle, bits):
+    """Slots where the tap mux does not carry the main mux's previous bit, at the mux outputs."""
+    time = wave["time"]
+    main = wave["v(xslice.mainp)"] - wave["v(xslice.mainn)"]
+    tap = wave["v(xslice.tapp)"] - wave["v(xslice.tapn)"]
+    centre = measure.eye(time, main, ui, settle, bits)
+    main_bits = measure.decide(time, main, ui, settle, bits, centre.phase, 0.0)
+    tap_bits = measure.decide(time, tap, ui, settle, bits, centre.phase, 0.0)
+    return measure.tap_copy_errors(main_bits, tap_bits)
+
+
 def window_means(wave, names, start, stop):
     time = wave["time"]
     inside = (time >= start) & (time < stop)
@@ -118,9 +129,12 @@ def lowest(wave, names, start, stop):
 
 # STEP CAP AGAINST A REFERENCE
 
-def crossings(time, value, level):
+def crossings(time, value, level, direction=0):
+    """Times where value passes level; direction +1 keeps rising passes only, -1 falling ones."""
     above = value > level
     index = np.nonzero(above[1:] != above[:-1])[0]
+    if direction:
+        index = index[above[index + 1] == (direction > 0)]
     fraction = (level - value[index]) / (value[index + 1] - value[index])
     return time[index] + fraction * (time[index + 1] - time[index])
 

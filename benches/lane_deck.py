@@ -13,16 +13,20 @@ PERIOD_CK265 = 32 * UI
 # BENCH TIMING
 # Edges are 50 % points of the bench sources. The tree's phases follow its sampling margins:
 # ck531 rises 0.61 ns after every ck265 edge, ck1g 0.99 ns after every ck265 edge, and the data
-# word changes 0.88 ns before a rising edge of ck265. The lanes then change about 0.31 ns after
-# each ck1g edge. mux4 retimes on the falling edge of Q and wants the lane edges 176 ps after a
-# rising edge of cki, the middle of its window.
-CK265_RISE = 1.0e-9
+# word changes 0.88 ns before a rising edge of ck265. mux4 and cml_dff retime every lane on the
+# falling edge of Q, which reaches them DCC_DELAY after the bench's edge. Through the tree and
+# lvl_cml the lanes change between LANE_EARLIEST (fast_cold) and LANE_LATEST (slow_hot) after
+# each ck1g edge, and any corner in between lands inside that range, so the falling edge of Q is
+# placed in the middle of the gap that the range leaves in the 2.125 GHz period.
+CK265_RISE = 0.25e-9
 CK531_RISE = CK265_RISE + 0.61e-9
 CK1G_RISE = CK265_RISE + 0.99e-9
 DATA_CHANGE = CK265_RISE - 0.88e-9
-LANE_DELAY = 0.31e-9
-LANE_AFTER_CKI = 0.176e-9
-CKI_RISE = CK1G_RISE + LANE_DELAY - LANE_AFTER_CKI
+LANE_EARLIEST = 300e-12
+LANE_LATEST = 596e-12
+DCC_DELAY = 21e-12
+Q_FALL = CK1G_RISE + (LANE_EARLIEST + LANE_LATEST + PERIOD_CKI) / 2 - DCC_DELAY
+CKI_RISE = Q_FALL - 3 * UI
 EDGE_0_100 = 50e-12
 CML_SWING = 0.4
 
@@ -48,12 +52,13 @@ BIAS_ENABLE_RAMP = 0.2e-6
 
 # EYE RUN
 # The transient starts at its own operating point, seeded by the power-up's end state, and
-# writes that operating point to the log for the report. Against a 0.5 ps step cap at tt, a 1 ps
-# cap moves the far-end crossings by at most 0.27 ps (3.0 mV near an edge) and a 2 ps cap by
-# 1.04 ps (11.3 mV), so the cap stays at 1 ps.
+# writes that operating point to the log for the report. Trapezoidal integration with a 1.5 ps
+# cap stays within 1.92 mV and 0.15 ps of a Gear run at a 0.5 ps cap on the far end at every
+# corner, where Gear at a 1 ps cap lags by up to 4.4 mV, so the bench runs trap.
 SOLVER = "klu"
+METHOD = "trap xmu=0.5"
 TIME_STEP = 1e-12
-MAX_STEP = 1e-12
+MAX_STEP = 1.5e-12
 INITIAL = "nodeset"
 
 
@@ -92,9 +97,7 @@ def lane_circuit(env, sent, codes, solver=None):
              f".include {CIRCUITS}/ser_tree.sp",
              f".include {CIRCUITS}/tx_slice.sp",
              f".include {ROOT}/benches/channel_ladder.sp", "",
-             "* Gear integration: the trapezoidal rule stops with 'timestep too small' at the first",
-             "* edge into the output stage.",
-             ".options method=gear",
+             f".options method={METHOD}",
              f".options {solver}",
              f".options rshunt={SHUNT:g}", "",
              "* SUPPLIES",
@@ -149,7 +152,9 @@ def late_enable(lines, vdd, start):
 
 
 def power_up_deck(env, circuit, vdd_ramp, vcc_ramp, shunt):
-    lines = [line if not line.startswith(".options rshunt=") else f".options rshunt={shunt:g}"
+    # The power-up keeps Gear, whose damping suits its 10 ns steps over the supply ramps.
+    options = {".options rshunt=": f".options rshunt={shunt:g}", ".options method=": ".options method=gear"}
+    lines = [next((value for key, value in options.items() if line.startswith(key)), line)
              for line in powered_up(circuit, vdd_ramp, vcc_ramp)]
     if LATE_BIAS_ENABLE:
         lines = late_enable(lines, env["vdd"], vdd_ramp + vcc_ramp)

@@ -23,7 +23,8 @@ xdrv a src vdb gnd sg13g2_buf_2
 Cwire_a a gnd 10f $ tree output wire, as Cwire_l0 in ser_tree
 
 * DEVICE UNDER TEST
-xdut a op on ibn vcc vdd gnd lvl_cml
+vain a ain 0 $ carries the input charge
+xdut ain op on ibn vcc vdd gnd lvl_cml
 
 * LOAD, DATA PAIRS OF BOTH MUX4 CELLS
 vvcl vcl 0 {vcc}
@@ -74,6 +75,14 @@ let half = mean(v(vdd)) / 2
 meas tran delayrise trig v(a) val=$&half rise=2 targ vdiff val=0 rise=2
 meas tran delayfall trig v(a) val=$&half fall=2 targ vdiff val=0 fall=2
 
+* INPUT CAPACITANCE
+* Charge into the cell over the rising edge of bit 3, over the settled input level.
+let qfrom = 1n + 2.6 * 470.588p
+let qto = 1n + 3.9 * 470.588p
+meas tran qin integ i(vain) from=$&qfrom to=$&qto
+meas tran ahigh find v(a) at=$&qto
+let cin = qin / ahigh
+
 * HEADROOM
 let tstart = 1n + 2 * 470.588p
 let tstop = 1n + 26 * 470.588p
@@ -92,9 +101,9 @@ meas tran vbemax2 max vbe2 from=$&tstart to=$&tstop
 
 * LV TERMINAL VOLTAGES
 * Four terminals a device (drain, gate, source, bulk), the largest difference of any two over the run.
-set lvnodes = ( xdut.an a zero zero xdut.an a vdd vdd xdut.at_pre vdd xdut.an zero xdut.at_pre zero xdut.an vdd
-+ xdut.ac_pre xdut.an zero zero xdut.ac_pre xdut.an vdd vdd xdut.at xdut.at_pre zero zero xdut.at xdut.at_pre vdd vdd
-+ xdut.ac xdut.ac_pre zero zero xdut.ac xdut.ac_pre vdd vdd xdut.e1 xdut.at xdut.tail zero xdut.e2 xdut.ac xdut.tail zero
+set lvnodes = ( xdut.at_pre a zero zero xdut.at_pre a vdd vdd xdut.ac_pre vdd a zero xdut.ac_pre zero a vdd
++ xdut.at xdut.at_pre vdd vdd xdut.vlo xdut.ac_pre xdut.at vdd xdut.ac xdut.ac_pre vdd vdd xdut.vlo xdut.at_pre xdut.ac vdd
++ xdut.vlo xdut.vlo vdd vdd xdut.vlo ibn zero zero xdut.e1 xdut.at xdut.tail zero xdut.e2 xdut.ac xdut.tail zero
 + xdut.tail ibn zero zero ibn ibn zero zero xdut.e1 ibn zero zero xdut.e2 ibn zero zero )
 if $#lvnodes ne 64
   echo "ERROR: lv device list has the wrong length"
@@ -140,6 +149,7 @@ echo "RESULT diff_rise_20_80_s $&diffrise"
 echo "RESULT diff_fall_20_80_s $&difffall"
 echo "RESULT delay_rise_s $&delayrise"
 echo "RESULT delay_fall_s $&delayfall"
+echo "RESULT input_cap_f $&cin"
 echo "RESULT lv_drain_max_v $&drain1 $&drain2"
 echo "RESULT tail_min_v $&tailmin"
 echo "RESULT cascode_vce_max_v $&vcemax1 $&vcemax2"
@@ -173,6 +183,20 @@ if vcemax1 > 2.2 or vcemax2 > 2.2
 end
 if vbemax1 > 0.96 or vbemax2 > 0.96
   echo "ERROR: cascode Vbe above 0.96 V"
+end
+
+* DELAY LIMITS
+* 120 ps at the typical corner, the only one at 27 C, and 175 ps at every other corner.
+let celsius = @ra1[temp]
+let delaylimit = 175p
+if celsius > 26 and celsius < 28
+  let delaylimit = 120p
+end
+if delayrise > delaylimit or delayfall > delaylimit
+  echo "ERROR: delay from the input above $&delaylimit s"
+end
+if abs(delayrise - delayfall) > 15p
+  echo "ERROR: rise and fall delays more than 15 ps apart"
 end
 .endc
 .end

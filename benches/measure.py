@@ -223,6 +223,21 @@ def compare(received, sent):
     return int(errors[lag]), int(received.size), lag
 
 
+def tap_copy_errors(main_bits, tap_bits):
+    """Bits where the tap stream is not the main stream one bit late, counted for each of the four slots."""
+    main_bits = np.asarray(main_bits)
+    tap_bits = np.asarray(tap_bits)
+    if main_bits.ndim != 1 or main_bits.shape != tap_bits.shape:
+        raise ValueError("main and tap streams must be 1-D and of one length")
+    if main_bits.size < 9:
+        raise ValueError(f"tap check needs at least 9 bits, got {main_bits.size}")
+    for name, bits in (("main", main_bits), ("tap", tap_bits)):
+        if not np.isin(bits, (0, 1)).all():
+            raise ValueError(f"{name} stream holds values other than 0 and 1")
+    wrong = tap_bits[1:] != main_bits[:-1]
+    return [int(wrong[slot::4].sum()) for slot in range(4)]
+
+
 # ENERGY
 
 def energy_pj_per_bit(t, i_vcc, i_vdd, vcc, vdd, i_bias, bitrate, start, stop):

@@ -132,7 +132,7 @@ rl3n l3ns l3n 50
 
 * DEVICES UNDER TEST
 xmain l0p l0n l1p l1n l2p l2n l3p l3n cki_p cki_n ckq_p ckq_n opm onm ibn_main vcc_main gnd mux4
-xdff l3p l3n cki_p cki_n l3dp l3dn ibn_dff vcc_dff gnd cml_dff
+xdff l3p l3n ckq_n ckq_p l3dp l3dn ibn_dff vcc_dff gnd cml_dff
 xtap l3dp l3dn l0p l0n l1p l1n l2p l2n cki_p cki_n ckq_p ckq_n opt ont ibn_tap vcc_tap gnd mux4
 
 * PREDRIVER INPUT PAIRS AND 100 UM OF WIRE
@@ -198,9 +198,9 @@ set hbts = ( xmain.m0n l0p xmain.m0_d xmain.m0p l0n xmain.m0_d xmain.m0n xmain.m
 + xtap.a_t xtap.bn xtap.s0p xtap.b_a xtap.bp xtap.s0n xtap.b_a xtap.bn xtap.h3p xtap.b_b xtap.bp xtap.h3n
 + xtap.b_b xtap.b_a cki_p xtap.b_t xtap.b_b cki_n xtap.b_t ont xtap.ap xtap.o_a opt xtap.an xtap.o_a ont
 + xtap.bp xtap.o_b opt xtap.bn xtap.o_b xtap.o_a ckq_p xtap.o_t xtap.o_b ckq_n xtap.o_t xdff.mn l3p xdff.m_d
-+ xdff.mp l3n xdff.m_d xdff.mn xdff.mp xdff.m_h xdff.mp xdff.mn xdff.m_h xdff.m_d cki_n xdff.m_t xdff.m_h
-+ cki_p xdff.m_t l3dn xdff.mp xdff.s_d l3dp xdff.mn xdff.s_d l3dn l3dp xdff.s_h l3dp l3dn xdff.s_h xdff.s_d
-+ cki_p xdff.s_t xdff.s_h cki_n xdff.s_t )
++ xdff.mp l3n xdff.m_d xdff.mn xdff.mp xdff.m_h xdff.mp xdff.mn xdff.m_h xdff.m_d ckq_p xdff.m_t xdff.m_h
++ ckq_n xdff.m_t l3dn xdff.mp xdff.s_d l3dp xdff.mn xdff.s_d l3dn l3dp xdff.s_h l3dp l3dn xdff.s_h xdff.s_d
++ ckq_n xdff.s_t xdff.s_h ckq_p xdff.s_t )
 set lvs = ( ibn_main ibn_main zero zero xmain.m0_t ibn_main zero zero xmain.m1_t ibn_main zero zero xmain.m2_t
 + ibn_main zero zero xmain.m3_t ibn_main zero zero xmain.s0_t ibn_main zero zero xmain.s1_t ibn_main zero zero
 + xmain.s2_t ibn_main zero zero xmain.s3_t ibn_main zero zero xmain.h2_t ibn_main zero zero xmain.h3_t

@@ -4,7 +4,6 @@ import subprocess
 import sys
 import tomllib
 from concurrent.futures import ThreadPoolExecutor
-from pathlib import Path
 
 from benches.header import header
 from benches.sim import ROOT

@@ -5,8 +5,8 @@ xmref ibn ibn gnd gnd sg13_lv_nmos w=8u l=1u ng=2 as=2.72p ad=1.52p ps=17.36u pd
 Cwire_ibn ibn gnd 5f $ estimated wire, 50 um
 
 * MASTER, OPEN WHILE CLOCK IS LOW
-* The clock pins take I, so the lane is sampled on the rising edge of I. That edge is a quarter period after
-* the falling edge of Q where mux4 samples, so the delayed lane changes well clear of the tap mux4 masters.
+* The clock pins take Q inverted, so L3 is sampled on the falling edge of Q with the mux4 masters and every lane
+* has one common window. The delayed lane then changes a clock-to-output delay after the tap mux4 masters close.
 xrmp vcc mp gnd rppd w=1u l=1.66u b=0 $ 0.25 V at 0.5 mA, as the mux4 latches
 xrmn vcc mn gnd rppd w=1u l=1.66u b=0 $ matched load
 xqmd1 mn dp m_d gnd npn13G2 Nx=1 $ Nx=1 at 0.5 mA, fT above 200 GHz

@@ -1,21 +1,34 @@
 .subckt lvl_cml a op on ibn vcc vdd gnd
 
-* INPUT BUFFER
-xmi0n an a gnd gnd sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ keeps the lane load near 5 fF
-xmi0p an a vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ 2x nmos
+* INPUT STAGE
+* ac_pre is the input itself through an always-on transmission gate, beside the inverter that makes
+* at_pre, so both drive nodes move one stage after the input. The lane sees about 17 fF.
+xmi0n at_pre a gnd gnd sg13_lv_nmos w=1.3u l=0.13u as=0.442p ad=0.442p ps=3.28u pd=3.28u $ drives about 16 fF, fanout near 4
+xmi0p at_pre a vdd vdd sg13_lv_pmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u $ its rise turns xmtu off on a falling input
+xmtn ac_pre vdd a gnd sg13_lv_nmos w=1.4u l=0.13u as=0.476p ad=0.476p ps=3.48u pd=3.48u $ with xmi0n, rise and fall delays agree within 6 ps
+xmtp ac_pre gnd a vdd sg13_lv_pmos w=0.45u l=0.13u as=0.153p ad=0.153p ps=1.58u pd=1.58u $ passes the top of the high level
 
-* TRUE AND COMPLEMENT
-* The true side passes an always-on transmission gate where the complement side has an inverter, so at
-* and ac switch together. The last inverters have strong pmos and weak nmos: every gate rises fast and
-* falls slowly, so the pair gates cross near 0.9 V and the tail hardly dips at the crossing.
-xmtn at_pre vdd an gnd sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ delay of the inverter on the other side
-xmtp at_pre gnd an vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ delay of the inverter on the other side
-xmcn ac_pre an gnd gnd sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ same drive as the gate
-xmcp ac_pre an vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ 2x nmos
-xmtdn at at_pre gnd gnd sg13_lv_nmos w=0.35u l=0.13u as=0.119p ad=0.119p ps=1.38u pd=1.38u $ weak, slow falling gate
-xmtdp at at_pre vdd vdd sg13_lv_pmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.68u pd=12.68u $ strong, fast rising gate
-xmcdn ac ac_pre gnd gnd sg13_lv_nmos w=0.35u l=0.13u as=0.119p ad=0.119p ps=1.38u pd=1.38u $ weak, slow falling gate
-xmcdp ac ac_pre vdd vdd sg13_lv_pmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.68u pd=12.68u $ strong, fast rising gate
+* The input's overshoot couples into at_pre through the inverter as it turns over. Without this
+* capacitor at_pre reached 1.324 V at ss_cold_high.
+xcat at_pre gnd cap_cmim w=1.3u l=1.3u $ about 2.7 fF
+
+* GATE DRIVERS
+* Each pair gate has a pmos pull-up from vdd and a smaller pmos pull-down to vlo, gated from the other
+* drive node, so one falling drive node raises one gate and lowers the other. The gates only swing
+* from vlo to vdd, and the falling gate lags the rising one, so they cross above 1.04 V and the tail
+* keeps 0.29 V at slow_cold.
+xmtu at at_pre vdd vdd sg13_lv_pmos w=7u l=0.13u ng=2 as=2.38p ad=1.33p ps=15.36u pd=7.76u $ fast rising gate, also loads at_pre against the overshoot
+xmtd vlo ac_pre at vdd sg13_lv_pmos w=1.3u l=0.13u as=0.442p ad=0.442p ps=3.28u pd=3.28u $ weak, lagging falling gate
+xmcu ac ac_pre vdd vdd sg13_lv_pmos w=3.5u l=0.13u as=1.19p ad=1.19p ps=7.68u pd=7.68u $ half of xmtu, ac_pre loads the lane through the gate
+xmcd vlo at_pre ac vdd sg13_lv_pmos w=1.4u l=0.13u as=0.476p ad=0.476p ps=3.48u pd=3.48u $ weak, lagging falling gate
+
+* LOW RAIL
+* vlo sits a pmos diode drop below vdd (0.53 V at slow_cold, 0.77 V at fast_cold) and takes the
+* charge of every falling gate. A pmos pull-down to ground would stop near its own threshold, where
+* the low level keeps drifting down through a run of equal bits.
+xmlp vlo vlo vdd vdd sg13_lv_pmos w=6u l=0.13u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u $ the off pair device leaks about 0.4 % of the tail at the fast hot corners
+xmls vlo ibn gnd gnd sg13_lv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ half the diode, 50 uA
+xclo vlo gnd cap_cmim w=14u l=14u $ about 0.3 pF against the charge of each falling gate
 
 * PAIR AND TAIL
 xm1 e1 at tail gnd sg13_lv_nmos w=20u l=0.13u ng=8 as=4.55p ad=3.8p ps=28.64u pd=23.04u $ tail near 0.45 V with the gate at vdd
@@ -28,12 +41,6 @@ xmd ibn ibn gnd gnd sg13_lv_nmos w=4u l=0.5u ng=2 as=1.36p ad=0.76p ps=9.36u pd=
 * leakage Vbe, above the 1.1 V allowed on an lv drain.
 xmb1 e1 ibn gnd gnd sg13_lv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ half the diode, 50 uA
 xmb2 e2 ibn gnd gnd sg13_lv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ half the diode, 50 uA
-
-* KICK CANCELLATION
-* A rising pair gate kicks its own drain up through Cgd before the device conducts. Each drain therefore
-* takes an equal kick down from the input of its own gate driver, which moves the other way.
-xck1 e1 at_pre cap_cmim w=3.5u l=3.5u $ about 18 fF, near Cgd of the pair device
-xck2 e2 ac_pre cap_cmim w=3.5u l=3.5u $ about 18 fF, near Cgd of the pair device
 
 * CASCODES AND LOADS
 * The cascodes are npn13G2v because the off side sits at vcc less an emitter near 1.0 V, which is

@@ -23,7 +23,7 @@ Xdccq ckq_p ckq_n dccq0 dccq1 dccq2 dccq3 dccq4 ckqp ckqn ibp_dccq ibn_dccq vcc 
 
 * MAIN AND TAP 4:1
 Xmuxm l0p l0n l1p l1n l2p l2n l3p l3n ckip ckin ckqp ckqn mainp mainn ibn_muxm vcc gnd mux4
-Xdff l3p l3n ckip ckin l3dp l3dn ibn_dff vcc gnd cml_dff
+Xdff l3p l3n ckqn ckqp l3dp l3dn ibn_dff vcc gnd cml_dff
 Xmuxt l3dp l3dn l0p l0n l1p l1n l2p l2n ckip ckin ckqp ckqn tapp tapn ibn_muxt vcc gnd mux4
 
 * PREDRIVERS

@@ -202,16 +202,17 @@ These crossed-corner misses were not mended.
 - The modulation at the pads is 11.81 mA at code 15 at ss_rbcs_hot. The tail DAC alone gives
   12.77 mA there, so about 1 mA is lost between the tail DAC and the pads, not traced. About 3 %
   more full scale would cover it, at the cost of moving tt to about 3.6 / 13.4 mA.
-- The lvl_cml swing is 0.297 V at ss_rbcs_cold and 0.401 V at ff_rwcs_hot, outside its 0.30 to
-  0.40 V design window. It is a fixed tail current (a copy of iref) times rppd, which spreads 10 %
+- The lvl_cml swing was 0.297 V at ss_rbcs_cold and 0.401 V at ff_rwcs_hot, outside its 0.30 to
+  0.40 V design window. With the faster cell of the corner lanes it is 0.297 V and 0.3994 V. It is a fixed tail current (a copy of iref) times rppd, which spreads 10 %
   either way, plus about 5 % from the mirror. It needs a tail current that follows rppd.
-- lvl_cml sees 1.328 V on its input gates at ss_cold_high, above the 1.32 V rating. This is the
+- lvl_cml saw 1.328 V on its input gates at ss_cold_high, above the 1.32 V rating (1.3165 V with
+  the faster cell). This is the
   overshoot of the kit buffer that drives the bench (sg13g2_buf_2) above vdd of 1.26 V, 63 mV for
   about 30 ps before each falling edge, and not a node of the CML path. A 1 kohm series input
   resistor only brought it to 1.323 V and was taken out.
-- mux4 phase 0 (lane edges on the rising I edge where cml_dff samples) takes tap errors, 1 at tt,
-  slow_hot, fast_cold and ff_rwcs_hot, 3 at ss_rbcs_cold, 5 at ff_hot_low and ss_rbcs_hot, and none
-  at slow_cold, ss_cold_high and ff_rwcs_cold. The nominal phase (3) is clean at every corner.
+- mux4 phase 0 (lane edges on the rising I edge where cml_dff sampled) took tap errors at seven
+  of ten corners. cml_dff now samples on the falling edge of Q with the mux4 masters, and at tt the
+  tap is clean at all eight phases (lane failure note).
 - The predriver peaks by 1.21 dB at ff_rwcs_cold and 0.54 dB at ff_rwcs_hot (0.12 dB at tt). There
   is no limit on peaking.
 
@@ -220,3 +221,57 @@ corners. No crossed-corner figures are recorded for ``comparator_tt.sp``, ``dcc_
 ``dcc_headroom.sp``, ``predriver_tt.sp`` and ``rc_avg_tt.sp``, which ``make crossed`` also runs.
 The first-round bias records predate the change of bias_gen's mirror, and the second-round rows
 supersede them for bias_gen and the pad level.
+
+Lane timing at the crossed corners
+----------------------------------
+
+The lanes must change away from the falling edge of Q at every corner. The whole lane was not run
+at the crossed corners, so the arrival there was estimated from two block benches, the tree's
+ck1g-to-lane delay (``benches/run.sh benches/ser_tree_tt.sp CORNER``) plus the lvl_cml delay
+(``benches/run.sh benches/lvl_cml_tt.sp CORNER``), both schematic. At the locked corners the same
+sum reads about 10 to 15 ps later than the lane itself, because the lvl_cml bench drives the cell
+from a kit buffer.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Tree, ck1g to lane (ps)
+     - lvl_cml, rise / fall (ps)
+     - Latest arrival, sum (ps)
+   * - fast_cold
+     - 223 to 241
+     - 81 / 85
+     - 326
+   * - ff_rwcs_cold
+     - 223 to 241
+     - 84 / 87
+     - 328
+   * - ff_rwcs_hot
+     - 234 to 254
+     - 89 / 95
+     - 349
+   * - ff_hot_low
+     - 275 to 299
+     - 100 / 106
+     - 405
+   * - ss_cold_high
+     - 322 to 350
+     - 117 / 117
+     - 467
+   * - ss_rbcs_cold
+     - 408 to 447
+     - 140 / 140
+     - 587
+   * - ss_rbcs_hot
+     - 415 to 459
+     - 146 / 150
+     - 609
+   * - slow_hot
+     - 415 to 459
+     - 150 / 153
+     - 612
+
+Every crossed corner lands between fast_cold and slow_hot, the two ends that set the bench's clock
+phase, so the margins measured by the lane at those two corners bound the crossed ones.
+

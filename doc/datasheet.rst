@@ -593,7 +593,7 @@ Lane bench clocking
 
 All times are 50 % points of the bench sources, which drive every clock through 50 Ω with 50 ps
 linear edges. The CML clocks swing 0.4 V on each side, from vcc down. r is any rising edge of ck265,
-the first at 1.0 ns. The values are the constants of ``benches/lane_deck.py``.
+the first at 0.25 ns. The values are the constants of ``benches/lane_deck.py``.
 
 .. list-table::
    :header-rows: 1
@@ -609,7 +609,7 @@ the first at 1.0 ns. The values are the constants of ``benches/lane_deck.py``.
    * - d0 to d31
      - change 0.88 ns before r, through kit buffers (sg13g2_buf_2)
    * - cki_p
-     - rises 0.134 ns after every rising edge of ck1g
+     - rises 0.309 ns after every edge of ck1g
    * - ckq_p
      - rises a quarter period (117.6 ps) after cki_p
    * - cki_n, ckq_n
@@ -617,9 +617,11 @@ the first at 1.0 ns. The values are the constants of ``benches/lane_deck.py``.
    * - ckw
      - rises at every other r, 7.53 ns period
 
-The bench expects the tree's lanes to change 0.31 ns after each ck1g edge at typical. cki_p is
-placed so that they change 176 ps after its rising edge, in the middle of the window that mux4
-retimes on the falling edge of Q.
+Every lane is retimed on the falling edge of Q, in the mux4 masters and in cml_dff alike. Through
+the tree and lvl_cml the lanes change between 300 ps (fast_cold) and 596 ps (slow_hot) after each
+ck1g edge, and the falling edge of Q reaches the latches 16 to 26 ps after the bench's edge (dcc).
+The phase of cki_p places that edge in the middle of the 175 ps that the lane edges leave free, so
+a corner between the locked ones lands inside the same window.
 
 Estimated wire loads
 --------------------

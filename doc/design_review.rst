@@ -264,3 +264,41 @@ checks.
      - The lane raises bias_en when vcc is up and ends the power-up several microseconds later.
      - The lane's power-up at every corner; its eye is measured about the mean of the compared
        window.
+
+Review of the corner lanes
+--------------------------
+
+The lanes of the second design round were read slot by slot where the model and the transistors
+disagreed, and the eye run's integration was checked against a finer reference at every corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 26 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - C1
+     - At tt one mux4 slot's tap carried the bit three UI later instead of the bit before, so the
+       eye was 25.9 % below the model's. cml_dff sampled L3 one UI after the mux4 masters, and
+       the lanes, which the bench had timed from the tree's delay alone, changed inside that UI.
+       Through the tree and lvl_cml the lanes arrived over a 437 ps spread of corners in a
+       470.6 ps period, so no fixed clock phase could have retimed every corner.
+     - serious
+     - cml_dff samples on the falling edge of Q with the mux4 masters. lvl_cml drives its pair
+       gates between vdd and a raised low rail, which cut its delay from 259-394 ps to 81-153 ps
+       over the corners. The bench places the falling edge of Q in the middle of the gap that
+       the measured arrival range leaves.
+     - ``make lane-timing CORNER=...`` at the four corners (arrival range, margins to the falling
+       edge of Q, tap check); tap_copy_errors and model_eye_error_pct in the lane at every corner;
+       ``benches/mux4_tt.sp`` at eight lane phases. The lane failure note has the figures.
+   * - C2
+     - The eye run's Gear integration at a 1 ps cap differed from a 0.5 ps reference by 2.68 mV
+       at slow_cold and 4.41 mV at fast_cold, above the 2 mV that the comparison allows.
+     - minor
+     - The eye run integrates by the trapezoidal rule with a 1.5 ps cap (at most 1.92 mV and
+       0.15 ps from the reference at every corner), and the power-up keeps Gear.
+     - ``make step-check CORNER=...`` at slow_cold, fast_cold and slow_hot, and the tt study, in
+       the lane failure note.

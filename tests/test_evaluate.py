@@ -123,3 +123,41 @@ def test_model_eye_error_is_absolute(monkeypatch):
     assert evaluate.model_eye_error_pct({}, 0, None, None, 6e-9, 140, 0.5, 0.2)[0] == pytest.approx(20.0)
     with pytest.raises(ValueError):
         evaluate.model_eye_error_pct({}, 0, None, None, 6e-9, 140, 0.5, 0.0)
+
+
+# TAP COPY AT THE MUX OUTPUTS
+
+def nrz(bits, ui, points=20, swing=0.25, edge=30e-12):
+    time = np.arange(len(bits) * points) * ui / points
+    target = np.where(np.asarray(bits)[(time // ui).astype(int)] > 0, swing, -swing)
+    width = max(1, int(round(edge / (ui / points))))
+    return time, np.convolve(np.pad(target, (width, 0), mode="edge"), np.ones(width) / width, mode="valid")[:time.size]
+
+
+def mux_wave(main_bits, tap_bits, ui):
+    time, main = nrz(main_bits, ui)
+    _, tap = nrz(tap_bits, ui)
+    return {"time": time, "v(xslice.mainp)": main / 2, "v(xslice.mainn)": -main / 2,
+            "v(xslice.tapp)": tap / 2, "v(xslice.tapn)": -tap / 2}
+
+
+def test_tap_copy_one_bit_late_is_clean_and_early_slot_is_found():
+    ui = 117.6e-12
+    sent = evaluate.measure.prbs7(80)
+    late = np.concatenate([[0], sent[:-1]])
+    assert evaluate.tap_copy(mux_wave(sent, late, ui), ui, 4 * ui, 64) == [0, 0, 0, 0]
+    wrong = late.copy()
+    early = np.arange(9, 76, 4)  # slot 0 of the window carries the bit three later
+    wrong[early] = sent[early + 3]
+    errors = evaluate.tap_copy(mux_wave(sent, wrong, ui), ui, 4 * ui, 64)
+    assert errors[0] > 4 and errors[1:] == [0, 0, 0]
+    assert sum(evaluate.tap_copy(mux_wave(sent, sent, ui), ui, 4 * ui, 64)) > 10
+
+
+def test_tap_copy_needs_the_mux_outputs():
+    ui = 117.6e-12
+    sent = evaluate.measure.prbs7(80)
+    wave = mux_wave(sent, sent, ui)
+    del wave["v(xslice.tapn)"]
+    with pytest.raises(KeyError):
+        evaluate.tap_copy(wave, ui, 4 * ui, 64)

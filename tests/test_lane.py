@@ -102,6 +102,13 @@ def test_power_up_deck_step_follows_the_currents(monkeypatch):
     assert "vbias_en bias_en 0 PWL(0 0 1000n 1.2)" in deck.splitlines()
 
 
+def test_eye_run_integrates_by_trap_and_power_up_by_gear():
+    assert ".options method=trap xmu=0.5" in circuit()
+    deck = lane_deck.power_up_deck(ENV, circuit(), 1e-6, 2e-6, 1e9).splitlines()
+    methods = [line for line in deck if line.startswith(".options method=")]
+    assert methods == [".options method=gear"]
+
+
 def test_late_bias_enable(monkeypatch):
     monkeypatch.setattr(lane_deck, "LATE_BIAS_ENABLE", True)
     deck = lane_deck.power_up_deck(ENV, circuit(), 1e-6, 2e-6, 1e9).splitlines()

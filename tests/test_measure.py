@@ -3,7 +3,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from benches.measure import compare, decide, energy_pj_per_bit, eye, prbs7, read_wrdata, sample
+from benches.measure import (compare, decide, energy_pj_per_bit, eye, prbs7, read_wrdata, sample,
+                             tap_copy_errors)
 
 CASES = Path(__file__).resolve().parent / "cases"
 
@@ -330,3 +331,41 @@ def test_energy_rejects_bad_window():
         energy_pj_per_bit(t, current, current, 2.5, 1.2, 0.010, BITRATE, -0.1e-9, 0.5e-9)
     with pytest.raises(ValueError):
         energy_pj_per_bit(t, current, current, 2.5, 1.2, 0.010, BITRATE, 0.5e-9, 0.5e-9)
+
+
+# TAP COPY
+
+def test_tap_copy_of_a_delayed_stream_is_clean():
+    main = prbs7(40)
+    tap = np.concatenate([[0], main[:-1]])
+    assert tap_copy_errors(main, tap) == [0, 0, 0, 0]
+
+
+def test_tap_copy_counts_the_slot_of_a_wrong_bit():
+    main = prbs7(40)
+    tap = np.concatenate([[0], main[:-1]])
+    tap[6] ^= 1  # compared with main[5], the second pair of slot 1
+    tap[11] ^= 1  # slot 2
+    assert tap_copy_errors(main, tap) == [0, 1, 1, 0]
+
+
+def test_tap_copy_finds_an_early_slot():
+    # slot 0 carries the bit three later instead of the bit before, as a lane retimed a cycle early does
+    main = prbs7(64)
+    tap = np.concatenate([[0], main[:-1]])
+    early = np.arange(5, 58, 4)
+    tap[early] = main[early + 3]
+    errors = tap_copy_errors(main, tap)
+    assert errors[1:] == [0, 0, 0] and errors[0] > 4
+
+
+def test_tap_copy_rejects_same_time_stream():
+    main = prbs7(40)
+    assert sum(tap_copy_errors(main, main)) > 10
+
+
+@pytest.mark.parametrize("main, tap", [([0, 1] * 8, [0, 1] * 7), ([0, 1] * 4, [0, 1] * 4),
+                                       ([0, 2] * 8, [0, 1] * 8)])
+def test_tap_copy_rejects_bad_input(main, tap):
+    with pytest.raises(ValueError):
+        tap_copy_errors(main, tap)

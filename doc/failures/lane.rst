@@ -204,9 +204,75 @@ and the trapezoidal rule. CPU seconds a ns leave out the operating point.
 Gear keeps a lag in the crossings (+0.3 to +0.58 ps on average) that tighter tolerances do not
 remove, because almost every step sits at the cap. The plain trapezoidal rule with a 1.5 ps cap is
 the only setting that meets both 2 mV and 0.5 ps, at two thirds of the bench's cost, and no trap
-run stopped with 'timestep too small' on the mended circuits. It has been run at tt only, so the
-bench still uses Gear with a 1 ps cap. At 59 CPU s a ns the eye run would take about 1350 s, and
-the bench with its blocks stage about 1800 s, still above 20 CPU minutes.
+run stopped with 'timestep too small' on the mended circuits. At 59 CPU s a ns the eye run would
+take about 1350 s, and the bench with its blocks stage about 1800 s, still above 20 CPU minutes.
+
+The comparison was then repeated at slow_cold, fast_cold and slow_hot by ``python3 -m
+benches.design CORNER step_check`` (``make step-check``) on the schematic of commit 795a585. At
+each corner one power-up feeds an eye run stopped at 15 ns for every setting, all at fixed codes
+(mod 13, tap 3, dcci 16, dccq 16) and from the same operating point. The reference is again Gear
+with a 0.5 ps cap, at 2073 time points and 80 to 86 CPU s a ns. These runs shared the machine with
+other work, so their CPU seconds compare only with each other. Signs are those of the setting less
+the reference, so a positive shift is a late crossing.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Setting
+     - Largest difference
+     - Largest crossing shift
+     - Time points a ns
+     - CPU s a ns
+   * - slow_cold
+     - trap, xmu=0.5, 1.5 ps cap
+     - -0.91 mV
+     - +0.055 ps
+     - 738
+     - 32.7
+   * - slow_cold
+     - Gear, 1 ps cap (the bench)
+     - -2.68 mV
+     - +0.194 ps
+     - 1074
+     - 43.8
+   * - fast_cold
+     - trap, xmu=0.5, 1.5 ps cap
+     - +1.92 mV
+     - +0.151 ps
+     - 738
+     - 32.3
+   * - fast_cold
+     - Gear, 1 ps cap (the bench)
+     - +4.41 mV
+     - +0.350 ps
+     - 1074
+     - 43.6
+   * - slow_hot
+     - trap, xmu=0.5, 1.5 ps cap
+     - -0.78 mV
+     - +0.057 ps
+     - 738
+     - 27.8
+   * - slow_hot
+     - Gear, 1 ps cap (the bench)
+     - -1.96 mV
+     - +0.159 ps
+     - 1074
+     - 40.8
+
+The trapezoidal rule with a 1.5 ps cap meets both limits at every corner run, and none of its runs
+stopped. Its least margin is at fast_cold (1.92 mV against 2 mV). Gear with a 1 ps cap misses the
+2 mV limit at slow_cold and fast_cold, and again lags on average (+0.10 to +0.13 ps against +0.02
+to +0.04 ps for trap). Before 2 ns, while the lane leaves its operating point, trap and the
+reference differ by up to 131 mV at slow_cold, which the window leaves out. The eye run now
+integrates by the trapezoidal rule with a 1.5 ps cap, and the power-up keeps Gear.
+
+A first set of these runs compared two designs. A circuit was edited between the reference run and
+the others, and their operating points held cml_dff, the tree and the comparator in the other latch
+state, which moved the far end by up to 18 mV and 1.8 ps. The check now fails when a circuit file
+changes while it runs, and it refuses a run whose operating point differs from the reference's by
+more than 1 mV.
 
 Cost of the lane
 ----------------
@@ -267,27 +333,96 @@ The eye run CPU seconds include the operating point. The same bench with the 1 p
 s at tt (power-up 101 s, eye run 1743 s with a 2179-iteration operating point, 24648 time points),
 against the 20 CPU minutes we aim at.
 
+The bench now starts the tree clocks 0.75 ns earlier (ck265 first rises at 0.25 ns), opens the eye
+window at 4.3 ns, compares 128 bits and integrates by the trapezoidal rule with a 1.5 ps cap. The
+eye run covers 19.8 ns and 14649 time points. Four corners at once by ``signoff sim
+signoff/lane.toml lane -j 4`` (schematic) cost 733 to 811 CPU s a corner: blocks stage 148 to
+159 s, power-up 52 to 69 s, eye run 522 to 591 s with its operating point. These runs took about
+half the CPU seconds per simulated ns that the tt study above reports for the same settings, on the
+machine of this round, so the tables above compare only among themselves. At slow_hot, slow_cold
+and fast_cold the first power-up (1 Gohm shunt) stopped at a bias DAC HBT during the vdd ramp and
+the second (10 Mohm) passed, which costs about 18 CPU s.
+
 Tap of one slot at tt
 ---------------------
 
 With the tap code that the model chooses (3), the lane at tt gave 0 errors in 140 bits but an eye
 of 276.3 mV against the model's 348.0 mV at the same sampling point, 25.9 % apart. At slow_cold
-the two agree within 1.1 % (366 mV), and the CI run of this release gives 2.3 % at slow_hot and
-0.7 % at fast_cold. Both runs are ``signoff sim signoff/lane.toml lane --corner
-CORNER`` on the schematic.
+the two agreed within 1.1 %, at slow_hot within 2.3 % and at fast_cold within 0.7 %. Both runs are
+``signoff sim signoff/lane.toml lane --corner CORNER`` on the schematic.
 
-A least-squares fit of the far-end samples of each slot against the neighbouring bits shows the
-cause. In three slots the sample depends on the bit before it (+3 to +11 mV) and not on later
-bits, as a post-cursor tap should. In the fourth slot at tt it depends on the previous bit by
-+26.9 mV and on the bit three UI later by -24.7 mV. That slot's tap therefore carries L3 of the same
-word cycle, a pre-cursor three bits early, instead of L3 of the previous cycle. cml_dff samples L3
-on the rising edge of I and the tap mux4 samples on the falling edge of Q, so the lanes must change
-between those two edges. At tt they do not: the lane edges, set in the bench by the tree's delay
-measured on the first lane's circuits, sit outside that window, while at slow_cold the slower tree
-puts them back inside it. The tree alone gives 298 to 324 ps from ck1g at tt, 399 to 441 ps at
-slow_cold and 219 to 236 ps at fast_cold (``benches/ser_tree_tt.sp``).
+A least-squares fit of the far-end samples of each slot against the neighbouring bits showed that
+in one slot at tt the tap carried the bit three UI later instead of the bit before: L3 of the same
+word cycle. cml_dff sampled L3 on the rising edge of I, one UI after the mux4 masters had sampled
+every lane on the falling edge of Q, so the lanes had to change in the three UI between the rising
+edge of I and the next falling edge of Q. A short run of the lane with the lane, clock and mux4
+nodes saved (now ``make lane-timing CORNER=...``, 6 ns, schematic) showed why they did not. The
+bench had placed cki for lanes that change 0.31 ns after ck1g, the tree's delay alone, while
+lvl_cml added another 247 to 265 ps at tt. The lanes reached the mux4 cells 545 to 589 ps after
+ck1g at tt, 398 to 419 ps at fast_cold and 761 to 835 ps at slow_hot, so at tt they changed 39 to
+80 ps after the falling edge of Q, inside the forbidden UI. At the other corners they happened to
+fall inside the window.
 
-The same fault explains the first lane's tap sweep, where every tap code above 0 lost eye (the
-record in ``benches/tap_code.txt``). The phase of the bench clocks against the tree, or the edge on
-which cml_dff samples, must be set again so that the lane edges fall inside the window at every
-corner, and the model's agreement row waits for that.
+That spread of 437 ps leaves 34 ps of a 470.6 ps period free, so no fixed phase of the bench clocks
+could retime every corner, let alone the corners between them. Two changes mend it:
+
+- cml_dff samples on the falling edge of Q with the mux4 masters (its clock pins take ckqn and
+  ckqp). Every lane then has the same window, a whole period less the latches' aperture, and the
+  delayed L3 changes a clock-to-output delay after the tap mux4 masters have closed.
+  ``benches/mux4_tt.sp`` now finds the tap one bit behind the main output at all eight lane phases
+  it tries at tt.
+- lvl_cml was made faster, with a smaller spread over the corners (lvl_cml failure note). In the lane
+  it now takes 73 to 77 ps at fast_cold and 134 to 139 ps at slow_hot.
+
+The lanes now reach the mux4 cells between 300 ps (fast_cold) and 596 ps (slow_hot)
+after each ck1g edge, and the bench places the falling edge of Q in the middle of the gap that range
+leaves. ``make lane-timing`` gives these margins (schematic):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Tree (ps)
+     - lvl_cml (ps)
+     - Arrival after ck1g (ps)
+     - Lane edge to next falling Q, least (ps)
+     - Falling Q to lane edge, least (ps)
+     - Tap check
+   * - tt
+     - 304 to 329
+     - 98 to 103
+     - 405 to 431
+     - 252
+     - 193
+     - 0 of 28
+   * - slow_hot
+     - 415 to 458
+     - 134 to 139
+     - 552 to 596
+     - 92
+     - 334
+     - 0 of 28
+   * - slow_cold
+     - 410 to 447
+     - 126 to 131
+     - 536 to 576
+     - 110
+     - 322
+     - 0 of 28
+   * - fast_cold
+     - 224 to 240
+     - 73 to 77
+     - 300 to 316
+     - 362
+     - 93
+     - 0 of 28
+
+The least margin is 92 ps, at slow_hot before the edge and at fast_cold after it. Corners between
+the locked ones land inside the same arrival range (crossed corners note).
+
+With these changes the lane bench (``signoff sim signoff/lane.toml lane -j 4``, schematic) gave the
+model within 1.4, 3.9, 0.9 and 1.1 % of the lane at tt, slow_hot, slow_cold and fast_cold, and the
+eye at tt rose from 276 to 344 mV.
+
+The lane bench also checks the tap at the mux4 outputs over the compared bits (tap_copy_errors, the
+bits where the tap is not the main output one bit late).

@@ -104,3 +104,189 @@ Two design corners outside the locked set miss the bench's own limits, and neith
   corners, because its drain follows the tail node (0.28 to 0.48 V). A tail current that follows
   rppd would hold the swing, but the reference comes from bias_gen as a copy of iref.
 - At ss_cold_high (vdd 1.26 V, -40 C) the input overshoot reaches 1.328 V on the input gates.
+
+The redesign for delay (next section) changes two of these figures. ff_rwcs_hot now reads 0.3994 V,
+inside the window by 0.6 mV only because the off pair device leaks about 0.4 % of the tail at the
+fast hot corners, so the resistor spread is still open. At ss_cold_high the larger input load
+lowers the overshoot, and the highest terminal voltage is now 1.317 V (at_pre against ground), which
+passes.
+
+Delay
+-----
+
+From the input's 50 % point to the output crossing the cell took 259 ps (rising input) and 271 ps
+(falling input) at tt, and up to 394 ps at slow_hot. Added to the tree's own delay, the lanes reached
+the mux4 cells about 430 ps apart over the corners, close to a whole 2.125 GHz period, so no fixed
+clock phase could retime them at every corner.
+
+The time went into three CMOS stages behind a 1 um / 2 um input inverter. That inverter drove the
+transmission gate, the complement inverter and, behind both, 6 um pmos gates and the 18 fF kick
+capacitors, so each drive node took about 60 ps to move. The pair gates then crossed only after the
+0.35 um pull-down had brought the falling gate down to the rising one near 1.1 V.
+
+Fix:
+
+- The complement drive ac_pre is the input itself through an always-on transmission gate, beside
+  the inverter that makes at_pre, so both drive nodes move one stage after the input.
+- Each pair gate has a pmos pull-up from vdd and a pmos pull-down to a rail vlo, gated from the
+  other drive node, so one falling drive node raises one gate and lowers the other. vlo is a pmos
+  diode drop below vdd (0.53 V at slow_cold, 0.77 V at fast_cold), sunk by 50 uA from the ibn
+  mirror and held by 0.3 pF, so the gates swing by only 0.5 to 0.6 V. A pmos pull-down with its
+  gate at ground stays on all the way down to vlo, and the low level settles within a bit.
+- The pull-downs are 1.3 and 1.4 um against pull-ups of 7 and 3.5 um, so the falling gate lags
+  and the gates still cross above 1.04 V. The tail keeps 0.29 V at slow_cold (0.27 V before).
+- The kick capacitors are gone. With the smaller gate swing the highest lv drain is 1.07 V
+  (ff_rwcs_hot).
+- The input's overshoot couples into at_pre as the input inverter turns over, and without help it
+  reached 1.324 V at ss_cold_high. at_pre therefore carries 2.7 fF of cap_cmim besides the 7 um
+  pull-up it drives.
+
+The price is input capacitance. The lane now sees 17 fF instead of 5.7 fF (charge over a rising
+input edge, RESULT input_cap_f at tt). The cell draws 63 uA from vdd at tt instead of 84 uA, and
+vcc is unchanged at 1.28 mA.
+
+Results of ``benches/run.sh benches/lvl_cml_tt.sp CORNER`` (schematic). The first four rows are the
+locked corners. ss_rbcs_cold still misses the swing window, as described in the previous section.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Delay, rising input (ps)
+     - Delay, falling input (ps)
+     - Swing (V)
+     - lv drain, highest (V)
+     - Tail, lowest (V)
+     - Cascode Vce, highest (V)
+     - Cascode Vbe, highest (V)
+     - lv terminal voltage, highest (V)
+   * - tt
+     - 110.2
+     - 113.5
+     - 0.348
+     - 0.979
+     - 0.411
+     - 1.609
+     - 0.817
+     - 1.246
+   * - slow_hot
+     - 150.0
+     - 153.0
+     - 0.359
+     - 0.910
+     - 0.328
+     - 1.540
+     - 0.775
+     - 1.186
+   * - slow_cold
+     - 144.2
+     - 142.1
+     - 0.355
+     - 0.863
+     - 0.291
+     - 1.583
+     - 0.878
+     - 1.198
+   * - fast_cold
+     - 81.4
+     - 85.1
+     - 0.331
+     - 1.032
+     - 0.489
+     - 1.693
+     - 0.866
+     - 1.306
+   * - ss_cold_high
+     - 116.8
+     - 116.6
+     - 0.370
+     - 1.013
+     - 0.390
+     - 1.709
+     - 0.879
+     - 1.317
+   * - ff_hot_low
+     - 100.1
+     - 105.9
+     - 0.323
+     - 0.940
+     - 0.437
+     - 1.505
+     - 0.757
+     - 1.179
+   * - ss_rbcs_cold
+     - 140.3
+     - 139.6
+     - 0.297
+     - 0.868
+     - 0.291
+     - 1.581
+     - 0.878
+     - 1.199
+   * - ss_rbcs_hot
+     - 145.7
+     - 150.1
+     - 0.300
+     - 0.921
+     - 0.329
+     - 1.534
+     - 0.775
+     - 1.186
+   * - ff_rwcs_cold
+     - 83.9
+     - 87.0
+     - 0.395
+     - 1.028
+     - 0.489
+     - 1.693
+     - 0.866
+     - 1.306
+   * - ff_rwcs_hot
+     - 89.3
+     - 95.2
+     - 0.399
+     - 1.068
+     - 0.543
+     - 1.629
+     - 0.758
+     - 1.299
+
+Over the four locked corners the delays spread by 72 ps, from 81 ps at fast_cold to 153 ps at
+slow_hot, and rising and falling inputs differ by at most 6 ps at any corner. The deck checks 120 ps
+at tt, 175 ps at every other corner and 15 ps between the two edges. The spread of at most 90 ps
+takes runs at all four corners, so it is read from this table.
+
+The tree sees the larger input load. Results of ``benches/run.sh benches/ser_tree_tt.sp CORNER``
+(schematic), before with the same bench and the previous cell:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - ck1g to lane, longest, before (ps)
+     - ck1g to lane, longest, after (ps)
+     - Stable window, shortest, before (ps)
+     - Stable window, shortest, after (ps)
+   * - tt
+     - 324.1
+     - 329.6
+     - 390.2
+     - 371.0
+   * - slow_hot
+     - 450.6
+     - 459.4
+     - 354.5
+     - 332.1
+   * - slow_cold
+     - 441.3
+     - 447.0
+     - 362.6
+     - 340.5
+   * - fast_cold
+     - 236.3
+     - 241.4
+     - 413.2
+     - 398.0
+
+The tree's delay grows by 5 to 9 ps against the 102 to 245 ps saved in the cell, and every lane
+still holds for more than the 300 ps that the bench requires.
