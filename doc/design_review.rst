@@ -198,8 +198,9 @@ was profiled. Each finding was mended in the circuits or the lane bench.
        cell, a bias DAC of 24 instead of 63. The step cap stays at 1 ps: a 2 ps cap differs from a
        0.5 ps reference by 11.3 mV and 1.04 ps on the far-end differential, the 1 ps cap by 3.0 mV
        and 0.27 ps.
-     - The lane prints its time points and CPU seconds at every corner. The 20-minute target is
-       not met (see the lane failure note).
+     - The lane prints its time points and CPU seconds at every corner. With the trapezoidal rule
+       (C2) and a shorter window the bench costs 701 to 771 CPU s a corner in the CI run of the
+       corner lanes, inside the 20-minute target (lane failure note).
 
 Review of the second design round
 ---------------------------------

@@ -31,12 +31,12 @@ the model, everything else from transistors.
 | Figure | Limit | tt | slow_hot | slow_cold | fast_cold |
 |---|---|---|---|---|---|
 | PRBS7 errors | 0 | 0 | 0 | 0 | 0 |
-| Bits compared | 127 or more | 140 | 140 | 140 | 140 |
-| Eye height at the dummy load (mV) | 200 or more | 276 | 343 | 366 | 328 |
-| Eye width (UI) | 0.6 or more | 0.91 | 0.91 | 0.92 | 0.92 |
+| Bits compared | 127 or more | 128 | 128 | 128 | 128 |
+| Eye height at the dummy load (mV) | 200 or more | 344 | 337 | 368 | 325 |
+| Eye width (UI) | 0.6 or more | 0.94 | 0.94 | 0.94 | 0.94 |
 | Modulation of the eye run (mA) | 11.5 to 12.5 | 11.84 | 12.09 | 12.19 | 12.02 |
 | Energy, bias excluded (pJ/bit) | 35 or less | 19.3 | 17.3 (recorded) | 18.0 (recorded) | 21.3 (recorded) |
-| Model eye against the lane (%) | 20 or less | 25.9 | 2.3 | 1.1 | 0.7 |
+| Model eye against the lane (%) | 20 or less | 1.4 | 3.9 | 0.9 | 1.1 |
 | Return loss to 4.25 GHz (dB) | 10 or more | 12.2 | 12.4 | 11.5 | 11.7 |
 | Return loss to 6.4 GHz (dB), stretch | 12 or more | 9.7 | 9.7 | 9.3 | 9.9 |
 | Modulation at code 0 (mA) | 4 or less | 3.52 | 3.21 | 3.48 | 3.61 |
@@ -69,17 +69,21 @@ Recorded figures of the same lane runs (schematic):
 | Figure | tt | slow_hot | slow_cold | fast_cold |
 |---|---|---|---|---|
 | Codes: modulation, tap, dcc I, dcc Q | 13, 3, 16, 16 | 14, 3, 15, 15 | 14, 3, 16, 16 | 13, 3, 17, 17 |
-| Model eye height at the lane's sampling point (mV) | 348 | 351 | 370 | 331 |
-| Largest sg13_lv terminal voltage through the eye run (V) | 1.240 | 1.197 | 1.210 | 1.302 |
-| Lowest Vcb of the bias cascode through the eye run (V) | 0.439 | 0.545 | 0.196 | 0.497 |
-| Lowest output tail voltage through the eye run (V) | 0.744 | 0.699 | 0.447 | 0.741 |
-| npn13G2 Vce lowest / highest at the operating point (V) | 0.541 / 1.329 | 0.501 / 1.290 | 0.600 / 1.291 | 0.609 / 1.446 |
+| Tap bits not one bit behind the main output at the mux4 (tap_copy_errors) | 0 | 0 | 0 | 0 |
+| Model eye height at the lane's sampling point (mV) | 349 | 350 | 372 | 328 |
+| Largest sg13_lv terminal voltage through the eye run (V) | 1.245 | 1.184 | 1.200 | 1.306 |
+| Lowest Vcb of the bias cascode through the eye run (V) | 0.548 | 0.486 | 0.123 | 0.619 |
+| Lowest output tail voltage through the eye run (V) | 0.744 | 0.716 | 0.447 | 0.741 |
+| npn13G2 Vce lowest / highest at the operating point (V) | 0.541 / 1.329 | 0.492 / 1.385 | 0.600 / 1.291 | 0.609 / 1.446 |
 | npn13G2 Vbe highest at the operating point (V) | 0.874 | 0.839 | 0.927 | 0.912 |
-| npn13G2v Vce highest at the operating point (V) | 1.403 | 1.512 | 1.547 | 1.674 |
-| Time points of the eye run | 24648 | 24648 | 24650 | 24652 |
-| CPU seconds: blocks stage, eye run, whole bench | 365, 1820, 2288 | 353, 1738, 2187 | 383, 1856, 2345 | 394, 1865, 2368 |
+| npn13G2v Vce highest at the operating point (V) | 1.662 | 1.396 | 1.547 | 1.674 |
+| Time points of the eye run | 14649 | 14649 | 14649 | 14649 |
+| CPU seconds: blocks stage, power-up, eye run, whole bench | 142, 47, 543, 732 | 145, 59, 496, 701 | 149, 66, 556, 771 | 154, 50, 561, 766 |
 
 ![far-end eye at tt, tap code 3](doc/lane_eye_tt.png)
+
+The eye plot comes from `make eye-plot` on the tt run of `signoff sim signoff/lane.toml lane -j 4`
+(schematic, the same commit and the same 344 mV as CI).
 
 ## Lane bench
 
@@ -89,19 +93,25 @@ blocks, the output path's return loss and pulse responses, the model fit and the
 on that model. It then runs the whole transistor lane with the codes the logic found (dcc codes)
 and the model chose (tap code), the modulation code nearest 12 mA and bias code 15. The lane sends
 PRBS7 from the first state through kit buffers into d[31:0], feeds every clock through 50 ohm, and
-compares 140 bits, more than one full PRBS7 period, after 6 ns of settling. Each bit is decided
+compares 128 bits, more than one full PRBS7 period, from 4.3 ns on. Each bit is decided
 about the mean of the far-end differential. ngspice adds no noise, so the count proves no error
 rate. Energy is taken from the vcc and vdd sources over the compared bits, less the bias current
-times vcc. The model's eye height is taken at the lane's own sampling point over the same PRBS7.
+times vcc. The model's eye height is taken at the lane's own sampling point over the same PRBS7, and
+the tap is checked at the mux4 outputs to be the main output one bit late.
 
-The power-up ramps vdd, then vcc, and raises bias_en once vcc is up, with a 10 ns maximum step.
-Its end state seeds the one operating point the transient solves. The eye run uses Gear
-integration, KLU and a 1 ps maximum step ([doc/failures/lane.rst](doc/failures/lane.rst) has the
-step comparison and the cost).
+The power-up ramps vdd, then vcc, and raises bias_en once vcc is up, with a 10 ns maximum step and
+Gear integration. Its end state seeds the one operating point the transient solves. The eye run
+uses the trapezoidal rule, KLU and a 1.5 ps maximum step, which stay within 2 mV and 0.5 ps of a
+0.5 ps Gear reference at every corner ([doc/failures/lane.rst](doc/failures/lane.rst) has the step
+comparison and the cost).
 
-The lane bench costs 2187 to 2368 CPU seconds a corner in the CI run above, 36 to 39 CPU minutes,
-against a target of 20. The trapezoidal rule with a 1.5 ps cap met the accuracy limits at tt at two
-thirds of the eye run's cost, but has not been run at the other corners yet.
+The bench clocks are phased so that every lane is retimed on the falling edge of Q in the middle
+of the gap that the lanes' arrival over the corners leaves (300 to 596 ps after ck1g). `make
+lane-timing CORNER=...` runs 6 ns of the lane and prints the arrival, the margins to that edge
+(at least 92 ps, at slow_hot and fast_cold) and the tap check.
+
+The lane bench costs 701 to 771 CPU seconds a corner in the CI run above (11.7 to 12.9 CPU
+minutes, against a target of 20), with 14649 time points over 19.8 ns.
 
 ## Model
 
@@ -133,22 +143,15 @@ planted faults (two in circuits, one in the logic). CI runs every lane, blocks, 
 row at every corner it is written for. What is still open stands in
 [signoff/pending](signoff/pending), which CI prints:
 
-- The model's eye agrees with the lane within 0.7 to 2.3 % at slow_hot, slow_cold and fast_cold
-  but misses by 25.9 % at tt. At tt
-  one slot's tap carries L3 of the same word cycle instead of the previous bit, because the lane
-  edges fall outside the window between cml_dff's and the tap mux4's sampling edges
-  ([doc/failures/lane.rst](doc/failures/lane.rst)). The tree-to-mux4 phase must be set again.
-- The lane bench costs 36 to 39 CPU minutes a corner, against the 20-minute target.
 - The self-test, the OpenROAD flow of the logic, the drawn and extracted output stage and its fault
   are not built. The eye and return-loss rows are judged on the schematic until the extraction
   exists.
 - At the crossed design corners the dcc trim, the pad-level modulation at ss_rbcs_hot and the
   lvl_cml swing miss ([doc/crossed_corners.rst](doc/crossed_corners.rst)). CI holds only the locked
   corners.
-- CI took 57 minutes on 8 cores for this release (against an aim of 30): the four lane corners run
-  side by side for about 40 minutes and the three faults follow for 13. On a machine with 2 cores it
-  would come close to its 120-minute limit, because the lane's four corners alone are about 150 CPU
-  minutes.
+- CI took 18 minutes on 8 cores for this release (.ci/run on a clean clone): the four lane corners
+  run side by side for about 13 minutes and the three faults follow for about 5. The whole run used
+  95 CPU minutes, so a machine with 2 cores should take about 50 minutes.
 
 ## Tools
 
