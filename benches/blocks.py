@@ -1,14 +1,13 @@
 import argparse
 import json
 import resource
-import shutil
 import sys
 from pathlib import Path
 
 import numpy as np
 
 from benches import dacs, dcc_trim, fit, monitor, output_path, training
-from benches.sim import KIT, environment
+from benches.sim import environment, run_folder
 from model import eye
 
 # TRAINING CASES
@@ -50,10 +49,7 @@ class Clock:
 
 
 def part_folder(folder, name):
-    path = folder / name
-    path.mkdir(parents=True, exist_ok=True)
-    shutil.copy(KIT / "libs.tech" / "ngspice" / ".spiceinit", path / ".spiceinit")
-    return path
+    return run_folder(folder / name)
 
 
 def training_cases(mod, tap, untrimmed):

@@ -1,10 +1,9 @@
 import re
-import shutil
 
 import numpy as np
 
 from benches.measure import read_wrdata
-from benches.sim import KIT, ROOT, SimError, includes, last_row, nodesets, powered_up, run_ngspice
+from benches.sim import ROOT, SimError, includes, last_row, nodesets, powered_up, run_folder, run_ngspice
 
 DECK = ROOT / "benches" / "dac_pad_dc.sp"
 
@@ -407,10 +406,8 @@ def sweep(env, folder):
     folder = folder.resolve()
     tail_folder = folder / "tail"
     bias_folder = folder / "bias"
-    tail_folder.mkdir(parents=True, exist_ok=True)
-    bias_folder.mkdir(parents=True, exist_ok=True)
     for run in (tail_folder, bias_folder):
-        shutil.copy(KIT / "libs.tech" / "ngspice" / ".spiceinit", run / ".spiceinit")
+        run_folder(run)
 
     tail, tail_settle = tail_sweep(env, tail_folder)
     bias, enable_settle = bias_sweep(env, bias_folder)

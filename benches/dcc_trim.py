@@ -1,11 +1,10 @@
-import shutil
 import sys
 
 import numpy as np
 
 from benches import measure
-from benches.sim import (KIT, VCC_RAMP, VDD_RAMP, SimError, bits_of, child_cpu_seconds, environment, includes,
-                         last_row, nodesets, powered_up, pwl, run_ngspice)
+from benches.sim import (VCC_RAMP, VDD_RAMP, SimError, bits_of, child_cpu_seconds, environment, includes, last_row,
+                         nodesets, powered_up, pwl, run_folder, run_ngspice)
 
 # CLOCKS
 PERIOD = 4 / 8.5e9
@@ -296,8 +295,7 @@ def knot_highs(path):
 
 
 def sweep(env, folder):
-    folder.mkdir(parents=True, exist_ok=True)
-    shutil.copy(KIT / "libs.tech" / "ngspice" / ".spiceinit", folder / ".spiceinit")
+    run_folder(folder)
     if "currents_done" not in run_ngspice(current_deck(env), folder, "dcc_currents"):
         raise TrimError(f"dcc current run ended early, see {folder / 'dcc_currents.log'}")
     difference = read_differences(folder / "currents.txt")

@@ -1,14 +1,13 @@
 import argparse
 import re
-import shutil
 import sys
 
 import numpy as np
 
 from benches import blocks, evaluate, lane_deck, measure, op_report
 from benches.lane_deck import BIAS_CODE, UI
-from benches.sim import (KIT, VCC_RAMP, VDD_RAMP, SimError, bits_of, child_cpu_seconds, environment,
-                         includes, initial_solution, last_row, run_ngspice, run_statistics)
+from benches.sim import (VCC_RAMP, VDD_RAMP, SimError, bits_of, child_cpu_seconds, environment, includes,
+                         initial_solution, last_row, run_folder, run_ngspice, run_statistics)
 
 # EYE WINDOW
 # The first sent word reaches the mux4 outputs 2.4 ns after the clocks start (tt and slow_hot, one
@@ -95,6 +94,12 @@ def codes_for(env, folder):
 
 # TRANSIENT LANE
 
+def sent_stream():
+    """PRBS7 from its first state, whole words to a few bits past the compared ones."""
+    words = int(np.ceil((SETTLE + (COMPARED_BITS + 8) * UI) / lane_deck.PERIOD_CK265)) + 1
+    return measure.prbs7(32 * words)
+
+
 def power_up(env, folder, circuit):
     attempt = 0
     for vdd_ramp, vcc_ramp in POWER_UP_RAMPS:
@@ -128,16 +133,14 @@ def main(argv=None):
 
     env = environment()
     folder = env["dir"]
-    folder.mkdir(parents=True, exist_ok=True)
-    shutil.copy(KIT / "libs.tech" / "ngspice" / ".spiceinit", folder / ".spiceinit")
+    run_folder(folder)
     cpu_start = child_cpu_seconds()
 
     # CODES AND STIMULUS
     codes, pulses = codes_for(env, folder)
     if args.tap is not None:
         codes["tap"] = args.tap
-    words = int(np.ceil((SETTLE + (COMPARED_BITS + 8) * UI) / lane_deck.PERIOD_CK265)) + 1
-    sent = measure.prbs7(32 * words)
+    sent = sent_stream()
     stop = SETTLE + (COMPARED_BITS + 4) * UI
     circuit = lane_deck.lane_circuit(env, sent, codes)
 

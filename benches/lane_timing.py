@@ -1,12 +1,11 @@
 import argparse
-import shutil
 import sys
 
 import numpy as np
 
 from benches import evaluate, lane, lane_deck, measure
 from benches.lane_deck import PERIOD_CKI, UI
-from benches.sim import KIT, environment, run_ngspice
+from benches.sim import environment, run_folder, run_ngspice
 
 # RUN
 # Timing does not depend on the codes, so the lane runs with the middle dcc code and the tap that
@@ -65,6 +64,7 @@ def figures(wave, vdd):
     ck1g = evaluate.crossings(time, wave["v(ck1g)"], vdd / 2)
     q_source = evaluate.crossings(time, wave["v(ckq_p)"] - wave["v(ckq_n)"], 0.0, -1)
     q_falls = evaluate.crossings(time, wave["v(xslice.ckqp)"] - wave["v(xslice.ckqn)"], 0.0, -1)
+    running = q_falls[q_falls > FIRST_EDGE]
     result = {"tree": [], "level": [], "arrival": [], "setup": [], "hold": []}
     for index in range(4):
         cmos = evaluate.crossings(time, wave[f"v(xslice.l{index})"], vdd / 2)
@@ -74,8 +74,8 @@ def figures(wave, vdd):
         setup, hold = retiming_margins(cml, q_falls)
         for name, values in zip(result, (tree, level, arrival, setup, hold)):
             result[name].extend(values)
-    dcc = q_falls[q_falls > FIRST_EDGE] - latest_before(q_source, q_falls[q_falls > FIRST_EDGE], "source Q")
-    retimed = latest_before(ck1g, q_falls[q_falls > FIRST_EDGE], "ck1g")
+    dcc = running - latest_before(q_source, running, "source Q")
+    retimed = latest_before(ck1g, running, "ck1g")
     bits = int((time[-1] - FIRST_EDGE - 2 * UI) / UI) // 4 * 4
     slots = evaluate.tap_copy(wave, UI, time[-1] - (bits + 1) * UI, bits)
     return {"tree_delay_min_ps": min(result["tree"]) * 1e12, "tree_delay_max_ps": max(result["tree"]) * 1e12,
@@ -83,7 +83,7 @@ def figures(wave, vdd):
             "lane_arrival_min_ps": min(result["arrival"]) * 1e12,
             "lane_arrival_max_ps": max(result["arrival"]) * 1e12,
             "dcc_q_delay_ps": float(np.mean(dcc)) * 1e12,
-            "q_fall_after_ck1g_ps": float(np.mean((q_falls[q_falls > FIRST_EDGE] - retimed) % PERIOD_CKI)) * 1e12,
+            "q_fall_after_ck1g_ps": float(np.mean((running - retimed) % PERIOD_CKI)) * 1e12,
             "setup_margin_min_ps": min(result["setup"]) * 1e12, "hold_margin_min_ps": min(result["hold"]) * 1e12,
             "tap_copy_bits": bits, "tap_copy_errors": sum(slots)}
 
@@ -92,8 +92,7 @@ def main(argv=None):
     argparse.ArgumentParser(description="lane arrival against the retiming edge at one corner").parse_args(argv)
     env = environment()
     folder = env["dir"]
-    folder.mkdir(parents=True, exist_ok=True)
-    shutil.copy(KIT / "libs.tech" / "ngspice" / ".spiceinit", folder / ".spiceinit")
+    run_folder(folder)
 
     circuit = lane_deck.lane_circuit(env, measure.prbs7(32 * WORDS), CODES)
     start, _ = lane.power_up(env, folder, circuit)

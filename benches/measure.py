@@ -203,6 +203,12 @@ def decide(t, v, ui, start, nbits, phase, threshold):
     return (values > threshold).astype(int)
 
 
+def _check_bits(**streams):
+    for name, bits in streams.items():
+        if not np.isin(bits, (0, 1)).all():
+            raise ValueError(f"{name} stream holds values other than 0 and 1")
+
+
 def compare(received, sent):
     """Errors at the best alignment of received within sent. A complement is never taken as a match."""
     received = np.asarray(received)
@@ -213,9 +219,7 @@ def compare(received, sent):
         raise ValueError("bit streams must be 1-D")
     if received.size > sent.size:
         raise ValueError(f"received {received.size} bits but only {sent.size} were sent")
-    for name, bits in (("received", received), ("sent", sent)):
-        if not np.isin(bits, (0, 1)).all():
-            raise ValueError(f"{name} stream holds values other than 0 and 1")
+    _check_bits(received=received, sent=sent)
 
     windows = np.lib.stride_tricks.sliding_window_view(sent, received.size)
     errors = (windows != received[None, :]).sum(axis=1)
@@ -231,9 +235,7 @@ def tap_copy_errors(main_bits, tap_bits):
         raise ValueError("main and tap streams must be 1-D and of one length")
     if main_bits.size < 9:
         raise ValueError(f"tap check needs at least 9 bits, got {main_bits.size}")
-    for name, bits in (("main", main_bits), ("tap", tap_bits)):
-        if not np.isin(bits, (0, 1)).all():
-            raise ValueError(f"{name} stream holds values other than 0 and 1")
+    _check_bits(main=main_bits, tap=tap_bits)
     wrong = tap_bits[1:] != main_bits[:-1]
     return [int(wrong[slot::4].sum()) for slot in range(4)]
 

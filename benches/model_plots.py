@@ -2,7 +2,6 @@ import argparse
 import json
 import os
 import re
-import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -10,6 +9,7 @@ from pathlib import Path
 import numpy as np
 
 from benches.header import header
+from benches.sim import run_folder
 from model import channel, eye
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -76,8 +76,7 @@ def noise_deck(corner):
 
 def run_noise(folder, corner="tt"):
     """Runs the deck in folder; returns the frequencies, the density (V/sqrt(Hz)), the rms and the DC level."""
-    folder.mkdir(parents=True, exist_ok=True)
-    shutil.copy(KIT / "libs.tech" / "ngspice" / ".spiceinit", folder / ".spiceinit")
+    run_folder(folder)
     (folder / "header.spice").write_text(header(corner) + ".option seed=1\n")
     (folder / "noise.sp").write_text(noise_deck(corner))
     (folder / "noise_spectrum.txt").unlink(missing_ok=True)

@@ -1,12 +1,10 @@
 import re
-import shutil
-from pathlib import Path
 
 import numpy as np
 from scipy.optimize import least_squares
 
 from benches import measure as waveforms
-from benches.sim import KIT, SimError, bits_of, includes, run_ngspice
+from benches.sim import SimError, bits_of, includes, run_folder, run_ngspice
 
 WORD_S = 2 / 265.625e6
 EDGE_0_100 = 50e-12
@@ -497,9 +495,7 @@ def latency(sampled, change_edge, expected):
 # BENCH
 
 def measure(env, folder, mismatch=False):
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    shutil.copy(KIT / "libs.tech" / "ngspice" / ".spiceinit", folder / ".spiceinit")
+    folder = run_folder(folder)
     vdd, vcc = env["vdd"], env["vcc"]
 
     dac = parse_dac(_run(dac_deck(env), folder, "monitor_dac", "dac_done"))

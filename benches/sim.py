@@ -1,6 +1,7 @@
 import os
 import re
 import resource
+import shutil
 import subprocess
 from pathlib import Path
 
@@ -47,6 +48,14 @@ def includes(env):
         f".include {env['netlist']}",
     ]
     return "\n".join(lines)
+
+
+def run_folder(folder):
+    """Makes a run folder with the kit's .spiceinit, which loads the OSDI models."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    shutil.copy(KIT / "libs.tech" / "ngspice" / ".spiceinit", folder / ".spiceinit")
+    return folder
 
 
 def run_ngspice(deck, folder, name):

@@ -1,6 +1,5 @@
 import argparse
 import hashlib
-import shutil
 import sys
 from dataclasses import dataclass
 from pathlib import Path
@@ -8,7 +7,7 @@ from pathlib import Path
 import numpy as np
 
 from benches import evaluate, lane, lane_deck, measure
-from benches.sim import (KIT, ROOT, SimError, child_cpu_seconds, environment, initial_solution, run_ngspice,
+from benches.sim import (ROOT, SimError, child_cpu_seconds, environment, initial_solution, run_folder, run_ngspice,
                          run_statistics)
 
 # RUN
@@ -122,12 +121,6 @@ def fingerprint(paths):
 
 # RUNS
 
-def prepare(folder):
-    folder.mkdir(parents=True, exist_ok=True)
-    shutil.copy(KIT / "libs.tech" / "ngspice" / ".spiceinit", folder / ".spiceinit")
-    return folder
-
-
 def eye_run(folder, circuit, start, setting):
     """One eye run stopped at STOP. A run that stops gives its reason and no wave."""
     circuit = circuit + [f"* {setting.name}: replaces the bench's integration method",
@@ -135,7 +128,7 @@ def eye_run(folder, circuit, start, setting):
     deck = lane_deck.eye_deck(circuit, start, STOP, FAR, [], setting.max_step)
     cpu = child_cpu_seconds()
     try:
-        text = run_ngspice(deck, prepare(folder), "eye")
+        text = run_ngspice(deck, run_folder(folder), "eye")
         if "lane_transient_done" not in text:
             raise SimError("the transient did not finish")
         run = {"wave": far_end(folder / "lane_wave.txt"), "op": initial_solution(text),
@@ -155,15 +148,13 @@ def main(argv=None):
     folder = Path(args.folder).resolve() if args.folder else env["dir"]
 
     # STIMULUS AS THE BENCH SENDS IT
-    words = int(np.ceil((lane.SETTLE + (lane.COMPARED_BITS + 8) * lane_deck.UI) / lane_deck.PERIOD_CK265)) + 1
-    sent = measure.prbs7(32 * words)
-    circuit = lane_deck.lane_circuit(env, sent, CODES)
+    circuit = lane_deck.lane_circuit(env, lane.sent_stream(), CODES)
 
     # POWER-UP ONCE
     files = design_files(env)
     design = fingerprint(files)
     cpu = child_cpu_seconds()
-    start, attempts = lane.power_up(env, prepare(folder / "power_up"), circuit)
+    start, attempts = lane.power_up(env, run_folder(folder / "power_up"), circuit)
     print(f"corner: {env['corner']}")
     for name, code in CODES.items():
         print(f"{name}_code = {code}")

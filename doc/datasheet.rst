@@ -619,7 +619,8 @@ the first at 0.25 ns. The values are the constants of ``benches/lane_deck.py``.
 
 Every lane is retimed on the falling edge of Q, in the mux4 masters and in cml_dff alike. Through
 the tree and lvl_cml the lanes change between 300 ps (fast_cold) and 596 ps (slow_hot) after each
-ck1g edge, and the falling edge of Q reaches the latches 16 to 26 ps after the bench's edge (dcc).
+ck1g edge, and the falling edge of Q reaches the latches 16 to 26 ps after the bench's edge (dcc),
+as ``make lane-timing CORNER=...`` measured on the schematic at the four corners.
 The phase of cki_p places that edge in the middle of the 175 ps that the lane edges leave free, so
 a corner between the locked ones lands inside the same window.
 
