@@ -111,7 +111,9 @@ lane-timing CORNER=...` runs 6 ns of the lane and prints the arrival, the margin
 (at least 92 ps, at slow_hot and fast_cold) and the tap check.
 
 The lane bench costs 701 to 771 CPU seconds a corner in the CI run above (11.7 to 12.9 CPU
-minutes, against a target of 20), with 14649 time points over 19.8 ns.
+minutes, against a target of 20), with 14649 time points over 19.8 ns. The same bench took 783 to
+843 s and, on the final commit of this release, 994 to 1127 s (18.8 CPU minutes at most), with the
+same time points and figures: the CPU seconds follow the host's speed, which varied between runs.
 
 ## Model
 
@@ -149,9 +151,10 @@ row at every corner it is written for. What is still open stands in
 - At the crossed design corners the dcc trim, the pad-level modulation at ss_rbcs_hot and the
   lvl_cml swing miss ([doc/crossed_corners.rst](doc/crossed_corners.rst)). CI holds only the locked
   corners.
-- CI took 18 minutes on 8 cores for this release (.ci/run on a clean clone): the four lane corners
-  run side by side for about 13 minutes and the three faults follow for about 5. The whole run used
-  95 CPU minutes, so a machine with 2 cores should take about 50 minutes.
+- CI took 18 to 27 minutes on 8 cores for this release (.ci/run on a clean clone, three runs): the
+  four lane corners run side by side for 13 to 19 minutes and the three faults follow for about 5 to
+  8. The whole run used 95 to 141 CPU minutes, so a machine with 2 cores should take about 50 to 75
+  minutes.
 
 ## Tools
 
