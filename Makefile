@@ -4,11 +4,11 @@ CROSSED := ss_cold_high ff_hot_low ss_rbcs_cold ss_rbcs_hot ff_rwcs_cold ff_rwcs
 BLOCK_DECKS := $(wildcard benches/*_tt.sp) $(filter-out benches/dac_pad_dc.sp,$(wildcard benches/*_dc.sp)) \
 	$(wildcard benches/*_ac.sp) benches/dcc_headroom.sp
 
-.PHONY: all test lane lane-timing blocks dac-pad sizing channel tap-sweep eye-plot logic rtl-check bench-blocks bench-mismatch crossed step-check clean
+.PHONY: all test layout layout-png pad-cap lane lane-timing blocks dac-pad sizing channel tap-sweep eye-plot logic rtl-check bench-blocks bench-mismatch crossed step-check clean
 
 all: test
 
-test:
+test: layout
 	$(PYTHON) -m pytest -q
 	cat signoff/pending
 	@for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
@@ -61,6 +61,16 @@ logic:
 
 rtl-check:
 	tb/check_rtl.sh
+
+layout:
+	$(PYTHON) layout/output_stage.py build/layout/output_stage.gds
+
+layout-png: layout
+	$(PYTHON) layout/render.py build/layout/output_stage.gds doc/output_stage_layout.png
+
+pad-cap: layout
+	signoff extract signoff/output_stage.toml output_stage
+	$(PYTHON) layout/pad_capacitance.py build/extracted/output_stage.spice outp outn
 
 clean:
 	rm -rf build

@@ -128,7 +128,8 @@ def stage(env, folder, mismatch=False):
     figures.update(monitor_figures(watch))
     check_monitor(watch)
     path = part_folder(folder, "output_path")
-    states = output_path.settle(env, path, mod)
+    states, step = output_path.settle(env, path, mod)
+    figures["settle_step_ns"] = step * 1e9
     levels = output_path.pad_levels(states)
     figures.update({"pad_one_mv": levels["one"] * 1e3, "pad_zero_mv": levels["zero"] * 1e3,
                     "pad_bias_shift_mv": (levels["zero_bias"] - levels["zero"]) * 1e3})

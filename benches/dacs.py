@@ -274,7 +274,8 @@ def sweep_schedule():
     holds += [("tap0_return", 13, 0, True, True, TAP_HOLD + RETURN_HOLD),
               ("tap0_unlike", 13, 0, True, False, DATA_HOLD)]
     holds += [(f"tap{tap}_unlike", 13, tap, True, False, TAP_HOLD) for tap in range(1, 8)]
-    holds += [("mod14", 14, 0, True, True, CODE_HOLD + RETURN_HOLD), ("mod15", 15, 0, True, True, CODE_HOLD)]
+    holds += [("tap0_unlike_return", 13, 0, True, False, TAP_HOLD + RETURN_HOLD)]
+    holds += [("mod14", 14, 0, True, True, CODE_HOLD), ("mod15", 15, 0, True, True, CODE_HOLD)]
     holds += [(f"mod{code}", code, 0, True, True, CODE_HOLD + (RETURN_HOLD if code == 12 else 0))
               for code in range(12, -1, -1)]
     return holds

@@ -44,10 +44,12 @@ LEAD = 2 * UI
 # seed the operating points of the AC and pulse runs, because a plain operating point of this path
 # fails at slow_hot with the bias DAC off. The 5 ns step follows the bias DAC while vcc comes up
 # (10 ns stopped at slow_hot), and the data never switches with the bias on, where the bias DAC
-# stops the step at slow_hot too. Only a HOLD / 4 grid is saved.
+# stops the step at slow_hot too. Only a HOLD / 4 grid is saved. A run that stops at the 5 ns step is
+# run again at 2.5 ns: with the extracted output stage, mismatch sample 2 at slow_hot stopped in the
+# first data edge at 5 ns and passed at 2.5 ns, which costs about 15 CPU s more.
 POWERED = 12e-6
 HOLD = 3e-6
-SETTLE_STEP = 5e-9
+SETTLE_STEPS = (5e-9, 2.5e-9)
 EDGE = 100e-9  # slow, so the switched HBTs pass through their states at the settling step
 FLAT = 0.5e-3
 STATES = ("zero_first", "one", "zero", "zero_bias", "zero_bias_tap")
@@ -134,7 +136,7 @@ def state_time(state):
     return POWERED + STATES.index(state) * HOLD
 
 
-def settle_deck(env, mod):
+def settle_deck(env, mod, step=SETTLE_STEPS[0]):
     """The path from power-up through every state, each change made just after the previous state's end."""
     vdd, vcc = env["vdd"], env["vcc"]
     lines = powered_up(circuit(env, mod, 0, False, "channel"))
@@ -148,7 +150,7 @@ def settle_deck(env, mod):
         steps[f"vtap{index}"] = f"vtap{index} tap{index} 0 {pwl([0, tap, tap + EDGE], [0, 0, vdd])}"
     lines = [steps.get(line.split()[0], line) if line.strip() else line for line in lines]
     stop = state_time(STATES[-1])
-    return lines, ["option interp", f"tran {HOLD / 4 * 1e9:g}n {stop * 1e9:g}n 0 {SETTLE_STEP * 1e9:g}n uic",
+    return lines, ["option interp", f"tran {HOLD / 4 * 1e9:g}n {stop * 1e9:g}n 0 {step * 1e9:g}n uic",
                    "wrdata settle.txt all"]
 
 
@@ -194,9 +196,15 @@ def settled_states(rows):
 
 
 def settle(env, folder, mod):
-    lines, control = settle_deck(env, mod)
-    run(folder, "settle", lines, control)
-    return settled_states(read_rows(folder / "settle.txt"))
+    """Settled states, and the step of the run that gave them."""
+    for step in SETTLE_STEPS:
+        lines, control = settle_deck(env, mod, step)
+        try:
+            run(folder, "settle", lines, control)
+        except SimError:
+            continue
+        return settled_states(read_rows(folder / "settle.txt")), step
+    raise SimError(f"no settling run with a step of {', '.join(f'{step * 1e9:g} ns' for step in SETTLE_STEPS)}")
 
 
 def seeds(row, channel):

@@ -29,8 +29,4 @@ xrb eb gnd gnd rppd w=1u l=4.2u b=0              $ 1.15 kohm: twice the referenc
 xrlev vcc vcb gnd rppd w=1u l=4.54u b=0          $ 1.25 kohm: vcb sits 0.25 V below vcc, which leaves the switches 0.4 V at slow_hot
 xrdrop vcb y gnd rppd w=1u l=19u b=0             $ 5 kohm: holds xqb's collector near 1.2 V so its Vce stays below 1.6 V
 xcvcb vcb gnd cap_cmim w=26u l=26u               $ 1 pF: holds vcb through the cascode base current steps
-
-Cwire_vcb vcb gnd 5f                             $ estimated wire, 50 um
-Cwire_outp outp gnd 15f                          $ estimated wire to the pad, 150 um
-Cwire_outn outn gnd 15f                          $ estimated wire to the pad, 150 um
 .ends output_stage

@@ -360,7 +360,8 @@ Codes
 -----
 
 The laws below are the design laws at the typical corner. The blocks bench
-(``python3 -m benches.blocks``) measures them on the schematic at every corner.
+(``python3 -m benches.blocks``) measures them at every corner, with the output stage extracted from
+its layout and the other blocks on their schematics.
 
 .. list-table::
    :header-rows: 1
@@ -627,5 +628,6 @@ a corner between the locked ones lands inside the same window.
 Estimated wire loads
 --------------------
 
-Until the blocks are drawn, every schematic carries its estimated wire loads as capacitors named
-Cwire_NET to gnd, at 0.1 fF per µm of route. The length of each is given beside it.
+Every schematic but the output stage's carries its estimated wire loads as capacitors named
+Cwire_NET to gnd, at 0.1 fF per µm of route. The length of each is given beside it. The output
+stage is drawn, and its capacitance extraction takes the place of such loads in every bench.

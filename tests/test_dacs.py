@@ -220,6 +220,14 @@ def test_schedule_covers_every_code_once():
     assert {f"tap{tap}_{kind}" for tap in range(1, 8) for kind in ("alike", "unlike")} <= set(labels)
 
 
+def test_schedule_changes_tap_data_only_at_tap_code_zero():
+    holds = sweep_schedule()
+    changes = [(before, after) for before, after in zip(holds, holds[1:]) if before[4] != after[4]]
+    assert len(changes) == 2
+    for before, after in changes:
+        assert before[2] == 0 and after[2] == 0, (before[0], after[0])
+
+
 def test_schedule_sources_step_only_the_changed_bits():
     holds = [("a", 13, 0, True, True, 1e-6), ("b", 12, 0, True, True, 2e-6), ("c", 12, 3, False, True, 1e-6)]
     lines, stop = schedule_sources(holds)

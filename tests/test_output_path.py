@@ -238,6 +238,38 @@ def test_settle_deck_changes_one_thing_at_a_time():
     assert any("tran" in line and "uic" in line for line in control)
 
 
+def write_settle_rows(folder):
+    rows = settle_rows()
+    names = list(rows[0])
+    text = " ".join(names) + "\n" + "".join(" ".join(f"{row[name]:.9g}" for name in names) + "\n" for row in rows)
+    (folder / "settle.txt").write_text(text)
+
+
+def test_settle_runs_again_at_the_shorter_step(monkeypatch, tmp_path):
+    steps = []
+
+    def run(folder, name, lines, control):
+        steps.append(next(line for line in control if line.startswith("tran")).split()[4])
+        if len(steps) == 1:
+            raise SimError("timestep too small")
+        write_settle_rows(folder)
+
+    monkeypatch.setattr(output_path, "run", run)
+    states, step = output_path.settle(ENV, tmp_path, 13)
+    assert steps == ["5n", "2.5n"]
+    assert step == pytest.approx(2.5e-9)
+    assert set(states) == set(output_path.STATES)
+
+
+def test_settle_fails_when_every_step_stops(monkeypatch, tmp_path):
+    def run(folder, name, lines, control):
+        raise SimError("timestep too small")
+
+    monkeypatch.setattr(output_path, "run", run)
+    with pytest.raises(SimError, match="5 ns, 2.5 ns"):
+        output_path.settle(ENV, tmp_path, 13)
+
+
 # SOURCES AND CIRCUIT
 
 def test_source_levels_and_edges():

@@ -75,6 +75,23 @@ schematic). In those samples the modulation at code 15 spans 12.21 to 12.40 mA a
 6.23 to 6.37 dB, with every step rising. Note that the bias law comes from its own deck, so its
 mismatch draw differs from the one of the pad-level deck.
 
+Tap code 7 to 0 with the tap data changing
+------------------------------------------
+
+With the extracted output stage in the mismatch bench, slow_hot sample 2 lost the code sweep with
+'timestep too small' 0.6 ns into the step from the last de-emphasis hold to code 14. That step moved
+the tap code from 7 to 0, the modulation code from 13 to 14 and the tap data from unlike to alike
+at once, so the tap data changed while the tap pair still carried about 3 mA, which the schedule's own
+rule forbids. A maximum step of 20 ns and the trapezoidal rule failed there too, while the schematic
+had passed in the same sample.
+
+Fix: a hold at tap code 0 with the data still unlike (tap0_unlike_return, 3 us) comes before code 14,
+and a test checks that the tap data change only between holds at tap code 0. The laws at the four
+locked corners are unchanged to the last printed digit (``signoff sim signoff/lane.toml blocks -j
+4``). The same sample then stopped in the output path's settling run, in the first data edge at the
+5 ns step. That run now goes again at 2.5 ns when the 5 ns run stops, and the blocks bench prints
+the step that it used (settle_step_ns).
+
 Open: ss_rbcs_hot at the pads
 -----------------------------
 

@@ -19,26 +19,25 @@ outp, outn --> rc_avg --> comparator (thr_dac 6 b, ckw) --> cmp --> tx_logic (du
 
 ## Results
 
-Every figure below comes from the CI run of this release, `signoff run signoff/lane.toml`
-(benches lane, blocks, mismatch and logic), on the schematics: no layout has been drawn or
-extracted yet. The eye and return-loss rows of the specification are meant for the extracted
-output stage, so these figures stand until the extraction exists. Corners: tt (27 C, vdd 1.2 V,
-vcc 2.5 V), slow_hot (ss, 85 C, 1.14 V, 2.375 V, passives and HBT wcs), slow_cold (the same at
--40 C), fast_cold (ff, -40 C, 1.26 V, 2.625 V, passives and HBT bcs). The lane rows come from the
-lane bench, the others from the blocks bench; the residual duty error and the error rate come from
-the model, everything else from transistors.
+Every figure below comes from `signoff sim signoff/lane.toml BENCH -j 4` on this release (benches
+lane, blocks and mismatch) and from the logic bench. The output stage is extracted from its layout
+(capacitance only) and every other block is simulated from its schematic, as `signoff run` does in
+CI. Corners: tt (27 C, vdd 1.2 V, vcc 2.5 V), slow_hot (ss, 85 C, 1.14 V, 2.375 V, passives and HBT
+wcs), slow_cold (the same at -40 C), fast_cold (ff, -40 C, 1.26 V, 2.625 V, passives and HBT bcs).
+The lane rows come from the lane bench, the others from the blocks bench; the residual duty error
+and the error rate come from the model, everything else from transistors.
 
 | Figure | Limit | tt | slow_hot | slow_cold | fast_cold |
 |---|---|---|---|---|---|
 | PRBS7 errors | 0 | 0 | 0 | 0 | 0 |
 | Bits compared | 127 or more | 128 | 128 | 128 | 128 |
-| Eye height at the dummy load (mV) | 200 or more | 344 | 337 | 368 | 325 |
-| Eye width (UI) | 0.6 or more | 0.94 | 0.94 | 0.94 | 0.94 |
+| Eye height at the dummy load (mV) | 200 or more | 342 | 338 | 369 | 325 |
+| Eye width (UI) | 0.6 or more | 0.95 | 0.94 | 0.94 | 0.94 |
 | Modulation of the eye run (mA) | 11.5 to 12.5 | 11.84 | 12.09 | 12.19 | 12.02 |
 | Energy, bias excluded (pJ/bit) | 35 or less | 19.3 | 17.3 (recorded) | 18.0 (recorded) | 21.3 (recorded) |
-| Model eye against the lane (%) | 20 or less | 1.4 | 3.9 | 0.9 | 1.1 |
-| Return loss to 4.25 GHz (dB) | 10 or more | 12.2 | 12.4 | 11.5 | 11.7 |
-| Return loss to 6.4 GHz (dB), stretch | 12 or more | 9.7 | 9.7 | 9.3 | 9.9 |
+| Model eye against the lane (%) | 20 or less | 1.4 | 3.6 | 0.5 | 1.1 |
+| Return loss to 4.25 GHz (dB) | 10 or more | 11.9 | 12.1 | 11.2 | 11.5 |
+| Return loss to 6.4 GHz (dB), stretch | 12 or more | 9.4 | 9.4 | 9.1 | 9.6 |
 | Modulation at code 0 (mA) | 4 or less | 3.52 | 3.21 | 3.48 | 3.61 |
 | Modulation at code 15 (mA) | 12 or more | 13.00 | 12.32 | 12.77 | 13.28 |
 | Modulation rising steps | 15 | 15 | 15 | 15 | 15 |
@@ -60,30 +59,45 @@ pad-level sweep, so its sign is noise. The stretch rows are printed and gate not
 loss to 6.4 GHz misses, as the plan expected without peaking.
 
 The mismatch bench (eight fixed-seed samples at slow_hot) gave a residual duty error of 0.55 to
-1.11 ps (model, with each sample's comparator offset of -7.8 to +10.4 mV), a largest trim step of
+1.23 ps (model, with each sample's comparator offset of -7.8 to +10.4 mV), a largest trim step of
 1.31 to 1.43 ps, and 15, 15 and 7 rising steps of modulation, bias and de-emphasis in every sample.
+Sample 2 needed the output path's second settling run, at a 2.5 ns step
+([doc/failures/tail_dac.rst](doc/failures/tail_dac.rst)).
 The logic bench ran 22 cases with no failure and no unknown output after reset (Icarus, model).
 
-Recorded figures of the same lane runs (schematic):
+Recorded figures of the same lane runs (output stage extracted):
 
 | Figure | tt | slow_hot | slow_cold | fast_cold |
 |---|---|---|---|---|
 | Codes: modulation, tap, dcc I, dcc Q | 13, 3, 16, 16 | 14, 3, 15, 15 | 14, 3, 16, 16 | 13, 3, 17, 17 |
 | Tap bits not one bit behind the main output at the mux4 (tap_copy_errors) | 0 | 0 | 0 | 0 |
-| Model eye height at the lane's sampling point (mV) | 349 | 350 | 372 | 328 |
+| Model eye height at the lane's sampling point (mV) | 347 | 350 | 368 | 329 |
 | Largest sg13_lv terminal voltage through the eye run (V) | 1.245 | 1.184 | 1.200 | 1.306 |
-| Lowest Vcb of the bias cascode through the eye run (V) | 0.548 | 0.486 | 0.123 | 0.619 |
+| Lowest Vcb of the bias cascode through the eye run (V) | 0.549 | 0.483 | 0.256 | 0.619 |
 | Lowest output tail voltage through the eye run (V) | 0.744 | 0.716 | 0.447 | 0.741 |
-| npn13G2 Vce lowest / highest at the operating point (V) | 0.541 / 1.329 | 0.492 / 1.385 | 0.600 / 1.291 | 0.609 / 1.446 |
+| npn13G2 Vce lowest / highest at the operating point (V) | 0.541 / 1.329 | 0.475 / 1.291 | 0.600 / 1.291 | 0.609 / 1.446 |
 | npn13G2 Vbe highest at the operating point (V) | 0.874 | 0.839 | 0.927 | 0.912 |
-| npn13G2v Vce highest at the operating point (V) | 1.662 | 1.396 | 1.547 | 1.674 |
+| npn13G2v Vce highest at the operating point (V) | 1.662 | 1.380 | 1.547 | 1.674 |
 | Time points of the eye run | 14649 | 14649 | 14649 | 14649 |
-| CPU seconds: blocks stage, power-up, eye run, whole bench | 142, 47, 543, 732 | 145, 59, 496, 701 | 149, 66, 556, 771 | 154, 50, 561, 766 |
+| CPU seconds: blocks stage, power-up, eye run, whole bench | 182, 67, 755, 1005 | 184, 55, 623, 862 | 190, 52, 723, 967 | 195, 73, 724, 993 |
 
 ![far-end eye at tt, tap code 3](doc/lane_eye_tt.png)
 
 The eye plot comes from `make eye-plot` on the tt run of `signoff sim signoff/lane.toml lane -j 4`
-(schematic, the same commit and the same 344 mV as CI).
+(output stage extracted, 342 mV).
+
+## Output stage layout
+
+The output stage is drawn by `layout/output_stage.py` with the kit's PCells, and `make layout`
+builds it into build/layout/output_stage.gds; no GDS is committed. `signoff run
+signoff/output_stage.toml` finds zero DRC errors, matches 17 devices and 11 ports in LVS, and meets
+the return-loss row of the drawn stage at every corner (11.2 dB at slow_cold, against 10). The cell
+is 132 µm × 72.5 µm (9570 µm²). The capacitance extraction holds 317.6 fF of wiring in the whole
+cell, 29.71 fF of it on outp and 29.72 fF on outn (`make pad-cap`), against the 15 fF a pad that
+the schematic assumed. The floorplan, the current density of the wide wires and the extracted
+figures against the schematic's are in [doc/output_stage_layout.rst](doc/output_stage_layout.rst).
+
+![output stage layout](doc/output_stage_layout.png)
 
 ## Lane bench
 
@@ -133,21 +147,22 @@ schematic). The error rate it prints (ber_log10) is an estimate under those assu
 - [doc/crossed_corners.rst](doc/crossed_corners.rst): every block's shortest bench at the crossed design corners, and the misses
 - [doc/model.rst](doc/model.rst): the eye, the duty-cycle plant and the DAC laws
 - [doc/logic.rst](doc/logic.rst): the logic, its register map and its benches
+- [doc/output_stage_layout.rst](doc/output_stage_layout.rst): the drawn output stage, its sign-off and its extracted figures
 - [doc/predriver.rst](doc/predriver.rst): the capacitive emitter degeneration of the predriver
 - [doc/sizing/README.rst](doc/sizing/README.rst): device tables and the sizing rules taken from them
 - [doc/failures/](doc/failures): one note a block on each design failure met, with its cause and fix
 
 ## Status
 
-This release holds the lane on transistors at every corner, the monitor blocks (rc_avg, thr_dac and
-the comparator), the logic with its benches, the model, the blocks and mismatch benches and three
-planted faults (two in circuits, one in the logic). CI runs every lane, blocks, mismatch and logic
-row at every corner it is written for. What is still open stands in
+This release holds the lane on transistors at every corner, the drawn and extracted output stage,
+the monitor blocks (rc_avg, thr_dac and the comparator), the logic with its benches, the model, the
+blocks and mismatch benches and four planted faults (two in circuits, one in the logic, one in the
+layout). CI draws the output stage, signs it off with `signoff run signoff/output_stage.toml`, and
+runs every lane, blocks, mismatch and logic row at every corner it is written for, with the
+extracted output stage. What is still open stands in
 [signoff/pending](signoff/pending), which CI prints:
 
-- The self-test, the OpenROAD flow of the logic, the drawn and extracted output stage and its fault
-  are not built. The eye and return-loss rows are judged on the schematic until the extraction
-  exists.
+- The self-test and the OpenROAD flow of the logic are not built.
 - At the crossed design corners the dcc trim, the pad-level modulation at ss_rbcs_hot and the
   lvl_cml swing miss ([doc/crossed_corners.rst](doc/crossed_corners.rst)). CI holds only the locked
   corners.
@@ -165,13 +180,15 @@ The project needs these tools on the PATH:
   [signoff/pending](signoff/pending), which CI prints.
 - ngspice 45 with the OSDI models of the IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`.
 - Icarus Verilog (iverilog, vvp) for the logic benches; Verilator and Yosys for `make rtl-check`.
-- Python 3.11 with numpy, scipy, scikit-rf, matplotlib, cocotb and pytest, and GNU make.
+- KLayout, Magic and netgen, which `signoff` runs for the drawn output stage.
+- Python 3.11 with numpy, scipy, scikit-rf, matplotlib, cocotb, pytest, gdstk and the klayout
+  module (the kit's PCells), and GNU make.
 
 ## Commands
 
 | Command | Does |
 |---|---|
-| `make test` | runs the tests, prints the pending list and runs `signoff run` on every configuration in signoff/ |
+| `make test` | draws the output stage, runs the tests, prints the pending list and runs `signoff run` on every configuration in signoff/ |
 | `make lane CORNER=tt` | the lane bench at one corner (`signoff sim signoff/lane.toml lane`) |
 | `make bench-blocks CORNER=tt` | the blocks bench at one corner |
 | `make bench-mismatch` | the mismatch bench, eight fixed-seed samples at slow_hot |
@@ -179,13 +196,17 @@ The project needs these tools on the PATH:
 | `make rtl-check` | Verilator lint and a Yosys map of the logic onto the kit's cells |
 | `make crossed` | every block deck, the dcc trim, the monitor and the pad-level DACs at the crossed corners |
 | `make blocks CORNER=tt` | every block deck at one corner |
+| `make layout` | draws the output stage into build/layout/output_stage.gds |
+| `make pad-cap` | extracts the output stage and prints the wiring capacitance on each pad |
+| `make layout-png` | the layout picture in doc/ |
 
 `.ci/run` installs what the project uses and calls `make test`. Other targets run design benches:
 `make sizing` (the device tables in doc/sizing), `make channel` (the channel ladder and its plot),
 `make dac-pad` (the DAC laws at the pads), `make tap-sweep` (the transistor lane at every tap code,
 a cross-check of the model's choice) and `make eye-plot` (the eye of the last lane run).
 `python3 -m benches.design CORNER MODULE` runs a bench module outside signoff at any corner,
-crossed ones too.
+crossed ones too, and with `--extracted` it simulates the output stage's extraction
+(build/extracted/output_stage.spice, from `signoff extract signoff/output_stage.toml output_stage`).
 
 ## Repository
 
@@ -193,9 +214,10 @@ crossed ones too.
 |---|---|
 | circuits/ | one leaf block a file, and the upper levels ser_tree and tx_slice |
 | benches/ | ngspice decks, and the stages of the bench script (blocks, fit, training, lane, evaluate) with their measurements |
+| layout/ | the output stage's drawing, its picture and the pad capacitance reading |
 | model/ | channel, statistical eye, duty-cycle plant and DAC laws |
 | rtl/ | synthesisable SystemVerilog of the logic |
 | tb/ | cocotb benches, the Icarus wrapper and the logic bench |
-| signoff/ | the locked limits, the configuration and the pending list |
+| signoff/ | the locked limits, the configurations of the lane and the output stage, and the pending list |
 | tests/ | measurement and model tests, cases/ with their inputs, faults/ with the planted bugs |
 | doc/ | datasheet, design review, crossed corners, model, logic, design failures, plots |
