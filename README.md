@@ -166,10 +166,16 @@ extracted output stage. What is still open stands in
 - At the crossed design corners the dcc trim, the pad-level modulation at ss_rbcs_hot and the
   lvl_cml swing miss ([doc/crossed_corners.rst](doc/crossed_corners.rst)). CI holds only the locked
   corners.
-- CI took 18 to 27 minutes on 8 cores for this release (.ci/run on a clean clone, three runs): the
-  four lane corners run side by side for 13 to 19 minutes and the three faults follow for about 5 to
-  8. The whole run used 95 to 141 CPU minutes, so a machine with 2 cores should take about 50 to 75
-  minutes.
+- CI took 22 minutes on 8 cores for this release (.ci/run on a clean clone): the lane
+  configuration's rows took 15.5 minutes with the four lane corners side by side, its three faults
+  5 minutes, and the output stage's configuration about a minute. By the benches' own counts the
+  lanes used 53 CPU minutes, the blocks 11, the mismatch samples 17 and the stage 3, and the faults
+  rerun the blocks bench at four corners twice more (about 22), so a machine with 2 cores should
+  take about 55 to 60 minutes. The lane's CPU seconds a corner were 819, 731, 798 and 824 in this
+  run, against 862 to 1005 in the runs of the results table.
+- The netlist column of signoff's table (spec/values.csv) reads 'schematic' for the lane
+  configuration's rows, because 13 of the 14 blocks are schematics. The output stage in every one
+  of those runs is the extraction (the run folders' cells.spice).
 
 ## Tools
 
