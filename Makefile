@@ -4,7 +4,7 @@ CROSSED := ss_cold_high ff_hot_low ss_rbcs_cold ss_rbcs_hot ff_rwcs_cold ff_rwcs
 BLOCK_DECKS := $(wildcard benches/*_tt.sp) $(filter-out benches/dac_pad_dc.sp,$(wildcard benches/*_dc.sp)) \
 	$(wildcard benches/*_ac.sp) benches/dcc_headroom.sp
 
-.PHONY: all test layout layout-png pad-cap lane lane-timing blocks dac-pad sizing channel tap-sweep eye-plot logic rtl-check bench-blocks bench-mismatch crossed step-check clean
+.PHONY: all test layout layout-png pad-cap lane lane-timing blocks dac-pad sizing channel tap-sweep eye-plot selftest-plot logic rtl-check bench-blocks bench-mismatch crossed step-check clean
 
 all: test
 
@@ -37,6 +37,9 @@ tap-sweep:
 
 eye-plot:
 	$(PYTHON) -m benches.eye_plot build/signoff/lane.sim.lane/spec/lane/$(CORNER) doc/lane_eye_$(CORNER).png
+
+selftest-plot:
+	$(PYTHON) -m benches.selftest_plot build/signoff/lane.sim.blocks/spec/blocks doc/selftest_scan.png
 
 bench-blocks:
 	signoff sim signoff/lane.toml blocks --corner $(CORNER)

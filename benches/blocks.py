@@ -6,9 +6,9 @@ from pathlib import Path
 
 import numpy as np
 
-from benches import dacs, dcc_trim, fit, monitor, output_path, training
+from benches import dacs, dcc_trim, fit, monitor, output_path, selftest, training
 from benches.sim import environment, run_folder
-from model import eye
+from model import assumptions, eye
 
 # TRAINING CASES
 # Errors on both clocks at once, unequal, up to 15 ps. The registers hold a low modulation code and
@@ -25,7 +25,7 @@ MISMATCH_TAP = 7
 BLOCK_ROWS = ["return_loss_db", "return_loss_6g4_db", "imod_code0_ma", "imod_code15_ma",
               "imod_rising_steps", "ibias_code0_ma", "ibias_code15_ma", "ibias_rising_steps",
               "deemph_code0_db", "deemph_code7_db", "deemph_rising_steps", "dcc_reach_low_ps",
-              "dcc_reach_high_ps", "dcc_max_step_ps", "dcc_residual_ps", "ber_log10"]
+              "dcc_reach_high_ps", "dcc_max_step_ps", "dcc_residual_ps", "selftest_error_lsb", "ber_log10"]
 MISMATCH_ROWS = ["dcc_residual_ps", "dcc_max_step_ps", "imod_rising_steps", "ibias_rising_steps",
                  "deemph_rising_steps", "comparator_offset_mv"]
 
@@ -60,6 +60,14 @@ def training_cases(mod, tap, untrimmed):
     residual = [{"i_ps": i_ps, "q_ps": q_ps, "mod": LOW_MOD, "tap": tap, "bias_on": True, "bias": BIAS_CODE}
                 for i_ps, q_ps in INJECTED_PS]
     return [lane] + residual
+
+
+def selftest_case(untrimmed, codes):
+    # Mission registers with the lane's trained codes under the dcc override and the bias on, so the
+    # sequencer must force tap 0 and the bias off for every code.
+    return {"name": "scan", "codes": list(range(selftest.CODES)), "i_ps": untrimmed["i"],
+            "q_ps": untrimmed["q"], "tap": codes["tap"], "bias_on": True, "bias": BIAS_CODE,
+            "dcc": [codes["dcci"], codes["dccq"]]}
 
 
 def dac_figures(laws):
@@ -152,6 +160,8 @@ def stage(env, folder, mismatch=False):
         tap = eye.choose_tap(pulses)
         statistical = eye.statistical_eye(pulses, tap)
         figures["ber_log10"] = statistical.ber_log10
+        figures["ber_noise_rms_mv"] = assumptions.NOISE_RMS_V * 1e3
+        figures["ber_jitter_rms_ps"] = assumptions.JITTER_RMS_S * 1e12
         figures["model_eye_height_mv"] = statistical.height * 1e3
         figures["model_eye_width_ui"] = statistical.width
         figures["model_prbs_eye_height_mv"] = eye.model_eye(pulses, tap).height * 1e3
@@ -167,6 +177,13 @@ def stage(env, folder, mismatch=False):
     if lane["flags"]:
         raise training.TrainingError(f"training with the lane's registers raised {', '.join(lane['flags'])}")
     figures.update({f"{name}_code": value for name, value in codes.items()})
+
+    # SELF-TEST ON THE MODEL
+    if not mismatch:
+        results = training.self_test(plant, part_folder(folder, "selftest"),
+                                     [selftest_case(trim["untrimmed_ps"], codes)])
+        figures.update(selftest.figures(results[0], plant))
+        clock.lap("selftest")
 
     return {"figures": figures, "plant": plant, "pulses": pulses, "codes": codes}
 

@@ -5,7 +5,8 @@ import xml.etree.ElementTree as ElementTree
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-RTL = ["sync_bit", "prbs7_gen", "prbs7_check", "serial_2to1", "regbank", "bringup_seq", "duty_loop", "tx_logic"]
+RTL = ["sync_bit", "prbs7_gen", "prbs7_check", "serial_2to1", "regbank", "bringup_seq", "trip_search", "duty_loop",
+       "selftest", "tx_logic"]
 TOP = "tx_logic_tb"
 TEST_MODULE = "tb.test_tx_logic"
 SEED = 1
@@ -83,31 +84,41 @@ def parse_results(path):
     return outcome
 
 
-# TRAINING RUN
-def run_cases(plant, folder, cases, runner=None):
-    """Runs the training cases on the plant; returns the raw result of each case."""
+# TRAINING AND SELF-TEST RUNS
+def run_cases(plant, folder, cases, runner=None, kind="training", tag=None):
+    """Runs the training or self-test cases on the plant; returns the raw result of each case.
+
+    The cocotb test is KIND_cases. Its files are folder/TAG_plant.json, TAG_cases.json and
+    TAG_results.json, and its log folder/TAG.log, with TAG the kind unless given.
+    """
     folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
-    files = {name: folder / f"{name}.json" for name in ("plant", "cases", "results")}
+    tag = tag or kind
+    files = {name: folder / f"{tag}_{name}.json" for name in ("plant", "cases", "results")}
     files["plant"].write_text(json.dumps(plant, indent=1) + "\n")
     files["cases"].write_text(json.dumps(cases, indent=1) + "\n")
     files["results"].unlink(missing_ok=True)
 
     runner = runner or build(folder)
-    env = {"TRAINING_" + name.upper(): str(path) for name, path in files.items()}
-    run_tests(runner, folder, ["training_cases"], env, name="training")
-    return read_results(files["results"], len(cases))
+    env = {f"{kind}_{name}".upper(): str(path) for name, path in files.items()}
+    run_tests(runner, folder, [f"{kind}_cases"], env, name=tag)
+    return read_results(files["results"], len(cases), RESULT_KEYS[kind])
 
 
-def read_results(path, count):
-    """Results written by the training_cases test, one a case; a missing or short file raises."""
+RESULT_KEYS = {
+    "training": {"dcci", "dccq", "flags", "residual_i_ps", "residual_q_ps", "error"},
+    "selftest": {"codes", "readings", "forced_ok", "error"},
+}
+
+
+def read_results(path, count, keys=RESULT_KEYS["training"]):
+    """Results written by a cases test, one a case; a missing or short file raises."""
     try:
         results = json.loads(Path(path).read_text())
     except (OSError, json.JSONDecodeError) as error:
-        raise TrainingError(f"cannot read training results {path}: {error}") from error
+        raise TrainingError(f"cannot read results {path}: {error}") from error
     if not isinstance(results, list) or len(results) != count:
         raise TrainingError(f"{path} holds no result for each of the {count} cases")
-    keys = {"dcci", "dccq", "flags", "residual_i_ps", "residual_q_ps", "error"}
     for index, result in enumerate(results):
         if not isinstance(result, dict):
             raise TrainingError(f"result {index} of {path} is not a record")
@@ -141,3 +152,8 @@ def summarise(results):
 def train(plant, folder, cases):
     """Runs the logic on the duty plant (params dict of model.duty) for each case in folder."""
     return summarise(run_cases(plant, folder, cases))
+
+
+def self_test(plant, folder, cases):
+    """Runs the self-test cases on the duty plant in folder; returns the raw result of each case."""
+    return run_cases(plant, folder, cases, kind="selftest")

@@ -133,7 +133,7 @@ Ports of tx_logic
    * - busy
      - output
      - clk
-     - training or self-test slot under way
+     - training or self-test under way
    * - d[31:0]
      - output
      - clk
@@ -176,7 +176,7 @@ three times. The first seven bits of the first word after the checker is enabled
 Registers
 ---------
 
-The register block is byte-wide with 4 address bits. Unused bits and the addresses 0xD to 0xF read
+The register block is byte-wide with 4 address bits. Unused bits and the addresses 0xE and 0xF read
 0, and writes to read-only registers are ignored.
 
 .. list-table::
@@ -219,6 +219,12 @@ The register block is byte-wide with 4 address bits. Unused bits and the address
      - 0
      - W
      - a 1 clears the error count, reads 0
+   * -
+     -
+     - 5
+     - 0
+     - R/W
+     - self-test request, a 1 requests a self-test and the bit reads 1 while it is pending
    * - 0x1
      - MOD
      - 3:0
@@ -345,10 +351,24 @@ The register block is byte-wide with 4 address bits. Unused bits and the address
      - 0x20
      - R
      - present threshold code
+   * - 0xD
+     - SELFTEST
+     - 6:0
+     - 0x00
+     - R
+     - nine-ones trip code less seven-ones trip code of the last self-test, two's complement
+   * -
+     -
+     - 7
+     - 0
+     - R
+     - rail, a search of the last self-test ended at threshold code 0 or 63 and bits 6:0 are no
+       reading
 
 A write to CTRL sets bits 1 to 3 from the written byte, so a write that clears the error count must
-carry the wanted values of those bits too. A 0 in bit 0 does not withdraw a pending request. A
-request written before READY waits, and the training starts when the sequencer reaches READY.
+carry the wanted values of those bits too. A 0 in bit 0 or bit 5 does not withdraw a pending
+request. A request written before READY waits, and the training or self-test starts when the
+sequencer reaches READY.
 
 The flags of the duty loop (bits 0 to 3) and the training time-out are cleared when a training
 starts. The supply time-out is cleared only by reset.
@@ -460,7 +480,7 @@ Bias
 The logic raises bias_en only in READY, which the sequencer reaches 256 word clocks after vcc and
 vdd are both good, and only while BIAS bit 7 is set. The laser therefore sees no bias current during
 power-up. The bias current pulls outp down, which moves the pad average well outside the threshold
-range, so training and the self-test slot run with bias_en low.
+range, so training and the self-test run with bias_en low.
 
 Duty trim
 ~~~~~~~~~
@@ -501,24 +521,22 @@ at a tick. Its state is STATUS bits 2:0.
      - to READY after 256 word clocks of good supplies
    * - READY
      - 2
-     - to TRAIN on a training request
+     - to TRAIN on a training request, else to SELFTEST on a self-test request
    * - TRAIN
      - 3
-     - to SELFTEST when the duty loop is done, or after 8192 word clocks with the training time-out
-       flag and both trims back at 16
+     - when the duty loop is done, or after 8192 word clocks with the training time-out flag and
+       both trims back at 16, to SELFTEST if a self-test is requested and to READY otherwise
    * - SELFTEST
      - 4
-     - to READY after one word clock
+     - to READY when the self-test is done, 285 word clocks after the request
 
 At 132.8125 MHz the supply time-out is 123 µs, the settling time 1.93 µs and the training time-out
 61.7 µs. The supply time-out counts from reset, or from the last loss of a supply.
 
 A supply that drops sends every state to OFF. A training under way is aborted, and both trims go
-back to 16 and thr to 32. bias_en falls at the third clk edge after vcc_good falls (two synchroniser
-flops and the output register).
-
-The self-test slot holds no test yet. It forces tap 0 and bias_en low for its one word clock and
-returns to READY.
+back to 16 and thr to 32. A self-test under way is aborted too, and SELFTEST keeps its value.
+bias_en falls at the third clk edge after vcc_good falls (two synchroniser flops and the output
+register).
 
 Duty-cycle training
 -------------------
@@ -581,13 +599,85 @@ A clock fails, keeps trim 16 and raises its flag in two cases:
   beyond the reach of the trim
 
 A null is therefore accepted only on a measured sign change. A failed I clock does not stop the
-training of Q. After Q the sequencer passes through SELFTEST to READY. DCCI and DCCQ then hold the
-trained codes, and the slice takes them unless the dcc override is set.
+training of Q. After Q the sequencer returns to READY, or goes on to a requested self-test. DCCI and
+DCCQ then hold the trained codes, and the slice takes them unless the dcc override is set.
 
 One trim code costs 280 word clocks (two settling waits and two searches), and a clock takes five
-or six of them. A whole training took 2805 to 3085 word clocks (21 to 23 µs) in the cases of
+or six of them. A whole training took 2804 to 3084 word clocks (21 to 23 µs) in the cases of
 ``python3 -m tb.logic_bench`` (model plant at its nominal parameters), well inside the training
 time-out.
+
+Self-test
+---------
+
+The self-test measures the modulation swing at the pads for the code in MOD. The host writes MOD,
+sets CTRL bit 5 and reads SELFTEST once STATUS shows busy low again. A training and a self-test can
+be requested in one write (0x21), and the self-test then follows the training without the bias
+coming on between them. The sequencer forces tap 0 and bias_en low and keeps the register's
+modulation code. MOD, TAP and BIAS are unchanged afterwards.
+
+The logic sends a pattern with nine ones and one with seven ones, each 16 bits long and repeated in
+the word:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pattern
+     - First sent bit first
+   * - nine ones
+     - 1111111110000000
+   * - seven ones
+     - 0001111111000000
+
+After 128 word clocks of settling it finds each pattern's trip point with the search of the
+training. The reading is the nine-ones trip code less the seven-ones trip code. The comparator's
+offset cancels in it. So does the duty cycle of either clock, because the extra one and the missing
+one fall in the slots that start at the rising and the falling edge of I. The reading is
+(one - zero)/8 of the pad levels at the code over the threshold step, and it mostly changes in steps
+of two codes, because both trip points move together about the offset. A whole self-test takes 285
+word clocks (2.1 µs).
+
+The blocks bench reads all 16 codes on the model of every corner and compares each reading with
+(one - zero)/8 over the mean threshold step, both from the transistor laws of that corner (row
+selftest_error, at most 2 LSB, schematic except the extracted output stage):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Reading at code 0 / 13 / 15 (LSB)
+     - Computed at code 0 / 13 / 15 (LSB)
+     - Worst error (LSB)
+     - Rail codes
+   * - tt
+     - 9 / 33 / 37
+     - 10.01 / 33.37 / 36.92
+     - 1.01
+     - 0
+   * - slow_hot
+     - 9 / 33 / 37
+     - 9.44 / 32.73 / 36.27
+     - 0.82
+     - 0
+   * - slow_cold
+     - 11 / 37 / 41
+     - 11.23 / 37.29 / 41.25
+     - 0.30
+     - 0
+   * - fast_cold
+     - 9 / 33 / 35
+     - 9.88 / 32.86 / 36.36
+     - 1.36
+     - 0
+
+.. image:: selftest_scan.png
+
+``make selftest-plot`` draws this picture from the blocks runs of the four corners.
+
+The reading is specified for modulation codes 0 to 13. The threshold reaches -64.5 to +64.8 mV at
+slow_cold, and the nine-ones average there (38.9 mV at code 13) leaves room for 4 sigma of
+comparator offset (23.8 mV). At codes 14 and 15 a part with more offset than about 3.9 and 3.6 sigma
+gets the rail flag at slow_cold instead of a reading.
 
 Lane bench clocking
 -------------------

@@ -114,7 +114,7 @@ built yet, the case says so and stands in the pending list of the sign-off confi
      - One decision every two word clocks, cmp held through the comparator's reset phase, the
        cocotb comparator given the same clocked latency, and one search checked against the
        transistor comparator's timing.
-     - The logic decides once every two word clocks (``rtl/duty_loop.sv``) and the cocotb plant
+     - The logic decides once every two word clocks (``rtl/trip_search.sv``) and the cocotb plant
        returns the decision one word clock after the threshold it used (``model/duty.py``). The
        transistor comparator's latency is measured at every corner (latency_words = 2, step
        decided at the next decision). The fault ``logic_early_decision`` reads cmp one word clock
@@ -243,9 +243,15 @@ checks.
      - The self-test's nine-ones trip at modulation code 15 (43.8 mV at the pad) plus 4 sigma of
        offset (23.8 mV) passes the threshold's end at slow_cold (+64.8 mV).
      - minor
-     - Open with the self-test: the threshold range or the self-test's modulation code must leave
-       room for 4 sigma at slow_cold.
-     - The self-test's rows, with offsets of +-4 sigma at slow_cold, when the self-test is built.
+     - The specification fixes the threshold span, so the self-test's code leaves the room. It
+       runs at the register's modulation code and is specified for codes 0 to 13, whose nine-ones
+       average at slow_cold (at most 38.9 mV) and 23.8 mV of offset stay inside codes 1 to 63
+       (-64.5 to +64.8 mV). At codes 14 and 15 a larger offset than about 3.9 and 3.6 sigma ends
+       a search on a rail, which is flagged and gives no reading.
+     - ``python3 -m tb.logic_bench`` on a slow_cold plant (blocks bench laws): offsets of +23.8
+       and -23.8 mV read codes 0 to 13 within 1 LSB with no flag, and codes 14 and 15 at +23.8 mV
+       and 15 at -23.8 mV are flagged. The blocks bench reads all 16 codes at every corner
+       (row selftest_error).
    * - S4
      - The dcc step spreads 1.59 to 1 over the crossed corners with the passives at the opposite
        spread, more than the 1.5 to 1 that the reach and step rows allow together.

@@ -2,14 +2,15 @@ Logic
 =====
 
 The logic (``rtl/tx_logic.sv``) feeds the slice its data and its static codes, and closes the
-duty-cycle loop through the comparator. It runs from one clock, ck265 at 265.625 MHz. A divider
-inside makes the word clock ckw at 132.8125 MHz, and every register of the logic moves on the ck265
-edge where ckw rises (the tick). The comparator must be clocked by this ckw, or by a clock in phase
-with it, so that thr and the trim codes change on the comparator's own edge.
+duty-cycle loop and the modulation self-test through the comparator. It runs from one clock, ck265
+at 265.625 MHz. A divider inside makes the word clock ckw at 132.8125 MHz, and every register of the
+logic moves on the ck265 edge where ckw rises (the tick). The comparator must be clocked by this ckw,
+or by a clock in phase with it, so that thr and the trim codes change on the comparator's own edge.
 
-The word source is the training pattern while training runs, the PRBS7 generator when it is
-selected, and the ``word_in`` port otherwise. The 2:1 stage sends bits 31:0 of each word for the
-first half of the word clock and bits 63:32 for the second, so word bit 0 leaves first. The PRBS7
+The word source is the training pattern while training runs, the self-test pattern while the
+self-test runs, the PRBS7 generator when it is selected, and the ``word_in`` port otherwise. The 2:1
+stage sends bits 31:0 of each word for the first half of the word clock and bits 63:32 for the
+second, so word bit 0 leaves first. The PRBS7
 generator (x^7 + x^6 + 1) gives the same sequence as ``benches.measure.prbs7``. The checker takes a
 returned word on ``loop_word`` and predicts every bit from the seven before it, so it needs no
 alignment and counts one flipped bit three times.
@@ -82,7 +83,7 @@ Registers
    * - 0x0
      - CTRL
      - 0 train (write 1 to request, reads 1 while pending), 1 PRBS7 on, 2 checker on, 3 dcc override,
-       4 clear the error count (write only)
+       4 clear the error count (write only), 5 self-test (write 1 to request, reads 1 while pending)
      - 0x00
    * - 0x1
      - MOD
@@ -121,6 +122,11 @@ Registers
      - THR
      - 5:0 present threshold code (read only)
      - 0x20
+   * - 0xD
+     - SELFTEST
+     - 6:0 nine-ones trip less seven-ones trip in threshold codes (two's complement), 7 rail (read
+       only)
+     - 0x00
 
 The training flags are cleared when a training starts. The supply time-out flag stays set until
 reset.
@@ -142,38 +148,46 @@ Sequencer
      - to READY after 256 word clocks of good supplies
    * - READY
      - 2
-     - to TRAIN on a training request
+     - to TRAIN on a training request, else to SELFTEST on a self-test request
    * - TRAIN
      - 3
-     - to SELFTEST when the loop is done, or after 8192 word clocks with the training time-out flag
-       and both trims at 16
+     - when the loop is done, or after 8192 word clocks with the training time-out flag and both
+       trims at 16, to SELFTEST if a self-test is requested and to READY otherwise
    * - SELFTEST
      - 4
-     - to READY after one word clock (no test yet)
+     - to READY when the self-test is done
 
 A supply that drops sends every state to OFF and aborts a training. bias_en follows the BIAS register
 only in READY, so the laser sees no bias current before vcc is good and settled.
 
-Training forces tap 0, bias off and modulation code 15, and the self-test slot forces tap 0 and bias
-off. The forcing is a multiplexer in front of the output registers, so the register values return
-unchanged when the sequencer is back in READY.
+Training forces tap 0, bias off and modulation code 15, and the self-test forces tap 0 and bias off
+at the register's modulation code. The forcing is a multiplexer in front of the output registers, so
+the register values return unchanged when the sequencer is back in READY.
+
+Trip search
+-----------
+
+Training and the self-test find trip points with one search block (``rtl/trip_search.sv``), which
+owns thr. While its caller holds ``run`` high it waits 128 word clocks for rc_avg and the tail DAC, then
+finds the trip point of the pattern on the slice by a 6-step binary search of thr from code 32, and
+starts again. The comparator decides at the tick after thr changes and the logic reads the result at
+the tick after that, so each step takes two word clocks and one search with its wait takes 140. The
+caller changes the pattern or the trim at the tick that ends a search, so the wait always follows a
+change. A result of code 0 or 63 is a rail.
 
 Duty-cycle loop
 ---------------
 
 Each clock is trained on its own, I first. For I the loop sends 1100 and its inverse 0011 (first sent
-bit first), for Q 0110 and 1001. After each pattern change it waits 128 word clocks for rc_avg and the
-tail DAC, then finds the pattern's trip point by a 6-step binary search of thr. The comparator decides
-at the tick after thr changes and the logic reads the result at the tick after that, so each step
-takes two word clocks. The difference of the two trip points cancels the comparator's offset, and it
-is positive when the clock's high time is long.
+bit first), for Q 0110 and 1001, and finds the trip point of each. The difference of the two trip
+points cancels the comparator's offset, and it is positive when the clock's high time is long.
 
 The trim code is bisected for the sign change of that difference, starting at code 15. The end codes
 0 and 31 are measured only when the sign change lies next to one of them. There the high pattern
 averages sit near the threshold rails, and a comparator offset of 15 mV would put a correctable 15 ps
 error on a rail. Of the two codes that bracket the sign change, the loop keeps the one with the
 smaller difference. One clock takes five or six measurements of about 281 word clocks each, and a
-whole training took 2805 to 3085 word clocks in the cases below (21 to 23 µs).
+whole training took 2804 to 3084 word clocks in the cases below (21 to 23 µs).
 
 A clock fails, keeps trim 16 and raises its flag in two cases:
 
@@ -186,6 +200,45 @@ A null is therefore accepted only on a measured sign change.
 The training trace that ``benches.training.train`` returns per case holds one row each time thr or a
 trim code changes: the word clock count, thr, dcci and dccq.
 
+Self-test
+---------
+
+The self-test checks the modulation DAC at the pads. It runs at the MOD register's code with tap 0
+and the bias off, and sends two 16-bit patterns, written first sent bit first and repeated four
+times in the word:
+
+- nine ones, 1111111110000000
+- seven ones, 0001111111000000
+
+The pad averages of the two patterns are (one - zero)/16 above and below the middle level, so the
+difference of their trip codes is (one - zero)/8 in threshold LSB (a quarter of the differential
+amplitude), and the comparator offset cancels. The extra one and the missing one fall in the slots
+that start at the rising and the falling edge of I. Those two slots always add up to half a clock
+period, so the reading does not depend on the duty cycle of either clock or on the trim codes.
+
+SELFTEST takes the difference and the rail flag when the second search ends. The flag is set when
+either search ended at code 0 or 63, and the difference is then no reading. A self-test takes 285
+word clocks (2.1 µs) from the request to READY. A self-test requested together with a training
+(CTRL = 0x21) follows it at once, so the bias stays off between the two. A supply loss aborts a
+self-test and leaves SELFTEST as it was.
+
+Both trip points lie about the comparator's offset, nearly mirrored, so their codes move together
+from one modulation code to the next and the reading mostly steps by two codes. It stays within
+about one LSB of (one - zero)/8 when the threshold law is straight.
+
+We run the self-test for the register's code instead of sweeping the 16 codes in the logic. A sweep
+would hold 16 readings (112 flip-flops) behind an indirect read, since only three bus addresses are
+free, while the host sweeps the codes with 16 requests of 2.1 µs. The logic keeps one 8-bit
+register.
+
+The threshold must reach each pattern's average plus the comparator offset. The threshold range is
+narrowest at slow_cold, where a search can resolve -64.5 mV (code 1) to +64.8 mV (code 63). There
+the nine-ones average is 38.9 mV at code 13, 41.0 mV at code 14 and 43.0 mV at code 15 (blocks
+bench figures), and 4 sigma of comparator offset is 23.8 mV (5.95 mV sigma at the pads). The
+specification fixes the threshold span at ±64 mV, so the self-test is specified for modulation codes
+0 to 13. At slow_cold codes 14 and 15 are read up to about 3.9 and 3.6 sigma of offset, and beyond
+that the search ends on a rail and the flag says so.
+
 Verification
 ------------
 
@@ -194,8 +247,11 @@ Verification
 around ``model/duty.py`` at its nominal parameters. The plant advances once a word clock on the word
 assembled from d and on the codes at the slice ports, and its decision reaches cmp one word clock
 later. A trained clock must end within 3 ps, a failed one must carry exactly the expected flags and
-trim 16, and in every case mod, tap, bias and bias_en must equal the registers afterwards. The bench
-prints ``failures``, ``cases`` and ``reset_unknown_outputs``.
+trim 16, and in every case mod, tap, bias and bias_en must equal the registers afterwards. A
+self-test reading must lie within 1 LSB of (one - zero)/8 over the mean threshold step of its plant,
+or carry the rail flag where the case expects it, and every busy word must run at tap 0, bias off
+and the register's modulation code with no gap in busy. The bench prints ``failures``, ``cases`` and
+``reset_unknown_outputs``.
 
 Results of ``python3 -m tb.logic_bench`` (model, nominal plant):
 
@@ -262,13 +318,73 @@ Results of ``python3 -m tb.logic_bench`` (model, nominal plant):
 The nominal trim is exactly 1.25 ps a code, so most residuals come out as zero. The fitted plants of
 the blocks stage carry the transistor trim curves and the measured offset.
 
+The self-test cases run on the nominal plant and on a slow_cold plant, which takes the blocks bench's
+modulation law (3.4757 to 12.7655 mA), pad level (327.795 mV at 12.1522 mA) and threshold ends
+(-66.61 and +64.85 mV) at that corner, each as a line. Computed readings are 10.94 + 1.98 × code LSB
+on the nominal plant and 11.23 + 2.00 × code LSB on the slow_cold plant.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Plant, offset
+     - Registers, injected I, Q
+     - Readings (LSB)
+   * - code 8 with duty errors
+     - nominal, 0
+     - mod 8, tap 5, bias 9 on, +10 / -6 ps
+     - 27
+   * - every code
+     - nominal, 0
+     - mod 0 to 15
+     - 11, 13, 15 ... 41, two a code
+   * - after a training in the same request
+     - nominal, 0
+     - mod 13, tap 3, bias 15 on, +8 / -4 ps
+     - 37, bias off throughout
+   * - under the dcc override
+     - nominal, 0
+     - mod 11, dcc 12 / 12, +5 / +5 ps
+     - 33
+   * - comparator stuck at 0, stuck at 1
+     - nominal, 0
+     - mod 8
+     - rail flagged
+   * - offset +60 mV
+     - nominal, +60 mV
+     - mod 15
+     - rail flagged
+   * - +4 sigma at slow_cold (S3)
+     - slow_cold, +23.8 mV
+     - mod 0 to 13
+     - 12, 14 ... 38, no rail
+   * - -4 sigma at slow_cold (S3)
+     - slow_cold, -23.8 mV
+     - mod 0 to 13
+     - 11, 13 ... 37, no rail
+   * - +4 sigma at slow_cold, outside the specified codes
+     - slow_cold, +23.8 mV
+     - mod 14, 15
+     - rail flagged on both
+   * - -4 sigma at slow_cold, outside the specified codes
+     - slow_cold, -23.8 mV
+     - mod 15
+     - rail flagged
+
 The other tests check the reset (no unknown output bit for 256 clk cycles after reset), the register
 map, the order of the two halves of each word, the PRBS7 sequence and the checker's count, and the
 bring-up: no bias before vcc is good and settled, the supply time-out at 16384 word clocks, and the
 bias removed within three word clocks of losing vcc. A vcc lost in the middle of a training must
-stop it and leave both trims at 16. The whole bench took about 30 s of CPU time. The
+stop it and leave both trims at 16, and one lost in the middle of a self-test must return thr to 32,
+leave SELFTEST at 0 and let the next self-test run. The whole bench took about 23 s of CPU time. The
 training time-out is not reached by any case.
 
+The blocks bench runs the self-test at every corner on that corner's fitted plant for the codes 0 to
+15, with the lane's registers (tap, bias on) and trained trims under the dcc override, and prints
+selftest_error_lsb against (one - zero)/8 over the mean threshold step of the monitor bench. A
+flagged code enters that figure as 64 LSB, more than any reading can be off, so the row fails, and
+selftest_rail_codes counts the flagged codes.
+
 ``tb/check_rtl.sh`` lints the RTL in Verilator with ``-Wall`` (clean) and maps it in Yosys onto the
-typical SG13G2 standard-cell library. It gives 320 flip-flops and 33,551 µm² of cell area, without
+typical SG13G2 standard-cell library. It gives 341 flip-flops and 35,483 µm² of cell area, without
 timing. The OpenROAD flow has not been run yet.

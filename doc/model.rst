@@ -118,13 +118,16 @@ modulation code, and m takes the bias shift of the bias code when the bias is on
 takes its s_{k-1} from the last bit of the word before. The word's mean u is the slot-weighted sum of the
 v_k over 16 T. For the training patterns at tap 0 this gives u = m + 2 a e_I / T for 1100 and
 m - 2 a e_I / T for 0011, and the same with e_Q for 0110 and 1001. At 13 mA and a gain of 0.8 the two
-averages of a pair differ by 2.21 mV per ps at the comparator.
+averages of a pair differ by 2.21 mV per ps at the comparator. The self-test's nine-ones pattern
+(1111111110000000) gives u = m + a d_0 / 2T and its seven-ones pattern (0001111111000000)
+u = m - a d_2 / 2T. Since d_0 + d_2 = T/2, their difference is a/4 whatever e_I and e_Q are.
 
 rc_avg is two real poles τ_1 and τ_2 with DC gain g, driven by u held through the word. The state moves
 by the exact discretisation of the two poles over one word, x[n+1] = e^{A T_w} x[n] + Γ u[n], so a step
 follows the closed form 1 - (τ_1 e^{-t/τ_1} - τ_2 e^{-t/τ_2}) / (τ_1 - τ_2) at every word clock. The
 training patterns repeat every 4 UI, so the held mean is exact once settled, and the 2.125 GHz ripple
-that it leaves out is below 1e-5 of the swing behind both poles.
+that it leaves out is below 1e-5 of the swing behind both poles. The self-test patterns repeat
+every 16 UI, and their 531 MHz ripple is below 1e-4 of the swing.
 
 The comparator returns 1 when the filtered average exceeds g (θ[thr] + offset). The threshold table and
 the offset are in volts of the pad average, as benches/monitor.py gives them. ``clock`` returns the

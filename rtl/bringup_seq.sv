@@ -11,10 +11,15 @@ module bringup_seq #(
     input  logic       vcc_good,
     input  logic       train_request,
     input  logic       loop_done,
+    input  logic       selftest_request,
+    input  logic       selftest_done,
     output logic [2:0] state,
     output logic       train_accept,    // clears the request
     output logic       train_start,
     output logic       train_abort,
+    output logic       selftest_accept,
+    output logic       selftest_start,
+    output logic       selftest_abort,
     output logic       training,
     output logic       selftest,
     output logic       bias_allowed,
@@ -30,12 +35,20 @@ module bringup_seq #(
 
     logic [15:0] count;
     logic        supplies;
+    logic        train_end;
+    logic        test_next;  // self-test follows this tick
 
     assign supplies     = vdd_good && vcc_good;
     assign training     = state == TRAIN;
     assign selftest     = state == SELFTEST;
     assign bias_allowed = state == READY && vcc_good;
     assign train_accept = tick && state == READY && supplies && train_request;
+    assign train_end    = loop_done || count == 16'(TRAIN_TIMEOUT - 1);
+
+    // A self-test requested with a training follows it straight away, so the bias stays off
+    // between the two.
+    assign test_next = selftest_request && ((state == READY && !train_request) || (training && train_end));
+    assign selftest_accept = tick && supplies && test_next;
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
@@ -43,17 +56,22 @@ module bringup_seq #(
             count          <= '0;
             train_start    <= 1'b0;
             train_abort    <= 1'b0;
+            selftest_start <= 1'b0;
+            selftest_abort <= 1'b0;
             supply_timeout <= 1'b0;
             train_timeout  <= 1'b0;
         end else if (tick) begin
-            train_start <= 1'b0;
-            train_abort <= 1'b0;
-            count       <= count + 1'b1;
+            train_start    <= 1'b0;
+            train_abort    <= 1'b0;
+            selftest_start <= 1'b0;
+            selftest_abort <= 1'b0;
+            count          <= count + 1'b1;
 
             if (!supplies && state != OFF) begin
-                state       <= OFF;
-                count       <= '0;
-                train_abort <= training;
+                state          <= OFF;
+                count          <= '0;
+                train_abort    <= training;
+                selftest_abort <= selftest;
             end else begin
                 case (state)
                     OFF: begin
@@ -77,21 +95,25 @@ module bringup_seq #(
                             count         <= '0;
                             train_start   <= 1'b1;
                             train_timeout <= 1'b0;
+                        end else if (test_next) begin
+                            state          <= SELFTEST;
+                            selftest_start <= 1'b1;
                         end
 
                     TRAIN:
-                        if (loop_done) begin
-                            state <= SELFTEST;
-                            count <= '0;
-                        end else if (count == 16'(TRAIN_TIMEOUT - 1)) begin
-                            state         <= SELFTEST;
-                            count         <= '0;
-                            train_abort   <= 1'b1;
-                            train_timeout <= 1'b1;
+                        if (train_end) begin
+                            state          <= test_next ? SELFTEST : READY;
+                            count          <= '0;
+                            selftest_start <= test_next;
+                            if (!loop_done) begin
+                                train_abort   <= 1'b1;
+                                train_timeout <= 1'b1;
+                            end
                         end
 
-                    // self-test slot, no test yet
-                    SELFTEST: state <= READY;
+                    SELFTEST:
+                        if (selftest_done)
+                            state <= READY;
 
                     default: state <= OFF;
                 endcase

@@ -1,16 +1,16 @@
 // Duty-cycle loop that trims the I and Q clocks on the trip points of a pattern and its inverse.
-module duty_loop #(
-    parameter int SETTLE_WORDS = 128
-) (
+module duty_loop (
     input  logic       clk,
     input  logic       rst_n,
     input  logic       tick,    // word clock edge
     input  logic       start,
     input  logic       abort,
-    input  logic       cmp,
+    input  logic       found,   // trip search ends at this tick
+    input  logic [5:0] result,
+    input  logic       rail,
+    output logic       run,     // trip searches wanted
     output logic       done,    // one tick after the last search
     output logic [3:0] nibble,  // pattern to send, first sent bit in bit 0
-    output logic [5:0] thr,
     output logic [4:0] trim_i,
     output logic [4:0] trim_q,
     output logic [3:0] flags    // q saturated, q rail, i saturated, i rail
@@ -19,30 +19,19 @@ module duty_loop #(
     localparam logic [4:0] TRIM_MIDDLE = 5'd16;
     localparam logic [4:0] TRIM_FIRST  = 5'd15;
     localparam logic [4:0] TRIM_TOP    = 5'd31;
-    localparam logic [5:0] THR_MIDDLE  = 6'd32;
-    localparam int         COUNT_BITS  = $clog2(SETTLE_WORDS);
-
-    typedef enum logic [1:0] {IDLE, SETTLE, SEARCH} phase_t;
 
     // STATE
-    phase_t                phase;
-    logic                  clock_q;       // clock under training, 0 for I
-    logic                  inverse;       // inverse pattern on
-    logic [COUNT_BITS-1:0] settle_count;
-    logic [2:0]            bit_index;
-    logic                  waited;        // decision due at the next tick
-    logic [5:0]            code;          // bits decided so far
-    logic [5:0]            code_pattern;  // trip point of the pattern
-    logic [4:0]            low;           // trim codes bracketing the sign change
-    logic [4:0]            high;
-    logic                  low_known;     // difference measured at low
-    logic                  high_known;
-    logic signed [6:0]     diff_low;
-    logic signed [6:0]     diff_high;
+    logic              clock_q;       // clock under training, 0 for I
+    logic              inverse;       // inverse pattern on
+    logic [5:0]        code_pattern;  // trip point of the pattern
+    logic [4:0]        low;           // trim codes bracketing the sign change
+    logic [4:0]        high;
+    logic              low_known;     // difference measured at low
+    logic              high_known;
+    logic signed [6:0] diff_low;
+    logic signed [6:0] diff_high;
 
     // DECISION
-    logic [5:0]        result;
-    logic              rail;
     logic signed [6:0] diff;
     logic              positive;
     logic [4:0]        trim;
@@ -57,8 +46,6 @@ module duty_loop #(
     logic [4:0]        chosen;
 
     always_comb begin
-        result   = cmp ? thr : code;
-        rail     = (result == 6'd0) || (result == 6'd63);
         diff     = $signed({1'b0, code_pattern}) - $signed({1'b0, result});
         positive = diff >= 0;
         trim     = clock_q ? trim_q : trim_i;
@@ -91,13 +78,9 @@ module duty_loop #(
     // SEQUENCE
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            phase        <= IDLE;
+            run          <= 1'b0;
             clock_q      <= 1'b0;
             inverse      <= 1'b0;
-            settle_count <= '0;
-            bit_index    <= '0;
-            waited       <= 1'b0;
-            code         <= '0;
             code_pattern <= '0;
             low          <= '0;
             high         <= TRIM_TOP;
@@ -105,7 +88,6 @@ module duty_loop #(
             high_known   <= 1'b0;
             diff_low     <= '0;
             diff_high    <= '0;
-            thr          <= THR_MIDDLE;
             trim_i       <= TRIM_MIDDLE;
             trim_q       <= TRIM_MIDDLE;
             flags        <= '0;
@@ -114,76 +96,41 @@ module duty_loop #(
             done <= 1'b0;
 
             if (abort) begin
-                phase  <= IDLE;
-                thr    <= THR_MIDDLE;
+                run    <= 1'b0;
                 trim_i <= TRIM_MIDDLE;
                 trim_q <= TRIM_MIDDLE;
             end else if (start) begin
-                phase        <= SETTLE;
-                clock_q      <= 1'b0;
-                settle_count <= '0;
-                thr          <= THR_MIDDLE;
-                flags        <= '0;
+                run     <= 1'b1;
+                clock_q <= 1'b0;
+                flags   <= '0;
                 begin_clock(1'b0);
-            end else begin
-                case (phase)
-                    IDLE: ;
-
-                    SETTLE: begin
-                        settle_count <= settle_count + 1'b1;
-                        if (settle_count == COUNT_BITS'(SETTLE_WORDS - 1)) begin
-                            phase     <= SEARCH;
-                            bit_index <= 3'd5;
-                            code      <= '0;
-                            waited    <= 1'b0;
-                            thr       <= THR_MIDDLE;
-                        end
-                    end
-
-                    // One decision every two ticks, because the comparator decides at the tick
-                    // after thr changes and the result is sampled at the tick after that.
-                    SEARCH: begin
-                        waited <= ~waited;
-                        if (waited && bit_index != 3'd0) begin
-                            code      <= result;
-                            thr       <= result | (6'd1 << (bit_index - 3'd1));
-                            bit_index <= bit_index - 3'd1;
-                        end else if (waited) begin
-                            phase        <= SETTLE;
-                            settle_count <= '0;
-                            thr          <= THR_MIDDLE;
-
-                            if (rail) begin
-                                flags[{clock_q, 1'b0}] <= 1'b1;
-                                finish(TRIM_MIDDLE);
-                            end else if (!inverse) begin
-                                code_pattern <= result;
-                                inverse      <= 1'b1;
-                            end else if (saturated) begin
-                                flags[{clock_q, 1'b1}] <= 1'b1;
-                                finish(TRIM_MIDDLE);
-                            end else begin
-                                inverse    <= 1'b0;
-                                low        <= next_low;
-                                high       <= next_high;
-                                low_known  <= next_low_known;
-                                high_known <= next_high_known;
-                                diff_low   <= next_diff_low;
-                                diff_high  <= next_diff_high;
-                                if (next_high - next_low != 5'd1)
-                                    set_trim(midpoint);
-                                else if (!next_low_known)
-                                    set_trim(next_low);
-                                else if (!next_high_known)
-                                    set_trim(next_high);
-                                else
-                                    finish(chosen);
-                            end
-                        end
-                    end
-
-                    default: phase <= IDLE;
-                endcase
+            end else if (run && found) begin
+                if (rail) begin
+                    flags[{clock_q, 1'b0}] <= 1'b1;
+                    finish(TRIM_MIDDLE);
+                end else if (!inverse) begin
+                    code_pattern <= result;
+                    inverse      <= 1'b1;
+                end else if (saturated) begin
+                    flags[{clock_q, 1'b1}] <= 1'b1;
+                    finish(TRIM_MIDDLE);
+                end else begin
+                    inverse    <= 1'b0;
+                    low        <= next_low;
+                    high       <= next_high;
+                    low_known  <= next_low_known;
+                    high_known <= next_high_known;
+                    diff_low   <= next_diff_low;
+                    diff_high  <= next_diff_high;
+                    if (next_high - next_low != 5'd1)
+                        set_trim(midpoint);
+                    else if (!next_low_known)
+                        set_trim(next_low);
+                    else if (!next_high_known)
+                        set_trim(next_high);
+                    else
+                        finish(chosen);
+                end
             end
         end
     end
@@ -217,7 +164,7 @@ module duty_loop #(
             begin_clock(1'b1);
         end else begin
             inverse <= 1'b0;
-            phase   <= IDLE;
+            run     <= 1'b0;
             done    <= 1'b1;
         end
     endtask

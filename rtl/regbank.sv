@@ -10,6 +10,8 @@ module regbank (
     // controls
     output logic        train_request,
     input  logic        train_accept,
+    output logic        selftest_request,
+    input  logic        selftest_accept,
     output logic        prbs_enable,
     output logic        check_enable,
     output logic        check_clear,
@@ -32,7 +34,9 @@ module regbank (
     input  logic        train_timeout,
     input  logic        supply_timeout,
     input  logic [15:0] errors,
-    input  logic [5:0]  thr
+    input  logic [5:0]  thr,
+    input  logic [6:0]  selftest_difference,
+    input  logic        selftest_rail
 );
 
     // ADDRESSES
@@ -49,35 +53,41 @@ module regbank (
     localparam logic [3:0] ERRORS_L = 4'ha;
     localparam logic [3:0] ERRORS_H = 4'hb;
     localparam logic [3:0] THR      = 4'hc;
+    localparam logic [3:0] SELFTEST = 4'hd;
 
-    logic unused;  // bus bits that no register takes
+    logic unused;  // bus bit that no register takes
 
-    assign unused = ^wdata[6:5];
+    assign unused = wdata[6];
 
     // WRITES
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            train_request <= 1'b0;
-            prbs_enable   <= 1'b0;
-            check_enable  <= 1'b0;
-            check_clear   <= 1'b0;
-            dcc_override  <= 1'b0;
-            mod           <= '0;
-            tap           <= '0;
-            bias          <= '0;
-            bias_enable   <= 1'b0;
-            dcci_set      <= 5'd16;
-            dccq_set      <= 5'd16;
+            train_request    <= 1'b0;
+            selftest_request <= 1'b0;
+            prbs_enable      <= 1'b0;
+            check_enable     <= 1'b0;
+            check_clear      <= 1'b0;
+            dcc_override     <= 1'b0;
+            mod              <= '0;
+            tap              <= '0;
+            bias             <= '0;
+            bias_enable      <= 1'b0;
+            dcci_set         <= 5'd16;
+            dccq_set         <= 5'd16;
         end else begin
             check_clear <= write && addr == CTRL && wdata[4];
             if (train_accept)
                 train_request <= 1'b0;
+            if (selftest_accept)
+                selftest_request <= 1'b0;
 
             if (write) begin
                 case (addr)
                     CTRL: begin
                         if (wdata[0])
                             train_request <= 1'b1;
+                        if (wdata[5])
+                            selftest_request <= 1'b1;
                         prbs_enable  <= wdata[1];
                         check_enable <= wdata[2];
                         dcc_override <= wdata[3];
@@ -102,7 +112,8 @@ module regbank (
             rdata <= '0;
         end else begin
             case (addr)
-                CTRL:     rdata <= {4'b0, dcc_override, check_enable, prbs_enable, train_request};
+                CTRL:     rdata <= {2'b0, selftest_request, 1'b0, dcc_override, check_enable, prbs_enable,
+                                        train_request};
                 MOD:      rdata <= {4'b0, mod};
                 TAP:      rdata <= {5'b0, tap};
                 BIAS:     rdata <= {bias_enable, 3'b0, bias};
@@ -115,6 +126,7 @@ module regbank (
                 ERRORS_L: rdata <= errors[7:0];
                 ERRORS_H: rdata <= errors[15:8];
                 THR:      rdata <= {2'b0, thr};
+                SELFTEST: rdata <= {selftest_rail, selftest_difference};
                 default:  rdata <= '0;
             endcase
         end

@@ -1,4 +1,4 @@
-// Logic of the transmit slice: word source, 2:1 stage, registers, sequencer and duty-cycle loop.
+// Logic of the transmit slice: words, 2:1 stage, registers, sequencer, duty loop and self-test.
 module tx_logic (
     input  logic        clk,        // ck265, 265.625 MHz
     input  logic        rst_n,
@@ -58,6 +58,8 @@ module tx_logic (
     // REGISTERS
     logic        train_request;
     logic        train_accept;
+    logic        selftest_request;
+    logic        selftest_accept;
     logic        prbs_enable;
     logic        check_enable;
     logic        check_clear;
@@ -75,14 +77,18 @@ module tx_logic (
     logic [15:0] errors;
     logic [4:0]  trim_i;
     logic [4:0]  trim_q;
+    logic [6:0]  selftest_difference;
+    logic        selftest_rail;
 
     regbank registers (
         .clk, .rst_n(reset_n),
         .addr(bus_addr), .wdata(bus_wdata), .write(bus_write), .rdata(bus_rdata),
-        .train_request, .train_accept, .prbs_enable, .check_enable, .check_clear, .dcc_override,
+        .train_request, .train_accept, .selftest_request, .selftest_accept, .prbs_enable, .check_enable,
+        .check_clear, .dcc_override,
         .mod(mod_set), .tap(tap_set), .bias(bias_set), .bias_enable, .dcci_set, .dccq_set,
         .dcci(trim_i), .dccq(trim_q), .state, .busy, .vdd_good(vdd_ok), .vcc_good(vcc_ok),
-        .loop_flags, .train_timeout, .supply_timeout, .errors, .thr
+        .loop_flags, .train_timeout, .supply_timeout, .errors, .thr, .selftest_difference,
+        .selftest_rail
     );
 
     // SEQUENCER
@@ -92,21 +98,46 @@ module tx_logic (
     logic selftest;
     logic bias_allowed;
     logic loop_done;
+    logic selftest_start;
+    logic selftest_abort;
+    logic selftest_done;
 
     bringup_seq sequencer (
         .clk, .rst_n(reset_n), .tick, .vdd_good(vdd_ok), .vcc_good(vcc_ok),
-        .train_request, .loop_done, .state, .train_accept, .train_start, .train_abort,
+        .train_request, .loop_done, .selftest_request, .selftest_done, .state, .train_accept,
+        .train_start, .train_abort, .selftest_accept, .selftest_start, .selftest_abort,
         .training, .selftest, .bias_allowed, .supply_timeout, .train_timeout
     );
 
     assign busy = training || selftest;
 
+    // TRIP SEARCH
+    // Training and self-test never run together, so they share one search and one thr register.
+    logic       loop_run;
+    logic       test_run;
+    logic       found;
+    logic [5:0] result;
+    logic       rail;
+
+    trip_search search (
+        .clk, .rst_n(reset_n), .tick, .run(loop_run || test_run), .cmp, .found, .result, .rail, .thr
+    );
+
     // DUTY-CYCLE LOOP
     logic [3:0] nibble;
 
     duty_loop loop (
-        .clk, .rst_n(reset_n), .tick, .start(train_start), .abort(train_abort), .cmp,
-        .done(loop_done), .nibble, .thr, .trim_i, .trim_q, .flags(loop_flags)
+        .clk, .rst_n(reset_n), .tick, .start(train_start), .abort(train_abort), .found, .result, .rail,
+        .run(loop_run), .done(loop_done), .nibble, .trim_i, .trim_q, .flags(loop_flags)
+    );
+
+    // SELF-TEST
+    logic [15:0] pattern;
+
+    selftest test (
+        .clk, .rst_n(reset_n), .tick, .start(selftest_start), .abort(selftest_abort), .found, .result,
+        .rail, .run(test_run), .done(selftest_done), .pattern, .difference(selftest_difference),
+        .rail_flag(selftest_rail)
     );
 
     // WORD SOURCE AND 2:1 STAGE
@@ -118,6 +149,8 @@ module tx_logic (
     always_comb begin
         if (training)
             word = {16{nibble}};
+        else if (selftest)
+            word = {4{pattern}};
         else if (prbs_enable)
             word = prbs_word;
         else

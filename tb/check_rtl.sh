@@ -4,7 +4,7 @@ set -euo pipefail
 root=$(cd "$(dirname "$0")/.." && pwd)
 folder=${1:-$root/build/logic/check}
 library=${PDK_ROOT:?PDK_ROOT unset}/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib
-sources=(sync_bit prbs7_gen prbs7_check serial_2to1 regbank bringup_seq duty_loop tx_logic)
+sources=(sync_bit prbs7_gen prbs7_check serial_2to1 regbank bringup_seq trip_search duty_loop selftest tx_logic)
 files=("${sources[@]/#/$root/rtl/}")
 files=("${files[@]/%/.sv}")
 mkdir -p "$folder"

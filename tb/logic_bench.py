@@ -1,15 +1,20 @@
+import copy
 import json
 import os
 import sys
 import tempfile
 from pathlib import Path
 
-from benches import training
+import numpy as np
+
+from benches import selftest, training
 from model.duty import NOMINAL
 
 ROOT = Path(__file__).resolve().parent.parent
 RESIDUAL_LIMIT_PS = 3.0
-TESTS = ["reset_outputs", "registers", "serial_order", "prbs_loop", "supply_sequence", "training_abort"]
+SELFTEST_LIMIT_LSB = 1.0  # a linear threshold law quantises the difference to within one code
+TESTS = ["reset_outputs", "registers", "serial_order", "prbs_loop", "supply_sequence", "training_abort",
+         "selftest_abort"]
 
 
 # TRAINING CASES
@@ -38,6 +43,57 @@ CASES = [
 ]
 
 
+# SELF-TEST PLANTS
+# The slow_cold plant takes the blocks bench's figures at that corner: the modulation current at
+# codes 0 and 15, the pad level per mA at the mission code (327.795 mV at 12.1522 mA), and the
+# threshold at codes 0 and 63, each law taken as a line.
+SLOW_COLD_IMOD_MA = (3.4757, 12.7655)
+SLOW_COLD_PAD_V_PER_MA = 0.327795 / 12.1522
+SLOW_COLD_THRESHOLD_V = (-66.61e-3, 64.85e-3)
+OFFSET_SIGMA_V = 5.95e-3  # comparator, referred to the pads
+FOUR_SIGMA = 4 * OFFSET_SIGMA_V
+
+
+def slow_cold_plant():
+    params = copy.deepcopy(NOMINAL)
+    levels = [float(current * SLOW_COLD_PAD_V_PER_MA) for current in np.linspace(*SLOW_COLD_IMOD_MA, 16)]
+    params["level_one_v"] = levels
+    params["level_zero_v"] = [-level for level in levels]
+    params["threshold_v"] = [float(value) for value in np.linspace(*SLOW_COLD_THRESHOLD_V, 64)]
+    return params
+
+
+PLANTS = {"nominal": NOMINAL, "slow_cold": slow_cold_plant()}
+
+
+# SELF-TEST CASES
+def selftest_case(name, codes, plant="nominal", i_ps=0.0, q_ps=0.0, tap=0, bias_on=False, bias=0, rail=(),
+                  **extra):
+    return {"name": name, "plant": plant, "codes": list(codes), "i_ps": i_ps, "q_ps": q_ps, "tap": tap,
+            "bias_on": bias_on, "bias": bias, "rail": list(rail), **extra}
+
+
+SELFTEST_CASES = [
+    selftest_case("self-test at code 8, untrained errors +10 / -6 ps, register tap 5 and bias 9 on", [8], i_ps=10.0,
+                  q_ps=-6.0, tap=5, bias_on=True, bias=9),
+    selftest_case("self-test over every code", range(16)),
+    selftest_case("self-test after a training in the same request, code 13", [13], i_ps=8.0, q_ps=-4.0, tap=3,
+                  bias_on=True, bias=15, with_training=True),
+    selftest_case("self-test under the dcc override", [11], i_ps=5.0, q_ps=5.0, dcc=[12, 12]),
+    selftest_case("self-test, comparator stuck at 0", [8], stuck=0, rail=[8]),
+    selftest_case("self-test, comparator stuck at 1", [8], stuck=1, rail=[8]),
+    selftest_case("self-test, offset +60 mV at code 15", [15], offset_v=0.060, rail=[15]),
+    selftest_case("self-test at slow_cold, offset +4 sigma, codes 0 to 13", range(14), plant="slow_cold",
+                  offset_v=FOUR_SIGMA),
+    selftest_case("self-test at slow_cold, offset -4 sigma, codes 0 to 13", range(14), plant="slow_cold",
+                  offset_v=-FOUR_SIGMA),
+    selftest_case("self-test at slow_cold, offset +4 sigma, codes 14 and 15", [14, 15], plant="slow_cold",
+                  offset_v=FOUR_SIGMA, rail=[14, 15]),
+    selftest_case("self-test at slow_cold, offset -4 sigma, code 15", [15], plant="slow_cold", offset_v=-FOUR_SIGMA,
+                  rail=[15]),
+]
+
+
 def judge(case, result):
     """Misses of one training case against what it expects."""
     if result.get("error"):
@@ -56,6 +112,42 @@ def judge(case, result):
             misses.append(f"{clock} residual {residual:+.2f} ps")
     if result["outputs"] != result["registers"]:
         misses.append(f"slice codes {result['outputs']} after training, registers {result['registers']}")
+    return misses
+
+
+def judge_selftest(case, result, params):
+    """Misses of one self-test case: each code's difference within the limit, or its rail flag."""
+    if result.get("error"):
+        return [result["error"]]
+    misses = []
+    if result["codes"] != case["codes"] or len(result["readings"]) != len(case["codes"]):
+        return [f"ran codes {result['codes']}, expected {case['codes']}"]
+    computed = selftest.computed_lsb(params["level_one_v"], params["level_zero_v"], params["threshold_v"])
+    for code, reading in zip(result["codes"], result["readings"]):
+        difference, rail = selftest.decode(reading)
+        if rail != (code in case["rail"]):
+            misses.append(f"code {code} rail flag {int(rail)}, expected {int(code in case['rail'])}")
+        elif not rail and abs(difference - computed[code]) > SELFTEST_LIMIT_LSB:
+            misses.append(f"code {code} reads {difference}, computed {computed[code]:.2f} LSB")
+    if not result["forced_ok"]:
+        misses.append("tap, bias or modulation code not as forced while busy")
+    if result["outputs"] != result["registers"]:
+        misses.append(f"slice codes {result['outputs']} after the self-test, registers {result['registers']}")
+    return misses
+
+
+def run_selftest(folder, runner):
+    """Runs the self-test cases, one simulation a plant; returns misses by case."""
+    misses = {}
+    for plant_name, params in PLANTS.items():
+        cases = [case for case in SELFTEST_CASES if case["plant"] == plant_name]
+        results = training.run_cases(params, folder, cases, runner, kind="selftest", tag=f"selftest_{plant_name}")
+        for case, result in zip(cases, results):
+            misses[case["name"]] = judge_selftest(case, result, params)
+            readings = [selftest.decode(reading) for reading in result.get("readings", [])]
+            shown = ", ".join(f"{code}: {difference}{' rail' if rail else ''}"
+                              for code, (difference, rail) in zip(result.get("codes", []), readings))
+            print(f"{case['name']}: {shown or result.get('error')}")
     return misses
 
 
@@ -79,6 +171,7 @@ def run(folder):
         if None not in residuals:
             codes += f", residual {residuals[0]:+.2f} / {residuals[1]:+.2f} ps"
         print(f"{case['name']}: {codes}")
+    misses.update(run_selftest(folder, runner))
     return misses, unknown
 
 

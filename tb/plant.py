@@ -30,6 +30,7 @@ class ClosedLoop:
         self.stuck = stuck
         self.words = 0
         self.trace = []
+        self.watch = None  # a list collects (busy, mod, tap, bias_en) of every word
 
     async def run(self):
         dut = self.dut
@@ -47,6 +48,8 @@ class ClosedLoop:
 
             codes = unpack(value(dut.codes))
             pending = (value(dut.sent_word), *codes)
+            if self.watch is not None:
+                self.watch.append((value(dut.busy), *codes[:3]))
             step = [codes[-1], codes[-3], codes[-2]]
             if not self.trace or self.trace[-1][1:] != step:
                 self.trace.append([self.words] + step)

@@ -10,17 +10,19 @@ from model.duty import NOMINAL
 from tb.plant import ClosedLoop, build, value
 
 CLOCK_PS = 3764  # clock period of tx_logic_tb
+MOD_TRAINING = 15
 OUTPUTS = ["bus_rdata", "ckw", "busy", "d", "mod", "tap", "bias", "bias_en", "dcci", "dccq", "thr"]
 
 # REGISTER MAP
-CTRL, MOD, TAP, BIAS, DCCI_SET, DCCQ_SET, DCCI, DCCQ, STATUS, FLAGS, ERRORS_L, ERRORS_H, THR = range(13)
-TRAIN, PRBS_ON, CHECK_ON, DCC_OVERRIDE, CHECK_CLEAR = (1 << bit for bit in range(5))
+CTRL, MOD, TAP, BIAS, DCCI_SET, DCCQ_SET, DCCI, DCCQ, STATUS, FLAGS, ERRORS_L, ERRORS_H, THR, SELFTEST = range(14)
+TRAIN, PRBS_ON, CHECK_ON, DCC_OVERRIDE, CHECK_CLEAR, SELFTEST_REQUEST = (1 << bit for bit in range(6))
 BIAS_ON = 0x80
 
 # COUNTS IN WORD CLOCKS
 SUPPLY_TIMEOUT = 16384
 SUPPLY_SETTLE = 256
 TRAINING_LIMIT = 12000
+SELFTEST_LIMIT = 1000
 READY_WORDS = SUPPLY_SETTLE + 16
 
 
@@ -113,7 +115,7 @@ async def registers(dut):
     await start(dut)
     misses = []
     expected_reset = {CTRL: 0, MOD: 0, TAP: 0, BIAS: 0, DCCI_SET: 16, DCCQ_SET: 16, DCCI: 16, DCCQ: 16,
-                      FLAGS: 0, ERRORS_L: 0, ERRORS_H: 0, THR: 32}
+                      FLAGS: 0, ERRORS_L: 0, ERRORS_H: 0, THR: 32, SELFTEST: 0}
     for address, expected in expected_reset.items():
         got = await read(dut, address)
         if got != expected:
@@ -121,7 +123,8 @@ async def registers(dut):
 
     writes = [(MOD, 0x0a, 0x0a), (MOD, 0xf5, 0x05), (TAP, 0xff, 0x07), (BIAS, 0x8c, 0x8c), (BIAS, 0x73, 0x03),
               (DCCI_SET, 0xff, 0x1f), (DCCQ_SET, 0x03, 0x03), (CTRL, DCC_OVERRIDE | PRBS_ON, 0x0a),
-              (DCCI, 0x05, 16), (FLAGS, 0xff, 0), (0xf, 0xff, 0)]
+              (CTRL, SELFTEST_REQUEST | DCC_OVERRIDE | PRBS_ON, 0x2a), (CTRL, DCC_OVERRIDE | PRBS_ON, 0x2a),
+              (DCCI, 0x05, 16), (FLAGS, 0xff, 0), (SELFTEST, 0xff, 0), (0xf, 0xff, 0)]
     for address, data, expected in writes:
         await write(dut, address, data)
         got = await read(dut, address)
@@ -338,3 +341,120 @@ async def training_cases(dut):
     for case in cases:
         results.append(await run_case(dut, params, case))
     Path(os.environ["TRAINING_RESULTS"]).write_text(json.dumps(results, indent=1) + "\n")
+
+
+# SELF-TEST
+async def selftest_once(dut, loop, control, limit_words=SELFTEST_LIMIT):
+    """Writes control with the self-test request and waits for the end; returns the SELFTEST register
+    and the words taken."""
+    await write(dut, CTRL, control | SELFTEST_REQUEST)
+    if not await wait_level(dut, dut.busy, 1, 16):
+        raise RuntimeError("self-test did not start")
+    begin = loop.words
+    if not await wait_level(dut, dut.busy, 0, limit_words):
+        raise RuntimeError(f"still busy after {limit_words} word clocks")
+    await settle_outputs(dut)
+    return await read(dut, SELFTEST), loop.words - begin
+
+
+def forced_state(watch, mods, last_mod):
+    """True if busy has no gap, every busy word ran at tap 0, bias off and one of mods, and the last
+    one at last_mod."""
+    busy = [index for index, entry in enumerate(watch) if entry[0]]
+    if not busy or watch[busy[-1]][1] != last_mod:
+        return False
+    return all(watch[index][0] == 1 and watch[index][1] in mods and watch[index][2:] == (0, False)
+               for index in range(busy[0], busy[-1] + 1))
+
+
+async def run_selftest_case(dut, params, case):
+    plant = build(params, case)
+    await reset(dut)
+    loop = ClosedLoop(dut, plant, case.get("stuck"))
+    task = cocotb.start_soon(loop.run())
+    result = {"error": None, "codes": [], "readings": [], "words": [], "forced_ok": True}
+
+    try:
+        await power_up(dut)
+        await write(dut, TAP, case["tap"])
+        await write(dut, BIAS, BIAS_ON * bool(case["bias_on"]) | case["bias"])
+        control = 0
+        if case.get("dcc") is not None:
+            await write(dut, DCCI_SET, case["dcc"][0])
+            await write(dut, DCCQ_SET, case["dcc"][1])
+            control = DCC_OVERRIDE
+
+        # With a training requested in the same write, the self-test follows it at once.
+        training = bool(case.get("with_training"))
+        for code in case["codes"]:
+            await write(dut, MOD, code)
+            loop.watch = []
+            if training:
+                reading, words = await selftest_once(dut, loop, control | TRAIN, TRAINING_LIMIT)
+            else:
+                reading, words = await selftest_once(dut, loop, control)
+            mods = {code, MOD_TRAINING} if training else {code}
+            result["forced_ok"] = result["forced_ok"] and forced_state(loop.watch, mods, code)
+            result["codes"].append(code)
+            result["readings"].append(reading)
+            result["words"].append(words)
+        loop.watch = None
+        task.cancel()
+        result.update({
+            "dcci": value(dut.dcci), "dccq": value(dut.dccq),
+            "registers": {"mod": case["codes"][-1], "tap": case["tap"], "bias": case["bias"],
+                          "bias_en": int(bool(case["bias_on"]))},
+            "outputs": {name: value(getattr(dut, name)) for name in ("mod", "tap", "bias", "bias_en")},
+        })
+    except Exception as error:
+        task.cancel()
+        result["error"] = f"{type(error).__name__}: {error}"
+    return result
+
+
+@cocotb.test()
+async def selftest_cases(dut):
+    """Self-test on the duty plant for every case in $SELFTEST_CASES; results to $SELFTEST_RESULTS."""
+    params = json.loads(Path(os.environ["SELFTEST_PLANT"]).read_text())
+    cases = json.loads(Path(os.environ["SELFTEST_CASES"]).read_text())
+    await start(dut)
+    results = []
+    for case in cases:
+        results.append(await run_selftest_case(dut, params, case))
+    Path(os.environ["SELFTEST_RESULTS"]).write_text(json.dumps(results, indent=1) + "\n")
+
+
+@cocotb.test()
+async def selftest_abort(dut):
+    """A lost vcc during a self-test ends it with thr back at 32, and the next self-test runs."""
+    await start(dut)
+    plant = build(NOMINAL, {"i_ps": 0.0, "q_ps": 0.0})
+    loop = ClosedLoop(dut, plant)
+    task = cocotb.start_soon(loop.run())
+    await power_up(dut)
+    await write(dut, MOD, 9)
+    await write(dut, CTRL, SELFTEST_REQUEST)
+    await words(dut, 200)
+    misses = []
+    if not value(dut.busy):
+        misses.append("self-test not under way before vcc fell")
+
+    dut.vcc_good.value = 0
+    await words(dut, 4)
+    codes = {name: value(getattr(dut, name)) for name in ("busy", "thr", "bias_en")}
+    if codes != {"busy": 0, "thr": 32, "bias_en": 0}:
+        misses.append(f"codes after vcc fell: {codes}")
+    if await read(dut, SELFTEST) != 0:
+        misses.append("an aborted self-test left a reading")
+    dut.vcc_good.value = 1
+    await words(dut, READY_WORDS)
+    try:
+        reading, taken = await selftest_once(dut, loop, 0)
+    except RuntimeError as error:
+        misses.append(str(error))
+        reading, taken = None, None
+    if reading is None or reading == 0 or reading & 0x80:
+        misses.append(f"self-test after the abort read {reading}")
+    task.cancel()
+    save("selftest_abort", {"misses": misses, "reading": reading, "words": taken})
+    assert not misses, "; ".join(misses)

@@ -25,7 +25,7 @@ module tx_logic_tb (
 
     // plant side
     output logic [63:0] sent_word,
-    output logic [26:0] codes,
+    output logic [27:0] codes,
     output logic        sent_strobe
 );
 

@@ -27,6 +27,13 @@ def test_injected_errors_reach_15_ps_on_both_clocks_and_differ():
     assert (15.0, -15.0) in errors and (-15.0, 15.0) in errors
 
 
+def test_self_test_case_runs_every_code_from_the_lane_state():
+    case = blocks.selftest_case({"i": 0.7, "q": -1.2}, {"mod": 13, "tap": 3, "dcci": 17, "dccq": 15})
+    assert case["codes"] == list(range(16))
+    assert (case["i_ps"], case["q_ps"], case["tap"], case["dcc"]) == (0.7, -1.2, 3, [17, 15])
+    assert case["bias_on"] and case["bias"] == blocks.BIAS_CODE
+
+
 # FIGURES
 
 def test_residual_is_the_worst_of_both_clocks_in_either_order():
@@ -81,7 +88,8 @@ def test_report_fails_on_a_value_that_is_not_finite():
 
 
 def test_row_lists_hold_the_contract_names():
-    assert len(blocks.BLOCK_ROWS) == 16 and "ber_log10" in blocks.BLOCK_ROWS
+    assert len(blocks.BLOCK_ROWS) == 17 and "ber_log10" in blocks.BLOCK_ROWS
+    assert "selftest_error_lsb" in blocks.BLOCK_ROWS
     assert set(blocks.MISMATCH_ROWS) == {"dcc_residual_ps", "dcc_max_step_ps", "imod_rising_steps",
                                          "ibias_rising_steps", "deemph_rising_steps", "comparator_offset_mv"}
 

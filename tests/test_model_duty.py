@@ -71,6 +71,37 @@ def test_trim_cancels_the_injected_error():
     assert plant.residual_ps(16, 16) == pytest.approx((5.0, -2.5))
 
 
+# SELF-TEST PATTERNS
+NINE_ONES = "1111111110000000"
+SEVEN_ONES = "0001111111000000"
+
+
+def test_self_test_patterns_reach_the_comparator_at_an_eighth_of_the_swing():
+    assert settled(plant_with(0, 0), NINE_ONES) == pytest.approx(GAIN * SWING / 8, rel=1e-6)
+    assert settled(plant_with(0, 0), SEVEN_ONES) == pytest.approx(-GAIN * SWING / 8, rel=1e-6)
+    assert settled(plant_with(0, 0), NINE_ONES, mod=0) == pytest.approx(GAIN * 3.5e-3 * 25 / 8, rel=1e-6)
+
+
+@pytest.mark.parametrize("i_ps, q_ps", [(10.0, -6.0), (-6.0, 10.0)])
+def test_self_test_difference_ignores_duty_errors(i_ps, q_ps):
+    plant = plant_with(i_ps, q_ps)
+    nine = plant.pattern_average(NINE_ONES, 15, 0, False, 0, 16, 16)
+    seven = plant.pattern_average(SEVEN_ONES, 15, 0, False, 0, 16, 16)
+    assert nine - seven == pytest.approx(SWING / 4, rel=1e-9)
+    assert nine != pytest.approx(SWING / 8, rel=1e-6)
+
+
+def test_self_test_trip_moves_with_the_offset():
+    params = copy.deepcopy(NOMINAL)
+    params["offset_v"] = 0.02
+    plant = DutyPlant(params)
+    average = SWING / 8
+    below = [plant.clock(repeat(NINE_ONES), 15, 0, False, 0, 16, 16, 51) for _ in range(400)][-1]
+    above = [plant.clock(repeat(NINE_ONES), 15, 0, False, 0, 16, 16, 42) for _ in range(400)][-1]
+    assert params["threshold_v"][42] + 0.02 < average < params["threshold_v"][51] + 0.02
+    assert (below, above) == (0, 1)
+
+
 # TAP AND BIAS
 def test_tap_mixes_the_other_clock():
     # With tap 7 and 15 ps on Q, the 1100 average is nulled by 5.25 ps on I.

@@ -24,8 +24,8 @@ lane, blocks and mismatch) and from the logic bench. The output stage is extract
 (capacitance only) and every other block is simulated from its schematic, as `signoff run` does in
 CI. Corners: tt (27 C, vdd 1.2 V, vcc 2.5 V), slow_hot (ss, 85 C, 1.14 V, 2.375 V, passives and HBT
 wcs), slow_cold (the same at -40 C), fast_cold (ff, -40 C, 1.26 V, 2.625 V, passives and HBT bcs).
-The lane rows come from the lane bench, the others from the blocks bench; the residual duty error
-and the error rate come from the model, everything else from transistors.
+The lane rows come from the lane bench, the others from the blocks bench; the residual duty error,
+the self-test and the error rate come from the model, everything else from transistors.
 
 | Figure | Limit | tt | slow_hot | slow_cold | fast_cold |
 |---|---|---|---|---|---|
@@ -51,6 +51,7 @@ and the error rate come from the model, everything else from transistors.
 | Duty reach above (ps) | 15 or more | 18.6 | 19.1 | 17.2 | 16.7 |
 | Largest trim step (ps) | 1.5 or less | 1.25 | 1.31 | 1.17 | 1.17 |
 | Residual duty error, model (ps) | 3 or less | 1.11 | 0.81 | 0.20 | 0.95 |
+| Self-test against the transistor swing, model (LSB) | 2 or less | 1.01 | 0.82 | 0.30 | 1.36 |
 | Error rate, model, log10, stretch | -12 or less | -40 | -40 | -40 | -40 |
 
 The energy row is judged at tt only, as the specification states it; the other corners are
@@ -63,7 +64,7 @@ The mismatch bench (eight fixed-seed samples at slow_hot) gave a residual duty e
 1.31 to 1.43 ps, and 15, 15 and 7 rising steps of modulation, bias and de-emphasis in every sample.
 Sample 2 needed the output path's second settling run, at a 2.5 ns step
 ([doc/failures/tail_dac.rst](doc/failures/tail_dac.rst)).
-The logic bench ran 22 cases with no failure and no unknown output after reset (Icarus, model).
+The logic bench ran 34 cases with no failure and no unknown output after reset (Icarus, model).
 
 Recorded figures of the same lane runs (output stage extracted):
 
@@ -162,7 +163,7 @@ runs every lane, blocks, mismatch and logic row at every corner it is written fo
 extracted output stage. What is still open stands in
 [signoff/pending](signoff/pending), which CI prints:
 
-- The self-test and the OpenROAD flow of the logic are not built.
+- The OpenROAD flow of the logic is not built.
 - At the crossed design corners the dcc trim, the pad-level modulation at ss_rbcs_hot and the
   lvl_cml swing miss ([doc/crossed_corners.rst](doc/crossed_corners.rst)). CI holds only the locked
   corners.
@@ -209,7 +210,8 @@ The project needs these tools on the PATH:
 `.ci/run` installs what the project uses and calls `make test`. Other targets run design benches:
 `make sizing` (the device tables in doc/sizing), `make channel` (the channel ladder and its plot),
 `make dac-pad` (the DAC laws at the pads), `make tap-sweep` (the transistor lane at every tap code,
-a cross-check of the model's choice) and `make eye-plot` (the eye of the last lane run).
+a cross-check of the model's choice), `make eye-plot` (the eye of the last lane run) and
+`make selftest-plot` (the self-test readings of the last blocks runs at the four corners).
 `python3 -m benches.design CORNER MODULE` runs a bench module outside signoff at any corner,
 crossed ones too, and with `--extracted` it simulates the output stage's extraction
 (build/extracted/output_stage.spice, from `signoff extract signoff/output_stage.toml output_stage`).
