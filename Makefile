@@ -1,10 +1,13 @@
 PYTHON ?= python3
 CORNER ?= tt
+SIGNOFF_RUN ?= build/signoff
+LANE_RUN ?= build/signoff/lane.sim.lane
+BLOCKS_RUN ?= build/signoff/lane.sim.blocks
 CROSSED := ss_cold_high ff_hot_low ss_rbcs_cold ss_rbcs_hot ff_rwcs_cold ff_rwcs_hot
 BLOCK_DECKS := $(wildcard benches/*_tt.sp) $(filter-out benches/dac_pad_dc.sp,$(wildcard benches/*_dc.sp)) \
 	$(wildcard benches/*_ac.sp) benches/dcc_headroom.sp
 
-.PHONY: all test layout layout-png pad-cap lane lane-timing blocks dac-pad sizing channel tap-sweep eye-plot selftest-plot logic rtl-check bench-blocks bench-mismatch crossed step-check clean
+.PHONY: all test layout layout-png pad-cap lane lane-timing blocks dac-pad sizing channel tap-sweep eye-plot selftest-plot datasheet-table logic flow rtl-check bench-blocks bench-mismatch crossed step-check clean
 
 all: test
 
@@ -36,10 +39,14 @@ tap-sweep:
 	$(PYTHON) -m benches.tap_sweep
 
 eye-plot:
-	$(PYTHON) -m benches.eye_plot build/signoff/lane.sim.lane/spec/lane/$(CORNER) doc/lane_eye_$(CORNER).png
+	$(PYTHON) -m benches.eye_plot $(LANE_RUN)/spec/lane/$(CORNER) doc/lane_eye_$(CORNER).png
 
 selftest-plot:
-	$(PYTHON) -m benches.selftest_plot build/signoff/lane.sim.blocks/spec/blocks doc/selftest_scan.png
+	$(PYTHON) -m benches.selftest_plot $(BLOCKS_RUN)/spec/blocks doc/selftest_scan.png
+
+datasheet-table:
+	@test -n "$(RUN_NAME)" || { echo "name the run: make datasheet-table RUN_NAME='the CI run of commit ...'" >&2; exit 1; }
+	$(PYTHON) -m benches.datasheet_table $(SIGNOFF_RUN) --run "$(RUN_NAME)"
 
 bench-blocks:
 	signoff sim signoff/lane.toml blocks --corner $(CORNER)
@@ -61,6 +68,9 @@ crossed:
 
 logic:
 	$(PYTHON) -m tb.logic_bench
+
+flow:
+	$(PYTHON) -m flow.run
 
 rtl-check:
 	tb/check_rtl.sh

@@ -40,7 +40,7 @@ def main(run_folder, output):
     axis.axhline(0, color="gray", linewidth=0.5)
     height = figure(run_folder, "eye_height_mv")
     width = figure(run_folder, "eye_width_ui")
-    axis.set_title(f"far-end eye, {height:.0f} mV, {width:.2f} UI", fontsize=9)
+    axis.set_title(f"far-end eye at {run_folder.name}, {height:.0f} mV, {width:.2f} UI", fontsize=9)
     axis.set_xlabel("time from sampling point (UI)", fontsize=8)
     axis.set_ylabel("differential about its mean (mV)", fontsize=8)
     axis.tick_params(labelsize=7)

@@ -10,7 +10,7 @@ import numpy as np
 
 from benches.header import header
 from benches.sim import run_folder
-from model import channel, eye
+from model import assumptions, channel, eye
 
 ROOT = Path(__file__).resolve().parent.parent
 KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
@@ -190,7 +190,8 @@ def plot_bathtub(pulses, label, path):
     tub_axis.set(xlim=(-1, 1), ylim=(1e-18, 1), xlabel="UI from the best phase", ylabel="error rate",
                  title=f"height {statistical.height * 1e3:.0f} mV, width {statistical.width:.2f} UI at "
                        f"{statistical.target_ber:g}")
-    figure.suptitle(label, fontsize=8)
+    figure.suptitle(f"{label}\nrandom jitter {assumptions.JITTER_RMS_S * 1e12:.1f} ps rms, "
+                    f"noise {assumptions.NOISE_RMS_V * 1e3:.2f} mV rms at the far end", fontsize=8)
     _finish(plt, figure, axes, path)
     return tap, statistical
 

@@ -2,18 +2,21 @@
 
 * REFERENCE
 * Every mirror here is a composite pair (see MASTER), because each one copies across a Vds change.
+* The copy into the PMOS diode is 2.4 % wider than the reference. Hot and with rppd low, the predriver
+* drives the main pair with about 130 mV and 3.4 % of the tail stays on the off side, so the wider copy
+* keeps code 15 above 12 mA at the pads there.
 xnrefb nrefm ibn gnd gnd sg13_lv_nmos w=10u l=4u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u $ 100 uA, slice density
 xnreft ibn ibn nrefm gnd sg13_lv_nmos w=80u l=2u ng=8 as=18.2p ad=15.2p ps=103.64u pd=83.04u $ W/L 16x the lower one
-xnmirb nmirm ibn gnd gnd sg13_lv_nmos w=10u l=4u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u $ 1:1 copy into the PMOS diode
-xnmirt pref ibn nmirm gnd sg13_lv_nmos w=80u l=2u ng=8 as=18.2p ad=15.2p ps=103.64u pd=83.04u $ 1:1 copy into the PMOS diode
-xprefa prefm pref vdd vdd sg13_lv_pmos w=136u l=4u ng=34 as=27.04p ad=25.84p ps=157.52u pd=148.92u $ 34 fingers, 2.94 uA each
+xnmirb nmirm ibn gnd gnd sg13_lv_nmos w=10.24u l=4u ng=1 as=3.4816p ad=3.4816p ps=21.16u pd=21.16u $ 1.024:1 copy into the PMOS diode
+xnmirt pref ibn nmirm gnd sg13_lv_nmos w=81.92u l=2u ng=8 as=18.6368p ad=15.5648p ps=106.04u pd=84.96u $ 1.024:1 copy into the PMOS diode
+xprefa prefm pref vdd vdd sg13_lv_pmos w=136u l=4u ng=34 as=27.04p ad=25.84p ps=157.52u pd=148.92u $ 34 fingers, 3.01 uA each
 xprefb pref pref prefm vdd sg13_lv_pmos w=272u l=0.5u ng=34 as=54.08p ad=51.68p ps=301.52u pd=284.92u $ wide and short, keeps the upper one in triode
 
 * CODE CURRENTS
 * The PMOS devices are composite like the NMOS ones, because the diode sits at one Vsg while the
 * outputs see vdd less the master's Vgs, which differ by up to 0.3 V over corners.
-* One PMOS finger gives 2.94 uA into the master, a slice is four master widths and there are 27
-* slices, so two fingers make 0.635 mA at the tails. The fixed part has 11 fingers for 3.49 mA.
+* One PMOS finger gives 3.01 uA into the master, a slice is four master widths and there are 27
+* slices, so two fingers make 0.65 mA at the tails. The fixed part has 11 fingers for 3.58 mA.
 xpfixa pmfix pref vdd vdd sg13_lv_pmos w=44u l=4u ng=11 as=8.96p ad=8.96p ps=52.48u pd=52.48u $ 11 fingers of the diode's 34
 xpfixb psfix pref pmfix vdd sg13_lv_pmos w=88u l=0.5u ng=11 as=17.92p ad=17.92p ps=100.48u pd=100.48u $ 11 fingers of the diode's 34
 xpb0a pmb0 pref vdd vdd sg13_lv_pmos w=8u l=4u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u $ 2 fingers of the diode's 34

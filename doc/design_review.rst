@@ -53,8 +53,9 @@ built yet, the case says so and stands in the pending list of the sign-off confi
        less through the crossing dip. Modulation code 15 had 3 % margin. An npn13G2 cascode sees
        1.9 V at fast_cold.
      - serious
-     - Modulation law of 3.5 to 13.0 mA at typical, a Vbe-tracking switch base that keeps the
-       tail at 0.3 V, npn13G2v cascodes.
+     - Modulation law of 3.5 to 13.0 mA at typical (now 3.6 to 13.3 mA, 2.4 % more for the
+       crossed corner ss_rbcs_hot), a Vbe-tracking switch base that keeps the tail at 0.3 V,
+       npn13G2v cascodes.
      - The blocks bench sweeps the modulation and de-emphasis at the pads at every corner (rows
        imod_low, imod_high, imod_monotonic, deemph_*). The lane prints the lowest tail voltage
        through the eye run and the operating-point report of every npn13G2 and npn13G2v at every

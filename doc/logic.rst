@@ -13,7 +13,8 @@ stage sends bits 31:0 of each word for the first half of the word clock and bits
 second, so word bit 0 leaves first. The PRBS7
 generator (x^7 + x^6 + 1) gives the same sequence as ``benches.measure.prbs7``. The checker takes a
 returned word on ``loop_word`` and predicts every bit from the seven before it, so it needs no
-alignment and counts one flipped bit three times.
+alignment and counts one flipped bit three times. It registers the word at the tick that takes it
+and adds the word's errors to ERRORS at the next tick, one word clock later.
 
 Ports
 -----
@@ -168,12 +169,14 @@ Trip search
 -----------
 
 Training and the self-test find trip points with one search block (``rtl/trip_search.sv``), which
-owns thr. While its caller holds ``run`` high it waits 128 word clocks for rc_avg and the tail DAC, then
-finds the trip point of the pattern on the slice by a 6-step binary search of thr from code 32, and
-starts again. The comparator decides at the tick after thr changes and the logic reads the result at
-the tick after that, so each step takes two word clocks and one search with its wait takes 140. The
-caller changes the pattern or the trim at the tick that ends a search, so the wait always follows a
-change. A result of code 0 or 63 is a rail.
+owns thr. While its caller holds ``run`` high it waits 128 word clocks for rc_avg and the tail DAC,
+then finds the trip point of the pattern on the slice by a 6-step binary search of thr from code 32,
+and starts again. The comparator decides at the tick after thr changes and the logic reads the
+result at the tick after that, so each step takes two word clocks. The search registers found and
+the result at its last decision (rail is decoded from the registered result), and the caller acts on
+them one tick later. The wait is held for that tick, so it always follows the caller's change of
+pattern or trim, and one search with its wait takes 141 word clocks. A result of code 0 or 63 is a
+rail.
 
 Duty-cycle loop
 ---------------
@@ -186,8 +189,8 @@ The trim code is bisected for the sign change of that difference, starting at co
 0 and 31 are measured only when the sign change lies next to one of them. There the high pattern
 averages sit near the threshold rails, and a comparator offset of 15 mV would put a correctable 15 ps
 error on a rail. Of the two codes that bracket the sign change, the loop keeps the one with the
-smaller difference. One clock takes five or six measurements of about 281 word clocks each, and a
-whole training took 2804 to 3084 word clocks in the cases below (21 to 23 µs).
+smaller difference. One clock takes five or six measurements of 282 word clocks each, and a
+whole training took 2824 to 3106 word clocks in the cases below (21 to 23 µs).
 
 A clock fails, keeps trim 16 and raises its flag in two cases:
 
@@ -217,8 +220,8 @@ that start at the rising and the falling edge of I. Those two slots always add u
 period, so the reading does not depend on the duty cycle of either clock or on the trim codes.
 
 SELFTEST takes the difference and the rail flag when the second search ends. The flag is set when
-either search ended at code 0 or 63, and the difference is then no reading. A self-test takes 285
-word clocks (2.1 µs) from the request to READY. A self-test requested together with a training
+either search ended at code 0 or 63, and the difference is then no reading. A self-test takes 287
+word clocks (2.2 µs) from the request to READY. A self-test requested together with a training
 (CTRL = 0x21) follows it at once, so the bias stays off between the two. A supply loss aborts a
 self-test and leaves SELFTEST as it was.
 
@@ -228,7 +231,7 @@ about one LSB of (one - zero)/8 when the threshold law is straight.
 
 We run the self-test for the register's code instead of sweeping the 16 codes in the logic. A sweep
 would hold 16 readings (112 flip-flops) behind an indirect read, since only three bus addresses are
-free, while the host sweeps the codes with 16 requests of 2.1 µs. The logic keeps one 8-bit
+free, while the host sweeps the codes with 16 requests of 2.2 µs. The logic keeps one 8-bit
 register.
 
 The threshold must reach each pattern's average plus the comparator offset. The threshold range is
@@ -372,12 +375,12 @@ on the nominal plant and 11.23 + 2.00 × code LSB on the slow_cold plant.
      - rail flagged
 
 The other tests check the reset (no unknown output bit for 256 clk cycles after reset), the register
-map, the order of the two halves of each word, the PRBS7 sequence and the checker's count, and the
-bring-up: no bias before vcc is good and settled, the supply time-out at 16384 word clocks, and the
-bias removed within three word clocks of losing vcc. A vcc lost in the middle of a training must
-stop it and leave both trims at 16, and one lost in the middle of a self-test must return thr to 32,
-leave SELFTEST at 0 and let the next self-test run. The whole bench took about 23 s of CPU time. The
-training time-out is not reached by any case.
+map, the order of the two halves of each word, the PRBS7 sequence, the checker's count and its
+latency of one word clock, and the bring-up: no bias before vcc is good and settled, the supply
+time-out at 16384 word clocks, and the bias removed within three word clocks of losing vcc. A vcc
+lost in the middle of a training must stop it and leave both trims at 16, and one lost in the middle
+of a self-test must return thr to 32, leave SELFTEST at 0 and let the next self-test run. The whole
+bench took about 23 s of CPU time. The training time-out is not reached by any case.
 
 The blocks bench runs the self-test at every corner on that corner's fitted plant for the codes 0 to
 15, with the lane's registers (tap, bias on) and trained trims under the dcc override, and prints
@@ -386,5 +389,114 @@ flagged code enters that figure as 64 LSB, more than any reading can be off, so 
 selftest_rail_codes counts the flagged codes.
 
 ``tb/check_rtl.sh`` lints the RTL in Verilator with ``-Wall`` (clean) and maps it in Yosys onto the
-typical SG13G2 standard-cell library. It gives 341 flip-flops and 35,483 µm² of cell area, without
-timing. The OpenROAD flow has not been run yet.
+typical SG13G2 standard-cell library. It gives 413 flip-flops and 40,389 µm² of cell area, without
+timing. The flow below times it.
+
+Flow
+----
+
+``flow/run.py`` (``make flow``, and the bench ``flow`` of ``signoff/lane.toml``) takes the RTL, in
+the module order of ``benches.training.RTL``, through the kit's stock OpenROAD-flow-scripts for
+ihp-sg13g2: synthesis, floorplan, placement, clock tree, global and detailed routing and the final
+report. It empties ``build/flow`` first, runs on every core that ``nproc`` gives (or ``NUM_CORES``)
+and routes with a fixed seed. The flow times and repairs the slow (1.08 V, 125 °C) and fast (1.32 V,
+-40 °C) Liberty corners together. A hook after the final report writes the worst paths of every path
+group at each corner on the extracted parasitics. The script prints the worst setup and hold slack of
+each corner from that report, the derate from the flow's final SDC, the detailed-route violations,
+core area and cell count from the flow's metrics, and its own wall and CPU time. A missing or
+unreadable report fails the run.
+
+We keep the platform's settings except for these:
+
+- CTS_CLUSTER_SIZE is 8, because Liberty's fanout limit of 8 also binds the tree's leaves.
+- Routing tracks on Metal1 to Metal5 sit at the cell pitches (0.48 µm across, 0.42 µm up), with a
+  global-routing adjustment of 0.3. The first run, on the platform's tracks and with fewer
+  multicycle paths, spent 636 s in detailed routing on two cores, against 253 s with these.
+- HOLD_SLACK_MARGIN is 50 ps, the core utilisation 45 % and the placement density 0.60.
+
+Constraints
+~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - Paths
+     - Constraint
+     - Reason
+   * - clk
+     - 3.765 ns, uncertainty 100 ps (setup) and 50 ps (hold)
+     - ck265
+   * - every cell and net, clock and data
+     - derate 0.95 early, 1.05 late
+     - on-chip variation
+   * - bus_addr, bus_wdata, bus_write
+     - input delay 0.2 to 1.5 ns
+     - register bus on clk, 40 % of the period outside
+   * - every output
+     - output delay 0 to 1.5 ns, 10 fF
+     - 40 % of the period outside, ckw included
+   * - word_in, loop_word, cmp
+     - input delay 0.2 to 3.0 ns, multicycle 2
+     - sources clocked by ckw, sampled at the next tick
+   * - rst_n, vdd_good, vcc_good
+     - max delay 3.765 ns, no hold check
+     - two-flop synchronisers
+   * - sequencer, trip search, duty loop and self-test, among themselves
+     - multicycle 2
+     - every register of these four loads only at a tick
+   * - checker's registered word, history and flags to the error count
+     - multicycle 2
+     - all move only at ticks
+
+Inputs are driven by sg13g2_buf_4. ckw rises at every tick edge and leaves the block 1.48 ns after
+clk at the slow corner. The 3.0 ns word-rate budget therefore leaves 1.5 ns for the comparator, or
+for the source of a word, behind ckw. No clock is created on ckw, because nothing inside is clocked
+by it. The error count back to itself stays single-cycle, because a clear lands on any clk edge.
+
+Results
+~~~~~~~
+
+``signoff sim signoff/lane.toml flow`` on the RTL above (the registered checker word and search
+result included) gave these figures on three cores (``NUM_CORES=3``):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - setup slack, slow
+     - 0.224 ns
+   * - hold slack, slow
+     - 0.145 ns
+   * - setup slack, fast
+     - 1.364 ns
+   * - hold slack, fast
+     - 0.047 ns
+   * - derate
+     - 5 %
+   * - detailed-route violations
+     - 0
+   * - core area
+     - 106,420 µm²
+   * - cells (fill excluded)
+     - 3,619
+   * - run time
+     - 397 s wall, 819 s CPU
+
+The worst setup path at the slow corner runs from bus_addr to the BIAS register within the 1.5 ns
+bus budget. Among the register-to-register paths the sequencer's self-test start (0.680 ns) and
+the error count (0.686 ns) are the worst. The worst hold path is the vdd_good synchroniser at the
+fast corner.
+
+Two changes closed setup at the slow corner, where the earlier RTL failed by 1.669 ns:
+
+- The checker registers ``loop_word`` at the tick and counts the registered word at the next one.
+  The 64-bit mismatch count and the saturating sum took 6.45 ns after the 3.0 ns input budget when
+  the returned word fed them directly.
+- The trip search registers found and the result at the last decision, so the path from cmp
+  through the bisection to the trim codes no longer shares the two clk periods with the input
+  budget. With the checker change alone it failed by 0.14 ns.
+
+Each adds one word clock of latency. The error count follows ``loop_word`` one word clock later,
+and every search takes one word clock more (a self-test two). The checker word adds 65 flip-flops
+and the registered result 7.

@@ -184,9 +184,10 @@ Results
    * - ``python3 -m benches.model_plots noise``
      - schematic, tt, one ngspice process
      - 0.457 mV rms at the far end, 1 MHz to 30 GHz, about 40 CPU s
-   * - ``python3 -m benches.model_plots bathtub``
-     - model: channel with an ideal 13 mA driver (5 ps edges, no pad capacitance)
-     - tap code 3, 370 mV and 0.88 UI at 1e-12, ber_log10 at the floor of -40
+   * - ``python3 -m benches.model_plots bathtub --pulses build/signoff/lane/spec/blocks/tt/pulses.npz``
+     - model on the transistor pulses of the blocks bench at tt (output stage extracted), from the
+       CI run named in the datasheet's Plots section
+     - tap code 3, 320 mV and 0.84 UI at 1e-12, ber_log10 at the floor of -40
    * - ``python3 -m benches.model_plots training``
      - model: nominal plant, logic in Icarus under cocotb
      - 12 ps on I and -7 ps on Q with register tap 3, modulation code 4 and bias on: codes 7 and 22,
@@ -199,9 +200,9 @@ Results
 
 .. image:: model_training.png
 
-The bathtub above comes from the channel model alone. The blocks stage computes the same figures from
-the corner's transistor pulses and prints them (``ber_log10``, ``model_eye_height_mv``), and
-``python3 -m benches.model_plots bathtub --pulses FILE`` plots them from its ``pulses.npz``. The
+The bathtub above is the model's statistical eye on the transistor pulses of the blocks stage at tt,
+which prints the same figures at every corner (``ber_log10``, ``model_eye_height_mv``). Without
+``--pulses`` the script uses the channel model with an ideal 13 mA driver instead. The
 comparison of the model's eye with the transistor lane is made by the lane bench and is not part of
 these runs.
 

@@ -5,7 +5,7 @@ module duty_loop (
     input  logic       tick,    // word clock edge
     input  logic       start,
     input  logic       abort,
-    input  logic       found,   // trip search ends at this tick
+    input  logic       found,   // trip search ended at the last tick
     input  logic [5:0] result,
     input  logic       rail,
     output logic       run,     // trip searches wanted

@@ -9,16 +9,19 @@ module prbs7_check (
     output logic [15:0] errors
 );
 
-    logic [6:0]  history;  // last seven bits received, the latest in bit 6
+    logic [63:0] received;  // word taken at the last tick
+    logic        taken;     // received was taken with the checker on
+    logic [6:0]  history;   // seven bits before received, the latest in bit 6
     logic [70:0] stream;
     logic [63:0] mismatch;
     logic [6:0]  count;
-    logic        primed;  // history holds the previous word
+    logic        primed;    // history holds the previous word
 
     // Each bit must equal the XOR of the bits seven and six places before it, so one flipped
-    // bit is counted three times.
+    // bit is counted three times. The returned word is registered at the tick and counted at the
+    // next one, because the count does not fit behind the word's input delay.
     always_comb begin
-        stream = {word, history};
+        stream = {received, history};
         for (int k = 0; k < 64; k++)
             mismatch[k] = (primed || k >= 7) && (stream[k + 7] ^ stream[k] ^ stream[k + 1]);
         count = '0;
@@ -28,18 +31,22 @@ module prbs7_check (
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            history <= '0;
-            primed  <= 1'b0;
-            errors  <= '0;
+            received <= '0;
+            taken    <= 1'b0;
+            history  <= '0;
+            primed   <= 1'b0;
+            errors   <= '0;
         end else begin
             if (clear)
                 errors <= '0;
-            else if (tick && enable)
+            else if (tick && taken)
                 errors <= (17'(errors) + 17'(count) > 17'hffff) ? 16'hffff : errors + 16'(count);
 
             if (tick) begin
-                history <= word[63:57];
-                primed  <= enable;
+                received <= word;
+                taken    <= enable;
+                history  <= received[63:57];
+                primed   <= taken;
             end
         end
     end

@@ -170,11 +170,14 @@ async def serial_order(dut):
 
 @cocotb.test()
 async def prbs_loop(dut):
-    """PRBS7 on d matches the reference sequence, and the checker counts one flipped bit three times."""
+    """PRBS7 on d matches the reference sequence, and the checker counts one flipped bit three times
+    at the tick after the one that takes the word."""
     await start(dut)
     await power_up(dut)
     stream = []
     flip = []
+    counts = []      # error count as each returned word is put on loop_word
+    flipped = []     # index of the word with the flipped bit
 
     async def loop_back():
         low = None
@@ -185,8 +188,10 @@ async def prbs_loop(dut):
             elif low is not None:
                 word = low | value(dut.d) << 32
                 stream.extend((word >> k) & 1 for k in range(64))
+                counts.append(value(dut.logic_under_test.check.errors))
                 if flip:
                     word ^= 1 << flip.pop()
+                    flipped.append(len(counts) - 1)
                 dut.loop_word.value = word
 
     task = cocotb.start_soon(loop_back())
@@ -210,11 +215,19 @@ async def prbs_loop(dut):
     reference = list(prbs7(start_index + len(stream)))[start_index:]
     matches = len(stream) == 1024 and stream == reference
 
+    # The word put on loop_word is taken at the next tick and counted at the tick after, so the
+    # count has moved when the second word after it is put on.
+    latency = None
+    if len(flipped) == 1:
+        after = counts[flipped[0] + 1:]
+        latency = next((index + 1 for index, count in enumerate(after) if count != clean), None)
+
     save("prbs_loop", {"bits": len(stream), "matches": matches, "clean": clean, "errors": errors,
-                       "cleared": cleared})
+                       "cleared": cleared, "latency_words": latency})
     assert matches, "d does not carry the PRBS7 sequence"
     assert clean == 0, f"checker counted {clean} errors on a clean stream"
     assert errors == 3, f"checker counted {errors} errors for one flipped bit"
+    assert latency == 2, f"the flipped bit was counted {latency} words after it was returned, expected 2"
     assert cleared == 0, "error count not cleared"
 
 

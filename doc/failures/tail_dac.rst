@@ -92,13 +92,21 @@ locked corners are unchanged to the last printed digit (``signoff sim signoff/la
 5 ns step. That run now goes again at 2.5 ns when the 5 ns run stops, and the blocks bench prints
 the step that it used (settle_step_ns).
 
-Open: ss_rbcs_hot at the pads
------------------------------
+Modulation lost in the main pair at ss_rbcs_hot
+-----------------------------------------------
 
-At the crossed corner ss_rbcs_hot the modulation at code 15 is 11.81 mA at the pads, under the
+At the crossed corner ss_rbcs_hot the modulation at code 15 was 11.81 mA at the pads, under the
 specification's 12 mA, although the DAC alone gives 12.77 mA there with tails at 0.6 V
-(`python3 -m benches.dac_pad --corner ss_rbcs_hot`, schematic). The loss between the tails and the
-pads was not traced. About 3 % more full scale would cover it and move tt to about 3.6 / 13.4 mA.
+(``python3 -m benches.dac_pad --corner ss_rbcs_hot``, schematic). The DAC was not at fault. The
+predriver drives the main pair with a copy of iref times rppd, only 128 mV at 85 C with rppd at bcs,
+and 3.4 % of the tail stayed on the off side. The pad-level sweep counts that current twice, which
+cost 0.78 mA, and base current cost another 0.10 mA.
+
+Fix: the copy into the PMOS diode is 2.4 % wider (10.24 / 81.92 um), and code 15 reads 12.09 mA at
+ss_rbcs_hot. The law at typical is about 3.6 + 0.65 × code mA at the pads. A 33-finger diode (3.0 %)
+read 12.13 mA but left the slow_hot eye run about 0.07 mA under its 12.5 mA limit, because that row
+reads the DAC current, not the pad current. No gain change gives more than about 1 % of room on both
+rows. A predriver drive that follows rppd would remove the loss itself.
 
 De-emphasis at tap code 0 printed below zero
 --------------------------------------------

@@ -1,0 +1,57 @@
+current_design tx_logic
+
+# CLOCK
+# The platform takes the synthesis delay target from clk_period.
+set clk_period 3.765
+create_clock -name clk -period $clk_period [get_ports clk]
+set_clock_uncertainty -setup 0.10 [get_clocks clk]
+set_clock_uncertainty -hold 0.05 [get_clocks clk]
+
+# ON-CHIP VARIATION
+set_timing_derate -early 0.95
+set_timing_derate -late 1.05
+
+# PORT GROUPS
+set async_inputs [get_ports {rst_n vdd_good vcc_good}]
+set word_inputs [get_ports {word_in[*] loop_word[*] cmp}]
+set bus_inputs [get_ports {bus_addr[*] bus_wdata[*] bus_write}]
+
+# ELECTRICAL
+set_driving_cell -lib_cell sg13g2_buf_4 -pin X [all_inputs]
+set_load 0.010 [all_outputs]
+
+# REGISTER BUS AND OUTPUTS
+set_input_delay -clock clk -max 1.5 $bus_inputs
+set_input_delay -clock clk -min 0.2 $bus_inputs
+set_output_delay -clock clk -max 1.5 [all_outputs]
+set_output_delay -clock clk -min 0.0 [all_outputs]
+
+# WORD-RATE INPUTS
+# The word source and the comparator run on ckw, which rises on every tick edge, and the logic
+# samples these ports only on the next tick edge, two clk periods later.
+set_input_delay -clock clk -max 3.0 $word_inputs
+set_input_delay -clock clk -min 0.2 $word_inputs
+set_multicycle_path 2 -setup -from $word_inputs
+set_multicycle_path 1 -hold -from $word_inputs
+
+# ASYNCHRONOUS INPUTS
+# Reset and the supply flags enter through two-flop synchronisers, so they keep a delay bound
+# but no hold check.
+set_input_delay -clock clk 0.0 $async_inputs
+set_max_delay -ignore_clock_latency $clk_period -from $async_inputs
+set_false_path -hold -from $async_inputs
+
+# PRBS CHECKER
+# The registered word, its flags and the history bits move only on tick edges, and the error
+# count adds the word's mismatches only on tick edges. The count back to itself stays
+# single-cycle, because a clear lands on any clk edge.
+set check_registers [get_cells {check.received* check.taken* check.history* check.primed*}]
+set_multicycle_path 2 -setup -from $check_registers -to [get_cells {check.errors*}]
+set_multicycle_path 1 -hold -from $check_registers -to [get_cells {check.errors*}]
+
+# WORD-RATE CONTROL
+# Every register of the sequencer, the trip search, the duty-cycle loop and the self-test loads
+# only on a tick edge, so a value launched by one tick is used at the next, two clk periods later.
+set word_registers [get_cells {sequencer.* search.* loop.* test.*}]
+set_multicycle_path 2 -setup -from $word_registers -to $word_registers
+set_multicycle_path 1 -hold -from $word_registers -to $word_registers

@@ -143,7 +143,7 @@ schematic). The error rate it prints (ber_log10) is an estimate under those assu
 
 ## Documents
 
-- [doc/datasheet.rst](doc/datasheet.rst): ports, registers, codes, bring-up, duty training and bench clocking
+- [doc/datasheet.rst](doc/datasheet.rst): ports, registers, codes, bring-up, duty training, self-test, bench clocking, every row at every corner, the stretch rows and the plots
 - [doc/design_review.rst](doc/design_review.rst): the cases found in the plan and the two later reviews, their fixes and the runs that cover them
 - [doc/crossed_corners.rst](doc/crossed_corners.rst): every block's shortest bench at the crossed design corners, and the misses
 - [doc/model.rst](doc/model.rst): the eye, the duty-cycle plant and the DAC laws
