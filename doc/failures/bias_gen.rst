@@ -72,3 +72,36 @@ fast_cold     104.1 uA        100.52 uA       3.61 / 13.28 mA       4.75 / 10.93
 
 The Q-type and PTAT outputs did not move by more than 0.1 %, and the start-up still ends at the
 operating point at every corner.
+
+Dropped: outputs for lvl_cml and dcc that follow rppd
+-----------------------------------------------------
+
+The lvl_cml swing and the dcc trim step are an ibn copy times rppd, and with a fixed copy of iref
+both miss at the corners that put rppd opposite to the devices (0.297 V of swing at ss_rbcs_cold,
+a 1.556 ps step at ff_rwcs_hot). We tried outputs that follow rppd and took them out again, so both
+misses are open and bias_gen is as described above.
+
+In the attempt, ibn_lvl0 to ibn_lvl3, ibn_dcci and ibn_dccq came from vcc as the sum of two hv PMOS
+copies, one of a Vbe over rppd and one of the PTAT core. The Vbe branch was an npn fed with 25 uA
+of PTAT current whose Vbe an hv NMOS follower held across rppd, with 0.35 pF on the npn's collector
+as the loop's dominant pole. It had no zero-current state, because the PTAT current alone turns the
+follower on, and the start-up from zero supplies ended at the operating point at all ten corners.
+The six outputs moved from vdd to vcc, so bias_gen drew 0.61 mA from vdd and 1.54 mA from vcc at tt
+instead of 1.21 and 0.87 mA, about 0.95 mW more. With 73 uA CTAT and 25 uA PTAT the lvl_cml outputs
+fell by 3 % from -40 to 85 C at tt, and with 90 and 10 uA the dcc outputs fell by 12 %.
+
+- Attempt 1 had the CTAT copies of the dcc outputs at 36 um. The dcc trim run's transient operating
+  point at ff_rwcs_hot failed with both solvers, the HBT temperature limiting receiving NaN at the
+  first iteration. The same deck passed with the nodesets of the new nodes left out.
+- Attempt 2 had them at 37 um (2.4 % more current). Every block bench passed at all ten corners on
+  the schematic. The transistor lane (``signoff sim signoff/lane.toml lane`` at tt, schematic blocks
+  with the extracted output stage) failed. Its power-up needed four tries where it had passed at
+  the first, the first three stopping with 'timestep too small' at xslice.xbdac.xqr at 0.41, 2.30
+  and 4.62 us. The eye run's operating point then failed at the initial time point ('Transient op
+  failed, timestep too small') at xslice.xbias.xqptat1 in the PTAT core.
+
+We did not find the cause of the lane's failure, and the change was taken out of bias_gen and of
+the benches that used it. Note that xqptat1 is also a device the lane named when its step was capped
+above 3 ps (see the operating point above). ``benches/dcc_tt.sp`` with bias_gen driving ibn failed
+its transient operating point at slow_cold and fast_cold with the kept bias_gen as well, so that
+deck keeps an ideal 100 uA.

@@ -117,14 +117,23 @@ a 4 ns and then a 1.5 ns step are tried next. The 4 ns step passed.
 Open: step spread at the crossed corners
 ----------------------------------------
 
-The step follows the degeneration rppd and rises about 10 % from -40 to 85 C, partly because the
-unit sinks carry less at slow_cold, where the PTAT cascode bias leaves suma near 0.33 V. At the
-locked corners and in the eight mismatch samples at slow_hot the rows hold (largest step 1.383
-ps, smallest reach 16.92 ps). At the crossed corners the mean step spans 0.96 ps (ss_rbcs_cold)
-to 1.53 ps (ff_rwcs_hot), which is more than the 1.5 to 1 that the reach and step rows allow
-together: ss_rbcs_cold reaches only 14.44 ps above code 16 and ff_rwcs_hot has a 1.556 ps step.
-A step that does not follow rppd or temperature is needed, for example a unit current that tracks
-rppd; it was not tried.
+The step follows the degeneration rppd and the unit current, which is a copy of iref. The unit
+sinks carry less at slow and cold corners, where the PTAT cascode bias leaves suma near 0.33 V, and
+the trim-current difference per code spreads from 20.4 uA (slow_cold) to 26.5 uA (ff_rwcs_hot). With
+rppd at the opposite spread the mean step runs from 0.96 ps (ss_rbcs_cold) to 1.53 ps (ff_rwcs_hot),
+more than the 1.5 to 1 that the reach and step rows allow together. ss_rbcs_cold reaches only
+14.44 ps above code 16, and ff_rwcs_hot has a 1.556 ps step. The locked corners and eight mismatch
+samples at slow_hot pass (largest step 1.383 ps, smallest reach 16.92 ps).
+
+We tried feeding ibn_dcci and ibn_dccq from bias_gen as a Vbe over rppd (90 uA at 27 C) plus a
+tenth of the PTAT current, with the cell unchanged. rppd then cancels out of the step, and the
+reference falls by about 12 % from -40 to 85 C against the rise of the unit sinks. A first sizing
+with 2.4 % less current stopped the trim run's operating point at ff_rwcs_hot. The second passed
+the trim sweep at all ten corners, with a largest step of 1.366 ps (fast_cold) and a smallest reach
+of 16.88 ps (slow_hot, above code 16), and at most 1.217 ps and at least 16.15 ps in the eight
+mismatch samples at slow_hot. The transistor lane with it failed at tt, in its power-up and in the
+eye run's operating point, and we did not find the cause. The change was taken out, so these
+figures are those of the dropped attempt and the step spread is still open (bias_gen note).
 
 Open: no time step above 3 ps
 -----------------------------

@@ -93,23 +93,14 @@ run (within 2 mV), so the keep-alive already gives the off emitter a defined cur
 alone does not reproduce the failure. The device that ngspice names is only the last one it
 checked, so the lane has to show whether the step can rise with the other cells mended.
 
-Open at the crossed corners
----------------------------
+Crossed corners
+---------------
 
-Two design corners outside the locked set miss the bench's own limits, and neither is mended:
-
-- The swing is a fixed tail current times rppd, so it follows the resistor spread. With the
-  resistors opposite to the devices it reads 0.297 V at ss_rbcs_cold and 0.401 V at ff_rwcs_hot,
-  just outside the 0.30 to 0.40 V window. The tail mirror adds about 5 % of spread between those
-  corners, because its drain follows the tail node (0.28 to 0.48 V). A tail current that follows
-  rppd would hold the swing, but the reference comes from bias_gen as a copy of iref.
-- At ss_cold_high (vdd 1.26 V, -40 C) the input overshoot reaches 1.328 V on the input gates.
-
-The redesign for delay (next section) changes two of these figures. ff_rwcs_hot now reads 0.3994 V,
-inside the window by 0.6 mV only because the off pair device leaks about 0.4 % of the tail at the
-fast hot corners, so the resistor spread is still open. At ss_cold_high the larger input load
-lowers the overshoot, and the highest terminal voltage is now 1.317 V (at_pre against ground), which
-passes.
+Two design corners outside the locked set missed the bench's own limits. At ss_cold_high (vdd
+1.26 V, -40 C) the input overshoot reached 1.328 V on the input gates. The redesign for delay (next
+section) added input load, which lowers the overshoot, and the highest terminal voltage is now
+1.317 V (at_pre against ground), which passes. The swing missed its window at ss_rbcs_cold and
+ff_rwcs_hot, and that is still open (last section).
 
 Delay
 -----
@@ -290,3 +281,21 @@ The tree sees the larger input load. Results of ``benches/run.sh benches/ser_tre
 
 The tree's delay grows by 5 to 9 ps against the 102 to 245 ps saved in the cell, and every lane
 still holds for more than the 300 ps that the bench requires.
+
+Open: swing at the resistor corners
+-----------------------------------
+
+The swing is the tail current times rppd, and the tail is a copy of iref. With the resistors
+opposite to the devices it read 0.297 V at ss_rbcs_cold and 0.401 V at ff_rwcs_hot, just outside
+the 0.30 to 0.40 V window. The tail mirror adds about 5 % of spread between those corners, because
+its drain follows the tail node (0.28 to 0.48 V). After the redesign for delay ff_rwcs_hot reads
+0.3994 V, inside the window by 0.6 mV only because the off device of the pair leaks about 0.4 % of
+the tail at the fast hot corners, and ss_rbcs_cold still reads 0.297 V.
+
+We tried feeding ibn from bias_gen as a Vbe over rppd plus a quarter of the PTAT current, so that
+the tail scaled as 1/rppd and the swing stayed flat over temperature, with the cell unchanged. Its
+bench then gave a swing between 0.322 V (slow_hot) and 0.362 V (fast_cold) over the ten corners,
+with the lowest tail at 0.278 V at ss_rbcs_cold (0.291 V without it), where ibn was 111 uA. The
+transistor lane with that bias_gen failed at tt, in its power-up and in the eye run's operating
+point, and we did not find the cause. The change was taken out, so these are figures of the
+dropped attempt and the cell's bench takes ibn as before (bias_gen note).
