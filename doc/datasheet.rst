@@ -644,7 +644,8 @@ word clocks (2.2 µs).
 
 The blocks bench reads all 16 codes on the model of every corner and compares each reading with
 (one - zero)/8 over the mean threshold step, both from the transistor laws of that corner (row
-selftest_error, at most 2 LSB, schematic except the extracted output stage):
+selftest_error, at most 2 LSB, schematic except the extracted output stage, CI run of commit
+7712915):
 
 .. list-table::
    :header-rows: 1
@@ -655,24 +656,24 @@ selftest_error, at most 2 LSB, schematic except the extracted output stage):
      - Worst error (LSB)
      - Rail codes
    * - tt
-     - 9 / 33 / 37
-     - 10.01 / 33.37 / 36.92
-     - 1.01
+     - 11 / 35 / 37
+     - 10.27 / 34.24 / 37.89
+     - 0.97
      - 0
    * - slow_hot
      - 9 / 33 / 37
-     - 9.44 / 32.73 / 36.27
-     - 0.82
+     - 9.66 / 33.52 / 37.14
+     - 0.88
      - 0
    * - slow_cold
-     - 11 / 37 / 41
-     - 11.23 / 37.29 / 41.25
-     - 0.30
+     - 11 / 39 / 43
+     - 11.54 / 38.31 / 42.38
+     - 1.16
      - 0
    * - fast_cold
-     - 9 / 33 / 35
-     - 9.88 / 32.86 / 36.36
-     - 1.36
+     - 9 / 33 / 37
+     - 10.15 / 33.75 / 37.34
+     - 1.33
      - 0
 
 .. image:: selftest_scan.png
@@ -680,9 +681,9 @@ selftest_error, at most 2 LSB, schematic except the extracted output stage):
 ``make selftest-plot`` draws this picture from the blocks runs of the four corners.
 
 The reading is specified for modulation codes 0 to 13. The threshold reaches -64.5 to +64.8 mV at
-slow_cold, and the nine-ones average there (38.9 mV at code 13) leaves room for 4 sigma of
-comparator offset (23.8 mV). At codes 14 and 15 a part with more offset than about 3.9 and 3.6 sigma
-gets the rail flag at slow_cold instead of a reading.
+slow_cold, and the nine-ones average there (39.9 mV at code 13) leaves room for 4 sigma of
+comparator offset (23.8 mV), about 4.1 sigma in all. At codes 14 and 15 a part with more offset than
+about 3.7 and 3.4 sigma gets the rail flag at slow_cold instead of a reading.
 
 Lane bench clocking
 -------------------
@@ -827,8 +828,8 @@ Two rows of the specification are stretch goals.
 Plots
 -----
 
-Each plot is committed with the command that draws it. The lane plots come from the CI run of
-commit 658176e, whose folders are build/signoff/lane/spec/lane/CORNER and
+Each plot is committed with the command that draws it. The lane, bathtub and self-test plots
+come from the CI run of commit 7712915, whose folders are build/signoff/lane/spec/lane/CORNER and
 build/signoff/lane/spec/blocks/CORNER of that run.
 
 .. figure:: lane_eye_fast_cold.png
@@ -868,8 +869,7 @@ build/signoff/lane/spec/blocks/CORNER of that run.
 
    Self-test readings of the 16 modulation codes at the four corners against the ones computed
    from the transistor swing (model on the transistor laws of the blocks bench, schematic with the
-   output stage extracted). These come from the blocks runs of the self-test table above, which
-   were made before any CI run of the self-test. ``make selftest-plot BLOCKS_RUN=...``.
+   output stage extracted). ``make selftest-plot BLOCKS_RUN=build/signoff/lane``.
 
 .. figure:: output_stage_layout.png
    :width: 600

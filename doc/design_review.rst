@@ -246,8 +246,8 @@ checks.
      - minor
      - The specification fixes the threshold span, so the self-test's code leaves the room. It
        runs at the register's modulation code and is specified for codes 0 to 13, whose nine-ones
-       average at slow_cold (at most 38.9 mV) and 23.8 mV of offset stay inside codes 1 to 63
-       (-64.5 to +64.8 mV). At codes 14 and 15 a larger offset than about 3.9 and 3.6 sigma ends
+       average at slow_cold (at most 39.9 mV) and 23.8 mV of offset stay inside codes 1 to 63
+       (-64.5 to +64.8 mV). At codes 14 and 15 a larger offset than about 3.7 and 3.4 sigma ends
        a search on a rail, which is flagged and gives no reading.
      - ``python3 -m tb.logic_bench`` on a slow_cold plant (blocks bench laws): offsets of +23.8
        and -23.8 mV read codes 0 to 13 within 1 LSB with no flag, and codes 14 and 15 at +23.8 mV

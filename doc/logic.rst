@@ -236,11 +236,11 @@ register.
 
 The threshold must reach each pattern's average plus the comparator offset. The threshold range is
 narrowest at slow_cold, where a search can resolve -64.5 mV (code 1) to +64.8 mV (code 63). There
-the nine-ones average is 38.9 mV at code 13, 41.0 mV at code 14 and 43.0 mV at code 15 (blocks
-bench figures), and 4 sigma of comparator offset is 23.8 mV (5.95 mV sigma at the pads). The
+the nine-ones average is 39.9 mV at code 13, 42.1 mV at code 14 and 44.2 mV at code 15 (blocks
+bench figures of the CI run of commit 7712915), and 4 sigma of comparator offset is 23.8 mV (5.95 mV sigma at the pads). The
 specification fixes the threshold span at ±64 mV, so the self-test is specified for modulation codes
-0 to 13. At slow_cold codes 14 and 15 are read up to about 3.9 and 3.6 sigma of offset, and beyond
-that the search ends on a rail and the flag says so.
+0 to 13, where code 13 leaves room for about 4.1 sigma. At slow_cold codes 14 and 15 are read up to
+about 3.7 and 3.4 sigma of offset, and beyond that the search ends on a rail and the flag says so.
 
 Verification
 ------------

@@ -97,8 +97,10 @@ Extracted against schematic
 ---------------------------
 
 The extracted figures come from ``signoff run signoff/output_stage.toml`` (stage bench) and
-``signoff sim signoff/lane.toml lane -j 4``, with the output stage extracted and every other block
-on its schematic. The schematic figures come from the CI run of the release before the layout,
+``signoff sim signoff/lane.toml lane -j 4`` on commit 658176e, with the output stage extracted and
+every other block on its schematic. The tail DAC's gain rose by 2.4 % after that, and the CI run of
+commit 7712915 gives 11.89, 12.08, 11.22 and 11.54 dB of return loss and eyes of 350, 342, 361 and
+304 mV at the four corners (datasheet). The schematic figures come from the CI run of the release before the layout,
 where the output stage carried 15 fF of estimated wire a pad.
 
 .. list-table::

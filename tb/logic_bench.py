@@ -45,10 +45,10 @@ CASES = [
 
 # SELF-TEST PLANTS
 # The slow_cold plant takes the blocks bench's figures at that corner: the modulation current at
-# codes 0 and 15, the pad level per mA at the mission code (327.795 mV at 12.1522 mA), and the
+# codes 0 and 15, the pad level per mA at the mission code (319.729 mV at 11.853 mA), and the
 # threshold at codes 0 and 63, each law taken as a line.
-SLOW_COLD_IMOD_MA = (3.4757, 12.7655)
-SLOW_COLD_PAD_V_PER_MA = 0.327795 / 12.1522
+SLOW_COLD_IMOD_MA = (3.5705, 13.1129)
+SLOW_COLD_PAD_V_PER_MA = 0.319729 / 11.8530
 SLOW_COLD_THRESHOLD_V = (-66.61e-3, 64.85e-3)
 OFFSET_SIGMA_V = 5.95e-3  # comparator, referred to the pads
 FOUR_SIGMA = 4 * OFFSET_SIGMA_V

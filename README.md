@@ -19,39 +19,40 @@ outp, outn --> rc_avg --> comparator (thr_dac 6 b, ckw) --> cmp --> tx_logic (du
 
 ## Results
 
-Every figure below comes from `signoff sim signoff/lane.toml BENCH -j 4` on this release (benches
-lane, blocks and mismatch) and from the logic bench. The output stage is extracted from its layout
-(capacitance only) and every other block is simulated from its schematic, as `signoff run` does in
-CI. Corners: tt (27 C, vdd 1.2 V, vcc 2.5 V), slow_hot (ss, 85 C, 1.14 V, 2.375 V, passives and HBT
-wcs), slow_cold (the same at -40 C), fast_cold (ff, -40 C, 1.26 V, 2.625 V, passives and HBT bcs).
-The lane rows come from the lane bench, the others from the blocks bench; the residual duty error,
-the self-test and the error rate come from the model, everything else from transistors.
+Every figure below comes from the CI run of commit 7712915 (.ci/run on a clean clone, `signoff run
+signoff/lane.toml` with the benches lane, blocks, mismatch, logic and flow). The output stage is
+extracted from its layout (capacitance only) and every other block is simulated from its
+schematic. Corners: tt (27 C, vdd 1.2 V, vcc 2.5 V), slow_hot (ss, 85 C, 1.14 V, 2.375 V, passives
+and HBT wcs), slow_cold (the same at -40 C), fast_cold (ff, -40 C, 1.26 V, 2.625 V, passives and
+HBT bcs). The lane rows come from the lane bench, the others from the blocks bench; the residual
+duty error, the self-test and the error rate come from the model, everything else from
+transistors. The datasheet holds every row of the run ([doc/datasheet.rst](doc/datasheet.rst)).
 
 | Figure | Limit | tt | slow_hot | slow_cold | fast_cold |
 |---|---|---|---|---|---|
 | PRBS7 errors | 0 | 0 | 0 | 0 | 0 |
 | Bits compared | 127 or more | 128 | 128 | 128 | 128 |
-| Eye height at the dummy load (mV) | 200 or more | 342 | 338 | 369 | 325 |
-| Eye width (UI) | 0.6 or more | 0.95 | 0.94 | 0.94 | 0.94 |
-| Modulation of the eye run (mA) | 11.5 to 12.5 | 11.84 | 12.09 | 12.19 | 12.02 |
-| Energy, bias excluded (pJ/bit) | 35 or less | 19.3 | 17.3 (recorded) | 18.0 (recorded) | 21.3 (recorded) |
-| Model eye against the lane (%) | 20 or less | 1.4 | 3.6 | 0.5 | 1.1 |
+| Eye height at the dummy load (mV) | 200 or more | 350 | 342 | 361 | 304 |
+| Eye width (UI) | 0.6 or more | 0.95 | 0.94 | 0.94 | 0.92 |
+| Modulation of the eye run (mA) | 11.5 to 12.5 | 12.15 | 12.39 | 11.89 | 11.69 |
+| Energy, bias excluded (pJ/bit) | 35 or less | 19.4 | 17.3 (recorded) | 17.9 (recorded) | 21.1 (recorded) |
+| Model eye against the lane (%) | 20 or less | 1.4 | 4.9 | 0.2 | 5.6 |
 | Return loss to 4.25 GHz (dB) | 10 or more | 11.9 | 12.1 | 11.2 | 11.5 |
-| Return loss to 6.4 GHz (dB), stretch | 12 or more | 9.4 | 9.4 | 9.1 | 9.6 |
-| Modulation at code 0 (mA) | 4 or less | 3.52 | 3.21 | 3.48 | 3.61 |
-| Modulation at code 15 (mA) | 12 or more | 13.00 | 12.32 | 12.77 | 13.28 |
+| Return loss to 6.4 GHz (dB), stretch | 12 or more | 9.4 | 9.4 | 9.0 | 9.6 |
+| Modulation at code 0 (mA) | 4 or less | 3.62 | 3.28 | 3.57 | 3.71 |
+| Modulation at code 15 (mA) | 12 or more | 13.34 | 12.61 | 13.11 | 13.64 |
 | Modulation rising steps | 15 | 15 | 15 | 15 | 15 |
 | Bias at code 0 (mA) | 5 or less | 4.71 | 4.63 | 4.70 | 4.75 |
 | Bias at code 15 (mA) | 10 or more | 10.81 | 10.53 | 10.79 | 10.93 |
 | Bias rising steps | 15 | 15 | 15 | 15 | 15 |
-| De-emphasis at tap 0 (dB) | 0.1 or less | -0.001 | -0.005 | -0.001 | -0.000 |
+| De-emphasis at tap 0 (dB) | 0.1 or less | -0.001 | -0.004 | -0.001 | -0.000 |
 | De-emphasis at tap 7 (dB) | 6 or more | 6.33 | 6.30 | 6.34 | 6.34 |
 | De-emphasis rising steps | 7 | 7 | 7 | 7 | 7 |
 | Duty reach below (ps) | 15 or more | 19.6 | 19.9 | 18.2 | 18.3 |
 | Duty reach above (ps) | 15 or more | 18.6 | 19.1 | 17.2 | 16.7 |
 | Largest trim step (ps) | 1.5 or less | 1.25 | 1.31 | 1.17 | 1.17 |
-| Residual duty error, model (ps) | 3 or less | 1.11 | 0.81 | 0.20 | 0.95 |
-| Self-test against the transistor swing, model (LSB) | 2 or less | 1.01 | 0.82 | 0.30 | 1.36 |
+| Residual duty error, model (ps) | 3 or less | 1.11 | 0.81 | 1.09 | 0.95 |
+| Self-test against the transistor swing, model (LSB) | 2 or less | 0.97 | 0.88 | 1.16 | 1.33 |
 | Error rate, model, log10, stretch | -12 or less | -40 | -40 | -40 | -40 |
 
 The energy row is judged at tt only, as the specification states it; the other corners are
@@ -60,32 +61,38 @@ pad-level sweep, so its sign is noise. The stretch rows are printed and gate not
 loss to 6.4 GHz misses, as the plan expected without peaking.
 
 The mismatch bench (eight fixed-seed samples at slow_hot) gave a residual duty error of 0.55 to
-1.23 ps (model, with each sample's comparator offset of -7.8 to +10.4 mV), a largest trim step of
+1.05 ps (model, with each sample's comparator offset of -7.8 to +10.4 mV), a largest trim step of
 1.31 to 1.43 ps, and 15, 15 and 7 rising steps of modulation, bias and de-emphasis in every sample.
 Sample 2 needed the output path's second settling run, at a 2.5 ns step
 ([doc/failures/tail_dac.rst](doc/failures/tail_dac.rst)).
 The logic bench ran 34 cases with no failure and no unknown output after reset (Icarus, model).
 
+The flow bench took the logic through the kit's OpenROAD flow with a 5 % derate: setup slack 0.224
+ns at the slow Liberty corner and 1.364 ns at the fast one, hold slack 0.145 and 0.047 ns, no
+detailed-route violation, 3619 cells on 106418 µm² of core, in 375 s of wall time and 1222 CPU s on
+8 cores ([doc/logic.rst](doc/logic.rst)).
+
 Recorded figures of the same lane runs (output stage extracted):
 
 | Figure | tt | slow_hot | slow_cold | fast_cold |
 |---|---|---|---|---|
-| Codes: modulation, tap, dcc I, dcc Q | 13, 3, 16, 16 | 14, 3, 15, 15 | 14, 3, 16, 16 | 13, 3, 17, 17 |
+| Codes: modulation, tap, dcc I, dcc Q | 13, 3, 16, 16 | 14, 3, 15, 15 | 13, 3, 16, 16 | 12, 3, 17, 17 |
 | Tap bits not one bit behind the main output at the mux4 (tap_copy_errors) | 0 | 0 | 0 | 0 |
-| Model eye height at the lane's sampling point (mV) | 347 | 350 | 368 | 329 |
+| Model eye height at the lane's sampling point (mV) | 355 | 358 | 360 | 321 |
 | Largest sg13_lv terminal voltage through the eye run (V) | 1.245 | 1.184 | 1.200 | 1.306 |
-| Lowest Vcb of the bias cascode through the eye run (V) | 0.549 | 0.483 | 0.256 | 0.619 |
-| Lowest output tail voltage through the eye run (V) | 0.744 | 0.716 | 0.447 | 0.741 |
-| npn13G2 Vce lowest / highest at the operating point (V) | 0.541 / 1.329 | 0.475 / 1.291 | 0.600 / 1.291 | 0.609 / 1.446 |
+| Lowest Vcb of the bias cascode through the eye run (V) | 0.542 | 0.538 | 0.272 | 0.662 |
+| Lowest output tail voltage through the eye run (V) | 0.744 | 0.741 | 0.447 | 0.758 |
+| npn13G2 Vce lowest / highest at the operating point (V) | 0.541 / 1.329 | 0.430 / 1.385 | 0.600 / 1.291 | 0.609 / 1.446 |
 | npn13G2 Vbe highest at the operating point (V) | 0.874 | 0.839 | 0.927 | 0.912 |
-| npn13G2v Vce highest at the operating point (V) | 1.662 | 1.380 | 1.547 | 1.674 |
+| npn13G2v Vce highest at the operating point (V) | 1.661 | 1.367 | 1.547 | 1.653 |
 | Time points of the eye run | 14649 | 14649 | 14649 | 14649 |
-| CPU seconds: blocks stage, power-up, eye run, whole bench | 182, 67, 755, 1005 | 184, 55, 623, 862 | 190, 52, 723, 967 | 195, 73, 724, 993 |
+| Power-up attempts | 2 | 3 | 1 | 1 |
+| CPU seconds: blocks stage, power-up, eye run, whole bench | 225, 63, 726, 1015 | 216, 106, 696, 1019 | 231, 60, 691, 983 | 237, 70, 714, 1022 |
 
 ![far-end eye at tt, tap code 3](doc/lane_eye_tt.png)
 
-The eye plot comes from `make eye-plot` on the tt run of `signoff sim signoff/lane.toml lane -j 4`
-(output stage extracted, 342 mV).
+The eye plot comes from `make eye-plot` on the tt lane run of the same CI run (output stage
+extracted, 350 mV); the datasheet has the worst (fast_cold) and best (slow_cold) corners too.
 
 ## Output stage layout
 
@@ -155,25 +162,33 @@ schematic). The error rate it prints (ber_log10) is an estimate under those assu
 
 ## Status
 
-This release holds the lane on transistors at every corner, the drawn and extracted output stage,
-the monitor blocks (rc_avg, thr_dac and the comparator), the logic with its benches, the model, the
-blocks and mismatch benches and four planted faults (two in circuits, one in the logic, one in the
-layout). CI draws the output stage, signs it off with `signoff run signoff/output_stage.toml`, and
-runs every lane, blocks, mismatch and logic row at every corner it is written for, with the
-extracted output stage. What is still open stands in
+This release holds the whole specification: the lane on transistors at every corner, the drawn
+and extracted output stage, the monitor blocks (rc_avg, thr_dac and the comparator), the logic
+with its benches, the self-test and the OpenROAD flow, the model, the blocks and mismatch benches,
+the datasheet and four planted faults (two in circuits, one in the logic, one in the layout). CI
+draws the output stage, signs it off with `signoff run signoff/output_stage.toml`, and runs every
+lane, blocks, mismatch, logic and flow row at every corner it is written for, with the extracted
+output stage. Both configurations gave SIGNOFF PASS in the CI run of commit 7712915, with all 38
+rows of the lane configuration met and every fault caught. What is still open stands in
 [signoff/pending](signoff/pending), which CI prints:
 
-- The OpenROAD flow of the logic is not built.
-- At the crossed design corners the dcc trim, the pad-level modulation at ss_rbcs_hot and the
-  lvl_cml swing miss ([doc/crossed_corners.rst](doc/crossed_corners.rst)). CI holds only the locked
-  corners.
-- CI took 22 minutes on 8 cores for this release (.ci/run on a clean clone): the lane
-  configuration's rows took 15.5 minutes with the four lane corners side by side, its three faults
-  5 minutes, and the output stage's configuration about a minute. By the benches' own counts the
-  lanes used 53 CPU minutes, the blocks 11, the mismatch samples 17 and the stage 3, and the faults
-  rerun the blocks bench at four corners twice more (about 22), so a machine with 2 cores should
-  take about 55 to 60 minutes. The lane's CPU seconds a corner were 819, 731, 798 and 824 in this
-  run, against 862 to 1005 in the runs of the results table.
+- The stretch row for return loss to 6.4 GHz misses (9.0 dB at slow_cold against 12), as the plan
+  expected without peaking. Stretch rows gate nothing.
+- At the crossed design corners the dcc trim (reach and step) and the lvl_cml swing still miss,
+  after two recorded attempts: a bias that follows rppd mended both in every block bench but
+  stopped the lane's operating point at tt, and was taken out. The modulation at the pads at
+  ss_rbcs_hot is mended by a 2.4 % higher tail DAC gain
+  ([doc/crossed_corners.rst](doc/crossed_corners.rst)). CI holds only the locked corners, and
+  these misses are not signoff rows, so they stand in that note and not in the pending list.
+- The higher tail DAC gain leaves the eye run's modulation row 0.11 mA under its 12.5 mA bound at
+  slow_hot (12.39 mA) and puts the mission code at 12 at fast_cold, where the eye is the lowest of
+  the four corners (304 mV).
+- CI took 26 minutes on 8 cores for commit 7712915 (.ci/run on a clean clone): the lane
+  configuration's rows took 18.5 minutes with the four lane corners side by side and the flow beside
+  them, its three faults 5.7 minutes, and the output stage's configuration about a minute. By the
+  benches' own counts the lanes used 67 CPU minutes, the flow 20, the blocks 15, the mismatch
+  samples 21 and the stage 3, and the faults rerun the blocks bench at four corners twice more
+  (about 30), so a machine with 2 cores should take about 85 minutes, inside the 120-minute limit.
 - The netlist column of signoff's table (spec/values.csv) reads 'schematic' for the lane
   configuration's rows, because 13 of the 14 blocks are schematics. The output stage in every one
   of those runs is the extraction (the run folders' cells.spice).
@@ -187,6 +202,8 @@ The project needs these tools on the PATH:
   [signoff/pending](signoff/pending), which CI prints.
 - ngspice 45 with the OSDI models of the IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`.
 - Icarus Verilog (iverilog, vvp) for the logic benches; Verilator and Yosys for `make rtl-check`.
+- OpenROAD-flow-scripts with its ihp-sg13g2 platform in `$FLOW_HOME` (default /opt/orfs/flow),
+  with openroad and Yosys, for the bench `flow`.
 - KLayout, Magic and netgen, which `signoff` runs for the drawn output stage.
 - Python 3.11 with numpy, scipy, scikit-rf, matplotlib, cocotb, pytest, gdstk and the klayout
   module (the kit's PCells), and GNU make.
@@ -206,6 +223,8 @@ The project needs these tools on the PATH:
 | `make layout` | draws the output stage into build/layout/output_stage.gds |
 | `make pad-cap` | extracts the output stage and prints the wiring capacitance on each pad |
 | `make layout-png` | the layout picture in doc/ |
+| `make flow` | the logic through the kit's OpenROAD flow (bench `flow`) |
+| `make datasheet-table SIGNOFF_RUN=build/signoff RUN_NAME='...'` | the datasheet's table of every row at every corner, from a run's values |
 
 `.ci/run` installs what the project uses and calls `make test`. Other targets run design benches:
 `make sizing` (the device tables in doc/sizing), `make channel` (the channel ladder and its plot),
@@ -225,6 +244,7 @@ crossed ones too, and with `--extracted` it simulates the output stage's extract
 | layout/ | the output stage's drawing, its picture and the pad capacitance reading |
 | model/ | channel, statistical eye, duty-cycle plant and DAC laws |
 | rtl/ | synthesisable SystemVerilog of the logic |
+| flow/ | the OpenROAD flow script of the logic, its configuration and constraints |
 | tb/ | cocotb benches, the Icarus wrapper and the logic bench |
 | signoff/ | the locked limits, the configurations of the lane and the output stage, and the pending list |
 | tests/ | measurement and model tests, cases/ with their inputs, faults/ with the planted bugs |
