@@ -452,6 +452,8 @@ Inputs are driven by sg13g2_buf_4. ckw rises at every tick edge and leaves the b
 clk at the slow corner. The 3.0 ns word-rate budget therefore leaves 1.5 ns for the comparator, or
 for the source of a word, behind ckw. No clock is created on ckw, because nothing inside is clocked
 by it. The error count back to itself stays single-cycle, because a clear lands on any clk edge.
+The two-cycle exceptions rest on a reading of the RTL, in which every always_ff block of those
+modules loads only under ``tick``. Neither the flow nor the sign-off checks them.
 
 Results
 ~~~~~~~

@@ -169,7 +169,9 @@ the datasheet and four planted faults (two in circuits, one in the logic, one in
 draws the output stage, signs it off with `signoff run signoff/output_stage.toml`, and runs every
 lane, blocks, mismatch, logic and flow row at every corner it is written for, with the extracted
 output stage. Both configurations gave SIGNOFF PASS in the CI run of commit 7712915, with all 38
-rows of the lane configuration met and every fault caught. What is still open stands in
+rows of the lane configuration met and every fault caught. `signoff run signoff/lane.toml
+--release` on a clean clone of commit f06ba45 (the release bars, nothing may be open) also gave
+SIGNOFF PASS in 1205 s, with every figure of values.csv equal to the CI run's. What is still open stands in
 [signoff/pending](signoff/pending), which CI prints:
 
 - The stretch row for return loss to 6.4 GHz misses (9.0 dB at slow_cold against 12), as the plan
