@@ -30,7 +30,8 @@ Floorplan
 - Substrate ties run along the switch row and on both sides of each cascode. All of them, and the
   capacitor's bottom plate, are joined in metal to the one ground.
 
-The cell is 132 µm × 72.5 µm (9570 µm², signoff's output_stage.area_um2).
+The cell is 132 µm × 72.5 µm (9570 µm², signoff's output_stage.area_um2 in the CI run of commit
+7712915).
 
 Current density
 ---------------
@@ -59,7 +60,8 @@ Extracted capacitance
 ---------------------
 
 The extraction holds 317.6 fF of wiring capacitance over the whole cell (signoff's
-output_stage.wiring_fF). ``make pad-cap`` reads the pad nets from the extracted netlist:
+output_stage.wiring_fF, in the CI runs of commits 658176e and 7712915). ``make pad-cap`` on commit
+658176e read the pad nets from the extracted netlist (the layout script has not changed since):
 
 .. list-table::
    :header-rows: 1

@@ -15,3 +15,17 @@ out the same. The 16 training cases of the logic bench give the same traces and 
 blocks bench's training figures at tt and slow_cold are unchanged. The logic bench's self-test case
 over every code from 0 to 15 now checks each reading against the one computed from the plant's
 swing, which a missing bit would break.
+
+Setup missed at the slow Liberty corner
+---------------------------------------
+
+The first routed run of the flow missed setup at the slow corner by 1.669 ns. The PRBS checker
+counted the mismatches of the returned word, a 64-bit count and a saturating sum, straight behind
+the word's 3.0 ns input budget, and needed 6.45 ns of the two clk periods that the word rate allows.
+With that path cut alone, the path from cmp through the threshold search to the trim codes still
+failed by 0.14 ns.
+
+Fix: the checker registers the returned word at the tick and counts it at the next one, and the
+trip search registers its result at the last decision. Each adds one word clock of latency, which
+the cocotb benches now expect. Setup slack at the slow corner is 0.224 ns in the CI run of commit
+7712915.

@@ -97,13 +97,14 @@ extracted, 350 mV); the datasheet has the worst (fast_cold) and best (slow_cold)
 ## Output stage layout
 
 The output stage is drawn by `layout/output_stage.py` with the kit's PCells, and `make layout`
-builds it into build/layout/output_stage.gds; no GDS is committed. `signoff run
-signoff/output_stage.toml` finds zero DRC errors, matches 17 devices and 11 ports in LVS, and meets
-the return-loss row of the drawn stage at every corner (11.2 dB at slow_cold, against 10). The cell
-is 132 µm × 72.5 µm (9570 µm²). The capacitance extraction holds 317.6 fF of wiring in the whole
-cell, 29.71 fF of it on outp and 29.72 fF on outn (`make pad-cap`), against the 15 fF a pad that
-the schematic assumed. The floorplan, the current density of the wide wires and the extracted
-figures against the schematic's are in [doc/output_stage_layout.rst](doc/output_stage_layout.rst).
+builds it into build/layout/output_stage.gds; no GDS is committed. In the CI run of commit 7712915,
+`signoff run signoff/output_stage.toml` found zero DRC errors, matched 17 devices and 11 ports in
+LVS, and met the return-loss row of the drawn stage at every corner (11.2 dB at slow_cold, against
+10). The cell is 132 µm × 72.5 µm (9570 µm²). The capacitance extraction holds 317.6 fF of wiring in
+the whole cell, 29.71 fF of it on outp and 29.72 fF on outn (`make pad-cap` on commit 658176e, whose
+layout script has not changed since), against the 15 fF a pad that the schematic assumed. The
+floorplan, the current density of the wide wires and the extracted figures against the schematic's
+are in [doc/output_stage_layout.rst](doc/output_stage_layout.rst).
 
 ![output stage layout](doc/output_stage_layout.png)
 
