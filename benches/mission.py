@@ -8,7 +8,7 @@ from benches.sim import SimError, pwl
 # Eight bits a period with four changes, the mean change density of PRBS7. The tap pair gets the main
 # pair's bits one UI late, as the tap mux gives them.
 PATTERN = (1, 1, 1, 0, 0, 1, 0, 0)
-FIRST_EDGE = 0.1e-9
+FIRST_EDGE = 0.03e-9  # just after the first ramp's start, since each picosecond at rest costs a time point
 STEP = 1e-12
 
 # START AND WINDOW

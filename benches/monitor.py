@@ -33,6 +33,11 @@ BRACKET_STEPS = 3
 MISS_STEPS = 7
 EDGE_FRACTION = 1 / 8
 DECISION_STOP = FIRST_EDGE + 5.5e-9  # in the reset phase, where the hold latch has the decision
+# A decision run rests at its operating point until the clock's first edge, so the search deck moves
+# that edge and the end of each run 0.8 ns earlier: the decision is the same, and each run takes
+# about 15 time points fewer.
+SEARCH_EDGE = 0.2e-9
+SEARCH_STOP = DECISION_STOP - (FIRST_EDGE - SEARCH_EDGE)
 DECISION_STEP = 20e-12
 DECISION_MAX_STEP = 100e-12
 
@@ -51,6 +56,7 @@ STEP_MARGIN = LSB / 2
 STEP_EDGE = 2
 CLOCK_TO_Q = 0.25e-9
 STEP_WORDS = 6
+SAMPLE_DELAY = 1e-9  # the flip-flop output is read this long after each edge, the run's end after the last
 
 # RC STEP
 RC_STEP = 86e-3
@@ -80,7 +86,7 @@ class MonitorError(RuntimeError):
 
 # DECKS
 
-def _bench(env, thr_sources, diff=0.0):
+def _bench(env, thr_sources, diff=0.0, first_edge=FIRST_EDGE):
     vdd, vcc = env["vdd"], env["vcc"]
     cm = vcc - PAD_DROP
     lines = [f"* monitor {env['corner']}", includes(env), "",
@@ -101,7 +107,7 @@ def _bench(env, thr_sources, diff=0.0):
     lines += [f"vthr{index} thrs{index} 0 {source}" for index, source in enumerate(thr_sources)]
     lines += ["",
               "* WORD CLOCK THROUGH 50 OHM",
-              f"vckw ckw_src 0 PULSE(0 {vdd} {(FIRST_EDGE - EDGE_0_100 / 2) * 1e12:.3f}p "
+              f"vckw ckw_src 0 PULSE(0 {vdd} {(first_edge - EDGE_0_100 / 2) * 1e12:.3f}p "
               f"{EDGE_0_100 * 1e12:.1f}p {EDGE_0_100 * 1e12:.1f}p {(WORD_S / 2 - EDGE_0_100) * 1e12:.3f}p "
               f"{WORD_S * 1e12:.3f}p)",
               "rckw ckw_src ckw 50", ""]
@@ -139,12 +145,12 @@ def _set_code(code, vdd):
     return [f"alter vthr{index} dc = {vdd * bit:g}" for index, bit in enumerate(bits_of(code, 6))]
 
 
-def _decision_at(cm, level, tag):
+def _decision_at(cm, level, tag, stop=DECISION_STOP):
     return ["setplot const", f"let level = {level}",
             f"let padp = {cm:.6f} + const.level / 2", f"let padn = {cm:.6f} - const.level / 2",
             "set padpvalue = \"$&padp\"", "set padnvalue = \"$&padn\"",
             "alter vpadp dc = $padpvalue", "alter vpadn dc = $padnvalue",
-            f"tran {DECISION_STEP * 1e12:g}p {DECISION_STOP * 1e9:g}n 0 {DECISION_MAX_STEP * 1e12:g}p",
+            f"tran {DECISION_STEP * 1e12:g}p {stop * 1e9:g}n 0 {DECISION_MAX_STEP * 1e12:g}p",
             "let points = length(v(cmp))",
             "let const.decision = v(cmp)[points - 1]",
             f"echo \"{tag} $&const.level $&const.decision\" >> {RESULTS}",
@@ -172,7 +178,7 @@ def dac_deck(env):
 def search_deck(env, dac):
     vdd, vcc = env["vdd"], env["vcc"]
     cm = vcc - PAD_DROP
-    lines = _bench(env, ["0"] * 6) + _nodesets(env)
+    lines = _bench(env, ["0"] * 6, first_edge=SEARCH_EDGE) + _nodesets(env)
     lines += [".control", "set num_threads=1"]
 
     lines.append("* THRESHOLD LAW AGAINST THE SWEEP")
@@ -183,27 +189,28 @@ def search_deck(env, dac):
     lines += ["setplot const", "let decision = -1"]
     lines.append("* TRIP SEARCH")
     for code, (centre, window, steps) in search_plan(dac).items():
-        lines += _set_code(code, vdd) + _search(code, centre, window, steps, cm, vdd)
+        lines += _set_code(code, vdd) + _search(code, centre, window, steps, cm, vdd, SEARCH_STOP)
 
     lines.append("* SENSE AT THE ENDS OF THE PAD RANGE")
     for index, (cm_case, diff, code, _) in enumerate(sense_cases(vcc)):
-        lines += _set_code(code, vdd) + _decision_at(cm_case, f"(const.trip32 + ({diff:.6f}))", f"sense {index}")
+        lines += _set_code(code, vdd) + _decision_at(cm_case, f"(const.trip32 + ({diff:.6f}))", f"sense {index}",
+                                                       SEARCH_STOP)
     lines += [f"echo \"search_done\" >> {RESULTS}", ".endc", ".end", ""]
     return "\n".join(lines)
 
 
-def _search(code, centre, window, steps, cm, vdd):
+def _search(code, centre, window, steps, cm, vdd, stop=DECISION_STOP):
     lines = ["setplot const", f"let centre = {centre}",
              f"let edgelow = const.centre - {window:.6f}", f"let edgehigh = const.centre + {window:.6f}",
              f"echo \"window {code} $&const.edgelow $&const.edgehigh\" >> {RESULTS}"]
     if steps is None:
         lines += [f"let low = const.centre - {BRACKET:.6f}", f"let high = const.centre + {BRACKET:.6f}",
                   f"let steps = {BRACKET_STEPS}"]
-        lines += _decision_at(cm, "const.low", f"search {code}")
+        lines += _decision_at(cm, "const.low", f"search {code}", stop)
         lines += [f"if const.decision > {vdd / 2:g}",
                   "let const.high = const.low", "let const.low = const.edgelow", f"let const.steps = {MISS_STEPS}",
                   "else"]
-        lines += _decision_at(cm, "const.high", f"search {code}")
+        lines += _decision_at(cm, "const.high", f"search {code}", stop)
         lines += [f"if const.decision < {vdd / 2:g}",
                   "let const.low = const.high", "let const.high = const.edgehigh", f"let const.steps = {MISS_STEPS}",
                   "end", "end"]
@@ -212,7 +219,7 @@ def _search(code, centre, window, steps, cm, vdd):
 
     lines += ["setplot const", "let step = 0", "while const.step < const.steps",
               "let middle = (const.low + const.high) / 2"]
-    lines += _decision_at(cm, "const.middle", f"search {code}")
+    lines += _decision_at(cm, "const.middle", f"search {code}", stop)
     lines += [f"if const.decision > {vdd / 2:g}",
               "let const.high = const.middle",
               "else",
@@ -282,7 +289,7 @@ def step_deck(env, start, end, diff):
         sources.append(f"PWL(0 {vdd * first:g} {change * 1e12:.3f}p {vdd * first:g} "
                        f"{(change + EDGE_0_100) * 1e12:.3f}p {vdd * second:g})")
     lines = _bench(env, sources, diff) + _nodesets(env)
-    stop = FIRST_EDGE + STEP_WORDS * WORD_S
+    stop = FIRST_EDGE + (STEP_WORDS - 1) * WORD_S + SAMPLE_DELAY + EDGE_0_100
     lines += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
               f"tran {DECISION_STEP * 1e12:g}p {stop * 1e9:.4f}n 0 {DECISION_MAX_STEP * 1e12:g}p",
               "wrdata step.txt v(ckw) v(cmp) v(sampled)", f"echo \"step_done\" >> {RESULTS}", ".endc", ".end", ""]
@@ -510,13 +517,13 @@ def decisions_at_edges(t, clock, cmp, sampled, vdd, edges, word):
     before, after = [], []
     for edge in edges:
         time = FIRST_EDGE + edge * word
-        if time + 1e-9 > t[-1]:
+        if time + SAMPLE_DELAY > t[-1]:
             raise MonitorError(f"run ends before word clock edge {edge}")
         index = np.searchsorted(t, time)
         if not (clock[max(index - 5, 0)] < 0.5 * vdd < clock[min(index + 5, len(t) - 1)]):
             raise MonitorError(f"no rising word clock at edge {edge}")
         before.append(_level(np.interp(time - 0.3e-9, t, cmp), vdd, f"cmp before edge {edge}"))
-        after.append(_level(np.interp(time + 1e-9, t, sampled), vdd, f"sampled cmp after edge {edge}"))
+        after.append(_level(np.interp(time + SAMPLE_DELAY, t, sampled), vdd, f"sampled cmp after edge {edge}"))
     return before, after
 
 

@@ -30,8 +30,10 @@ RL_STOP = 6.4e9
 RL_STEP = 50e6
 
 # PULSE RUNS
-# The responses are resampled to a whole number of points a UI, so a shift by one bit is exact.
-PULSE_START = 0.2e-9
+# The responses are resampled to a whole number of points a UI, so a shift by one bit is exact. The
+# path rests at its operating point until the pulse starts, so an early start gives the same response
+# at an earlier time, and every picosecond before it costs a time point at the 1 ps step.
+PULSE_START = 0.05e-9
 PULSE_SPAN = 4.0e-9
 PULSE_STEP = 1e-12
 SAMPLES_PER_UI = 118
@@ -39,8 +41,8 @@ SAMPLE_STEP = UI / SAMPLES_PER_UI
 LEAD = 2 * UI
 
 # SETTLING RUN
-# One transient powers the path up with the channel as load and walks it through the states below,
-# each held for HOLD. The pad levels are read at the end of each hold, and the node voltages there
+# One transient powers the path up with the channel as load and walks it through the states below.
+# The pad levels are read at the end of their holds, and the node voltages at the end of every hold
 # seed the operating points of the AC and pulse runs, because a plain operating point of this path
 # fails at slow_hot with the bias DAC off. The 5 ns step follows the bias DAC while vcc comes up
 # (10 ns stopped at slow_hot), and the data never switches with the bias on, where the bias DAC
@@ -56,8 +58,15 @@ SETTLE_STEPS = (5e-9, 2.5e-9)
 EDGE = 100e-9  # slow, so the switched HBTs pass through their states at the settling step
 FLAT = 0.5e-3
 STATES = ("zero_first", "one", "zero", "zero_bias", "zero_bias_tap")
-LEVELS = ("one", "zero", "zero_bias")  # the others only seed operating points
-FLAT_STATES = ("zero_first",) + LEVELS
+
+# The zero level is read at the end of the power-up, whose state is the same, and the return to zero
+# is held only until the bias comes on: at tt the two zero readings differ by 0.09 uV. The state with
+# the tap on only seeds operating points, which a shorter hold serves as well. Each of these holds
+# costs about 600 time points at the 5 ns step.
+SEED_HOLD = HOLD / 4
+HOLDS = {"zero_first": POWERED, "one": HOLD, "zero": SEED_HOLD, "zero_bias": HOLD, "zero_bias_tap": SEED_HOLD}
+LEVELS = {"one": "one", "zero": "zero_first", "zero_bias": "zero_bias"}
+FLAT_STATES = tuple(LEVELS.values())
 SHUNT = 1e9  # 2.5 nA at vcc, as in the lane
 
 
@@ -137,7 +146,8 @@ def run(folder, name, lines, control):
 # SETTLING RUN
 
 def state_time(state):
-    return POWERED + STATES.index(state) * HOLD
+    """End of the state's hold."""
+    return sum(HOLDS[name] for name in STATES[:STATES.index(state) + 1])
 
 
 def settle_deck(env, mod, step=SETTLE_STEPS[0]):
@@ -218,7 +228,7 @@ def seeds(row, channel):
 
 
 def pad_levels(states):
-    return {state: states[state][0] for state in LEVELS}
+    return {level: states[state][0] for level, state in LEVELS.items()}
 
 
 # RETURN LOSS

@@ -85,6 +85,45 @@ def test_parse_reads_the_gap_of_the_bias_sweeps_apart():
         parse_figures("\n".join(lines[:20] + lines[21:]), ["ibias", "ibias_gap"])
 
 
+# BIAS SWEEP IN STEPS
+
+def bit_level(bit, code, vdd=1.2):
+    """The bias bit source's level with the code source at code, as ngspice evaluates it."""
+    expression = dacs.bias_bit(bit).replace("V(vdd)", repr(vdd)).replace("V(biascode)", repr(code))
+    return eval(expression, {"floor": np.floor, "max": max})
+
+
+@pytest.mark.parametrize("code", range(16))
+def test_bias_bits_are_the_code_at_whole_codes(code):
+    assert [bit_level(bit, code) for bit in range(4)] == pytest.approx([1.2 * ((code >> bit) & 1) for bit in range(4)],
+                                                                       abs=1e-12)
+    # a sweep point that lands a rounding error either side of the code
+    assert [bit_level(bit, code - 1e-12) for bit in range(4)] == pytest.approx(
+        [1.2 * ((code >> bit) & 1) for bit in range(4)], abs=1e-9)
+    assert [bit_level(bit, code + 1e-12) for bit in range(4)] == pytest.approx(
+        [1.2 * ((code >> bit) & 1) for bit in range(4)], abs=1e-9)
+
+
+def test_bias_bits_move_in_straight_lines_between_codes():
+    # 7 to 8 turns every bit over at once, each one a fifth of the way a substep
+    for part in (0.2, 0.4, 0.8):
+        assert [bit_level(bit, 7 + part) for bit in range(4)] == pytest.approx(
+            [1.2 * (1 - part)] * 3 + [1.2 * part])
+    assert [bit_level(bit, 12.5) for bit in range(4)] == pytest.approx([0.6, 0.0, 1.2, 1.2])
+    assert [bit_level(bit, 0.6) for bit in range(4)] == pytest.approx([0.72, 0.0, 0.0, 0.0])
+
+
+def test_bias_control_reads_the_whole_codes_of_both_sweeps():
+    control = dacs.BIAS_CONTROL.splitlines()
+    step = 1 / dacs.SUBSTEPS
+    assert f"dc vbiascode 15 0 -{step:g}" in control and f"dc vbiascode 0 15 {step:g}" in control
+    reads = [line for line in control if "i(vpad)[" in line]
+    assert reads and all(f"[{dacs.SUBSTEPS} * index]" in line for line in reads)
+    assert f"{{$rise}}.i(vpad)[{dacs.SUBSTEPS} * code]" in reads[1]
+    assert "STEP" not in dacs.BIAS_CONTROL and "SUBSTEPS" not in dacs.BIAS_CONTROL
+    assert dacs.BIAS_CIRCUIT.count("bbias") == 4 and "{" not in dacs.bias_bit(0)
+
+
 # STARTING STATE
 
 def raw_file(path, rows, names=("time", "v(outp)", "i(vvcc)"), flags="real", count=None, points=None, cut=0):

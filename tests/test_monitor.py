@@ -105,6 +105,44 @@ def test_search_deck_reports_every_window():
         assert deck.count(f'echo "trip {code} ') == 1
 
 
+def tran_ends(deck):
+    return [float(line.split()[2].rstrip("n")) * 1e-9 for line in deck.splitlines() if line.startswith("tran ")]
+
+
+def clock_delay(deck):
+    line = next(line for line in deck.splitlines() if line.startswith("vckw "))
+    return float(line.split("PULSE(")[1].split()[2].rstrip("p")) * 1e-12
+
+
+def test_search_decisions_start_and_end_early_by_the_same_time():
+    env = {"vdd": VDD, "vcc": 2.5, "corner": "tt", "header": "header.spice", "netlist": "netlist.spice"}
+    deck = monitor.search_deck(env, linear_dac())
+    shift = monitor.FIRST_EDGE - monitor.SEARCH_EDGE
+    assert shift == pytest.approx(0.8e-9)
+    assert clock_delay(deck) == pytest.approx(monitor.SEARCH_EDGE - monitor.EDGE_0_100 / 2)
+    ends = tran_ends(deck)
+    assert ends and all(end == pytest.approx(monitor.DECISION_STOP - shift, rel=1e-6) for end in ends)
+    # the decision is read as long after the falling clock edge as before
+    assert monitor.SEARCH_STOP - (monitor.SEARCH_EDGE + monitor.WORD_S / 2) == pytest.approx(
+        monitor.DECISION_STOP - (monitor.FIRST_EDGE + monitor.WORD_S / 2))
+
+
+def test_other_decision_decks_keep_the_first_edge():
+    env = {"vdd": VDD, "vcc": 2.5, "corner": "tt", "header": "header.spice", "netlist": "netlist.spice"}
+    assert clock_delay("\n".join(monitor._bench(env, ["0"] * 6))) == pytest.approx(
+        monitor.FIRST_EDGE - monitor.EDGE_0_100 / 2)
+    search = "\n".join(monitor._search(32, "0", 32e-3, 10, 2.2, VDD))
+    assert tran_ends(search) == [pytest.approx(monitor.DECISION_STOP, rel=1e-6)]
+
+
+def test_step_deck_ends_just_after_the_last_sample():
+    env = {"vdd": VDD, "vcc": 2.5, "corner": "tt", "header": "header.spice", "netlist": "netlist.spice"}
+    deck = monitor.step_deck(env, 32, 48, 1e-3)
+    last = monitor.FIRST_EDGE + (monitor.STEP_WORDS - 1) * monitor.WORD_S + monitor.SAMPLE_DELAY
+    assert clock_delay(deck) == pytest.approx(monitor.FIRST_EDGE - monitor.EDGE_0_100 / 2)
+    assert last < tran_ends(deck)[0] < last + 0.2e-9
+
+
 # SHARED BLOCKS OF ONE MISMATCH SAMPLE
 
 def all_decks():
@@ -388,5 +426,10 @@ def test_undecided_or_missing_edges_fail():
         monitor.decisions_at_edges(t, clock, cmp, sampled, VDD, range(9), monitor.WORD_S)
     with pytest.raises(monitor.MonitorError):
         monitor.decisions_at_edges(t, clock * 0, cmp, sampled, VDD, range(6), monitor.WORD_S)
+    # a run that ends before the last edge's sample
+    last = monitor.FIRST_EDGE + 5 * monitor.WORD_S + monitor.SAMPLE_DELAY
+    short = t < last - 20e-12
+    with pytest.raises(monitor.MonitorError, match="edge 5"):
+        monitor.decisions_at_edges(t[short], clock[short], cmp[short], sampled[short], VDD, range(6), monitor.WORD_S)
     with pytest.raises(monitor.MonitorError):
         monitor.latency([0, 1, 1, 1, 1, 1], 2, 0)

@@ -173,7 +173,7 @@ def test_sample_step_is_a_whole_fraction_of_the_unit_interval():
 
 # SETTLING RUN
 
-LEVEL = {"zero_first": -0.30, "one": 0.30, "zero": -0.30, "zero_bias": -0.58, "zero_bias_tap": -0.42}
+LEVEL = {"zero_first": -0.30, "one": 0.30, "zero": -0.31, "zero_bias": -0.58, "zero_bias_tap": -0.42}
 
 
 def settle_rows(moving=None, drift=0.0):
@@ -188,8 +188,29 @@ def settle_rows(moving=None, drift=0.0):
 
 def test_settled_levels_are_read_at_the_end_of_each_hold():
     states = settled_states(settle_rows())
+    # the zero level is the power-up's, not the short return to zero before the bias comes on
     assert output_path.pad_levels(states) == pytest.approx({"one": 0.30, "zero": -0.30, "zero_bias": -0.58})
+    assert states["zero"][0] == pytest.approx(-0.31)
     assert states["zero_bias_tap"][1]["xout.xp"] == 1.3
+
+
+def test_hold_ends_follow_the_holds_in_order():
+    ends = [state_time(state) for state in output_path.STATES]
+    assert ends == pytest.approx([9e-6, 12e-6, 12.75e-6, 15.75e-6, 16.5e-6])
+    assert np.diff(ends) == pytest.approx([output_path.HOLDS[state] for state in output_path.STATES[1:]])
+    # every end lies on the saved grid
+    grid = output_path.HOLD / 4
+    assert all(abs(end / grid - round(end / grid)) < 1e-9 for end in ends)
+    with pytest.raises(ValueError):
+        state_time("zero_tap")
+
+
+def test_the_seed_states_may_move_and_the_levels_may_not():
+    for state in ("zero", "zero_bias_tap"):
+        assert settled_states(settle_rows(state, 0.002))
+    for state in ("zero_first", "one", "zero_bias"):
+        with pytest.raises(SimError, match=state):
+            settled_states(settle_rows(state, 0.002))
 
 
 def test_a_level_still_moving_fails():
@@ -241,6 +262,9 @@ def test_settle_deck_changes_one_thing_at_a_time():
     tap = next(line for line in lines if line.startswith("vtap2"))
     assert "PWL(" in enable and "PWL(" in data and "PWL(" in tap
     assert f"{state_time('zero') * 1e12 + output_path.EDGE * 1e12 / 2:.3f}p 0.0000" in enable
+    assert f"{state_time('zero_bias') * 1e12 + output_path.EDGE * 1e12 / 2:.3f}p 0.0000" in tap
+    assert f"{(state_time('one') + output_path.EDGE / 2) * 1e12:.3f}p" in data
+    assert any(line.startswith("tran") and f" {state_time('zero_bias_tap') * 1e9:g}n " in line for line in control)
     assert any("tran" in line and "uic" in line for line in control)
 
 
