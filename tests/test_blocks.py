@@ -199,7 +199,7 @@ def fake_simulations(monkeypatch, calls):
     watch = {"offset_v": 1e-3, "sense_ok": 1, "step_decided_next": 1, "rc_settle_words": 90, "latency_words": 1,
              "rc_gain": 0.9, "rc_tau_s": [100e-9, 10e-9], "threshold_v": [-0.1 + 0.2 * code / 63 for code in range(64)],
              "threshold_step_ratio_min": 0.9, "threshold_step_ratio_max": 1.1}
-    states = {"one": (0.3,), "zero": (-0.3,), "zero_bias": (-0.5,)}
+    states = {"zero_first": (-0.3,), "one": (0.3,), "zero": (-0.31,), "zero_bias": (-0.5,)}
     pulses = {"dt_s": 1e-12, "main_v": np.zeros(8), "tap_v": np.zeros(8)}
     case = {"dcci": 17, "dccq": 15, "flags": [], "residual_i_ps": 0.4, "residual_q_ps": -0.6}
     monkeypatch.setattr(blocks.dacs, "sweep", record("dacs", laws))
