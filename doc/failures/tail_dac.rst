@@ -210,3 +210,17 @@ bias steps at tt. Every sweep settled with its first holds (tail_hold_us 2.5), s
 Run back to back on a shared host, the part took 71.5 CPU s before and 79.2 s after at tt, and 79.0
 and 83.0 s at slow_hot. The code sweep alone took 28.6 and 31.4 s at tt, the bias sweeps 0.5 and
 0.6 s, and the fits take 0.07 s.
+
+Bias sweeps through gmin stepping
+---------------------------------
+
+The bias law's two DC sweeps stepped the code source by whole codes, so every bit jumped by vdd at
+once. Direct Newton iteration from the previous point then failed at about half of the 32 points,
+and those went through dynamic gmin stepping: 6043 Newton iterations and 7.6 s of analysis at tt
+(the bias deck run alone, schematic), more than its power-up.
+
+Fix: the code source moves in five even parts between codes, and each bit follows a straight line
+from its level at one code to its level at the next, so it is exact at whole codes. The sweeps read
+every fifth point and need no gmin stepping (1224 iterations, 1.3 s). On this branch the bias law at
+tt and slow_hot is unchanged to the printed digit, and the sweeps down and up still agree within
+3e-8 mA.
