@@ -60,9 +60,9 @@ FLAT = 0.5e-3
 STATES = ("zero_first", "one", "zero", "zero_bias", "zero_bias_tap")
 
 # The zero level is read at the end of the power-up, whose state is the same, and the return to zero
-# is held only until the bias comes on: at tt the two zero readings differ by 0.09 uV. The state with
-# the tap on only seeds operating points, which a shorter hold serves as well. Each of these holds
-# costs about 600 time points at the 5 ns step.
+# is held only until the bias comes on: the two zero readings differed by 0.09 uV at tt and 0.3 uV at
+# slow_hot. The state with the tap on only seeds operating points, which a shorter hold serves as well.
+# Each hold of 3 us costs about 600 time points at the 5 ns step.
 SEED_HOLD = HOLD / 4
 HOLDS = {"zero_first": POWERED, "one": HOLD, "zero": SEED_HOLD, "zero_bias": HOLD, "zero_bias_tap": SEED_HOLD}
 LEVELS = {"one": "one", "zero": "zero_first", "zero_bias": "zero_bias"}
