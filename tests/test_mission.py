@@ -40,6 +40,9 @@ def test_inputs_start_at_a_zero_and_the_tap_follows_one_bit_late():
     tap_rise = pwl_points(tap["vetapp"])[2][0] - output_path.SOURCE_RAMP / 2
     assert tap_rise - rise == pytest.approx(UI, abs=1e-15)
     assert first_p[-1][1] == pytest.approx(output_path.SOURCE_SWING)
+    # the first ramp starts after the operating point, at a positive time in increasing order
+    assert 0 < first_p[1][0] < first_p[2][0]
+    assert all(later[0] > earlier[0] for earlier, later in zip(first_p, first_p[1:]))
 
 
 def test_deck_replaces_every_data_source_and_saves_the_cascodes():

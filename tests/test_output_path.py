@@ -120,6 +120,15 @@ def pulse_wave(baseline=-0.54, peak=0.43, arrival=1.0e-9, width=118e-12):
     return time, baseline + peak * shape
 
 
+def test_pulse_edges_start_after_the_operating_point_and_before_the_far_end_moves():
+    edges = [(output_path.PULSE_START, 1), (output_path.PULSE_START + output_path.UI, 0)]
+    line = next(line for line in source("main", 2.5, 2.2, edges) if line.startswith("vemainp"))
+    times = [float(word.rstrip("p")) * 1e-12 for word in line.split("PWL(")[1].rstrip(")").split()[0::2]]
+    assert times[0] == 0 and 0 < times[1] < times[2] < output_path.PULSE_START + output_path.UI
+    assert all(later > earlier for earlier, later in zip(times, times[1:]))
+    assert 0.7e-9 < output_path.channel_delay() < 0.8e-9
+
+
 def test_far_pulse_removes_the_baseline():
     time, far = pulse_wave()
     baseline, pulse = far_pulse(time, far, 0.2e-9, 0.8e-9, step=1e-12)
