@@ -42,8 +42,13 @@ LEVELS = "levels.txt"
 # decision at tt against 1.7 s with 16, for the same trip codes. Each decision is one transient
 # from the previous threshold code. thr takes the new code a flip-flop delay after a word clock
 # edge, and the comparator decides at the next edge, as in the logic's search.
+# The logic's binary search ends on the highest code that decides high, so two adjacent codes
+# that decide apart give its result. Each search starts at the code that the pads' mean predicts
+# on the monitor's law, with thr settled there, and walks one code a decision until two adjacent
+# codes have decided apart. A walk longer than SEARCH_LIMIT fails.
 REPLAY_POINTS = 16
-SEARCH_BITS = 6
+THR_CODES = 64
+SEARCH_LIMIT = 8
 THR_MIDDLE = 32
 CLOCK_TO_Q = monitor.CLOCK_TO_Q
 EDGE = monitor.EDGE_0_100
@@ -240,7 +245,7 @@ def replay_source(name, node, samples, mean, stop):
 
 
 def search_deck(env, cases):
-    """rc_avg, thr_dac and the comparator, one trip search for each (tag, pads) case in turn."""
+    """rc_avg, thr_dac and the comparator, one trip search for each (tag, pads, first code) case in turn."""
     vdd = env["vdd"]
     lines = [f"* self-test search {env['corner']}", includes(env), "",
              "* Gear integration and a 10 Gohm shunt on every node, as in the monitor bench.",
@@ -259,7 +264,7 @@ def search_deck(env, cases):
 
     lines += ["", "* PADS, ONE CASE PICKED AT A TIME"]
     terms = {"p": [], "n": []}
-    for index, (_, pads) in enumerate(cases):
+    for index, (_, pads, _) in enumerate(cases):
         lines.append(f"vpick{index} pick{index} 0 0")
         for side in ("p", "n"):
             lines.append(replay_source(f"vw{index}{side}", f"w{index}{side}", pads[side]["samples"],
@@ -274,12 +279,14 @@ def search_deck(env, cases):
     lines += monitor._nodesets(env)
 
     lines += [".control", "set num_threads=1"]
-    for index, (tag, _) in enumerate(cases):
+    for index, (tag, _, first) in enumerate(cases):
+        if isinstance(first, bool) or not isinstance(first, (int, np.integer)) or not 0 < first < THR_CODES:
+            raise TransistorSelftestError(f"search {tag}: first code {first!r} is not inside the threshold range")
         lines += [f"* SEARCH {tag}"]
         lines += [f"alter vpick{other} dc = {int(other == index)}" for other in range(len(cases))]
-        lines += ["setplot const", "let code = 0", f"let previous = {THR_MIDDLE}", f"let bit = {THR_MIDDLE}",
-                  "let count = 0", "let decision = -1", f"while const.count < {SEARCH_BITS}", "setplot const",
-                  "let thr = const.code + const.bit"]
+        lines += ["setplot const", "let low = 0", f"let high = {THR_CODES}", f"let thr = {first}",
+                  f"let previous = {first}", "let count = 0", "let decision = -1",
+                  f"while const.count < {SEARCH_LIMIT}", "setplot const", "if const.high - const.low > 1"]
         for name, value in (("old", "const.previous"), ("new", "const.thr")):
             for bit in range(6):
                 lines += [f"let level = {vdd:g} * (floor({value} / {2 ** bit}) - 2 * floor({value} / {2 ** (bit + 1)}))",
@@ -289,51 +296,66 @@ def search_deck(env, cases):
                   "let const.decision = v(cmp)[points - 1]",
                   "destroy all", "setplot const",
                   f"echo \"decision {index} $&const.thr $&const.decision\" >> {RESULTS}",
-                  f"if const.decision > {vdd / 2:g}", "let const.code = const.thr", "end",
-                  "let const.previous = const.thr", "let const.bit = const.bit / 2",
-                  "let const.count = const.count + 1", "end",
-                  f"echo \"search {index} $&const.code\" >> {RESULTS}"]
+                  "let const.previous = const.thr",
+                  f"if const.decision > {vdd / 2:g}", "let const.low = const.thr", "let const.thr = const.thr + 1",
+                  "else", "let const.high = const.thr", "let const.thr = const.thr - 1", "end",
+                  "end", "let const.count = const.count + 1", "end",
+                  f"echo \"search {index} $&const.low $&const.high\" >> {RESULTS}"]
     lines += [f"echo \"search_done\" >> {RESULTS}", ".endc", ".end", ""]
     return "\n".join(lines)
 
 
-def parse_searches(text, count, vdd):
-    """Trip code of each search, its decisions checked against the logic's binary search."""
-    decisions, codes = {}, {}
+def parse_searches(text, firsts, vdd):
+    """Trip code of each search, its decisions checked against the walk from its first code."""
+    decisions, ends = {}, {}
     for line in text.splitlines():
         match = re.match(r"^(decision|search) (\d+) (.*)$", line.strip())
         if not match:
             continue
         index, fields = int(match.group(2)), match.group(3).split()
         try:
-            if match.group(1) == "decision":
-                if len(fields) != 2:
-                    raise ValueError
-                decisions.setdefault(index, []).append((float(fields[0]), float(fields[1])))
-            else:
-                if len(fields) != 1 or index in codes:
-                    raise ValueError
-                codes[index] = float(fields[0])
+            values = [float(field) for field in fields]
+            if len(values) != 2 or (match.group(1) == "search" and index in ends):
+                raise ValueError
         except ValueError:
             raise TransistorSelftestError(f"unreadable search line {line.strip()!r}") from None
+        if match.group(1) == "decision":
+            decisions.setdefault(index, []).append(tuple(values))
+        else:
+            ends[index] = tuple(values)
 
     result = []
-    for index in range(count):
-        if index not in codes or len(decisions.get(index, [])) != SEARCH_BITS:
+    for index, first in enumerate(firsts):
+        if index not in ends or not decisions.get(index):
             raise TransistorSelftestError(f"search {index} is incomplete")
-        code, bit = 0, THR_MIDDLE
-        for thr, level in decisions[index]:
-            if thr != code + bit:
-                raise TransistorSelftestError(f"search {index} tried code {thr:g} where the search wants {code + bit}")
+        low, high, thr = 0, THR_CODES, first
+        for tried, level in decisions[index]:
+            if high - low == 1 or tried != thr:
+                raise TransistorSelftestError(f"search {index} tried code {tried:g} where the walk wants "
+                                              f"{'none' if high - low == 1 else thr}")
             if not np.isfinite(level) or 0.2 * vdd <= level <= 0.8 * vdd:
-                raise TransistorSelftestError(f"search {index}: undecided comparator at {level} V, code {thr:g}")
+                raise TransistorSelftestError(f"search {index}: undecided comparator at {level} V, code {tried:g}")
             if level > 0.8 * vdd:
-                code += bit
-            bit //= 2
-        if codes[index] != code:
-            raise TransistorSelftestError(f"search {index} reports code {codes[index]:g}, its decisions give {code}")
-        result.append(code)
+                low, thr = thr, thr + 1
+            else:
+                high, thr = thr, thr - 1
+        if high - low != 1:
+            raise TransistorSelftestError(f"search {index}: no two adjacent codes decided apart in "
+                                          f"{len(decisions[index])} decisions from code {first}")
+        if ends[index] != (low, high):
+            raise TransistorSelftestError(f"search {index} reports codes {ends[index]}, its decisions give {low} "
+                                          f"and {high}")
+        result.append(low)
     return result
+
+
+def predicted_trip(plant, difference):
+    """The highest code whose trip on the monitor's law lies below the pads' mean difference, kept off the rails."""
+    trips = plant["offset_v"] + np.asarray(plant["threshold_v"], dtype=float)
+    if trips.shape != (THR_CODES,) or not np.all(np.isfinite(trips)) or not np.isfinite(difference):
+        raise TransistorSelftestError("no threshold law or pad difference to predict a trip from")
+    below = np.nonzero(trips < difference)[0]
+    return int(np.clip(below[-1] if below.size else 0, 1, THR_CODES - 1))
 
 
 def search_run(env, folder, cases):
@@ -343,7 +365,7 @@ def search_run(env, folder, cases):
     text = results.read_text() if results.exists() else ""
     if "search_done" not in text.splitlines():
         raise TransistorSelftestError(f"the search run stopped before its end, see {folder / 'search.log'}")
-    return parse_searches(text, len(cases), env["vdd"])
+    return parse_searches(text, [first for _, _, first in cases], env["vdd"])
 
 
 # THRESHOLD LAW RUN
@@ -415,7 +437,10 @@ def common_mode(levels):
 
 
 def model_at_operating_points(folder, plant, case, levels, law):
-    """(reading, rail) by code from the logic's scan on the plant of each code's operating point."""
+    """(reading, rail) by code from the logic's self-test of that code alone on the plant of its operating point.
+
+    The scan's other codes are left out: each self-test of the logic starts from the patterns and
+    the middle threshold whatever ran before it."""
     from benches import training
 
     folder = Path(folder)
@@ -423,9 +448,10 @@ def model_at_operating_points(folder, plant, case, levels, law):
     result, plants = {}, {}
     for code in sorted(levels):
         plants[code] = operating_plant(plant, code, levels[code], law[code])
-        scan_result = training.run_cases(plants[code], folder, [case], runner=runner, kind="selftest",
+        alone = dict(case, codes=[code])
+        scan_result = training.run_cases(plants[code], folder, [alone], runner=runner, kind="selftest",
                                          tag=f"selftest_code{code:02d}")[0]
-        result.update(model_readings(scan_result, [code]))
+        result[code] = model_reading(scan_result, code)
     return result, plants
 
 
@@ -450,6 +476,23 @@ def model_readings(scan_result, codes):
     """(reading, rail) by code from the logic's self-test scan on the model."""
     values, rails = selftest.scan(scan_result)
     return {code: (values[code], rails[code]) for code in codes}
+
+
+def model_reading(result, code):
+    """(reading, rail) of a self-test case that ran the one code."""
+    if not isinstance(result, dict):
+        raise TransistorSelftestError(f"code {code}: self-test result is not a record")
+    if result.get("error"):
+        raise TransistorSelftestError(f"code {code}: self-test case did not finish: {result['error']}")
+    if result.get("codes") != [code] or not isinstance(result.get("readings"), list) or len(result["readings"]) != 1:
+        raise TransistorSelftestError(f"self-test ran codes {result.get('codes')} with readings "
+                                      f"{result.get('readings')}, one reading of code {code} expected")
+    if result.get("forced_ok") is not True:
+        raise TransistorSelftestError(f"code {code}: the slice did not run at tap 0, bias off and the code while busy")
+    try:
+        return selftest.decode(result["readings"][0])
+    except selftest.SelftestError as error:
+        raise TransistorSelftestError(f"code {code}: {error}") from error
 
 
 def error_lsb(transistor, model):
@@ -480,28 +523,27 @@ def figures(transistor, model, model_error):
 
 # BENCH
 
-def measure_readings(env, folder, states, codes=CODES):
-    """Trip codes of both patterns at each code, the pad means and the held levels, from transistors."""
-    folder = run_folder(folder)
-    start = cpu_seconds()
+def measure_pads(env, folder, states, codes=CODES):
+    """Pattern waveforms and held levels at each code, from transistors."""
     pads, levels = {}, {}
     for code in codes:
         pads[code], levels[code] = pad_run(env, folder, code, states)
-    pad_cpu = cpu_seconds() - start
-    cases = [(f"{code}_{name}", pads[code][name]) for code in codes for name, _ in PATTERNS]
-    codes_found = search_run(env, folder, cases)
+    return pads, levels
+
+
+def measure_trips(env, folder, pads, laws):
+    """{code: {pattern: trip code}} searched on transistors, each search started where the code's law predicts."""
+    cases = []
+    for code in sorted(pads):
+        offset, threshold = laws[code]
+        for name, _ in PATTERNS:
+            first = predicted_trip({"offset_v": offset, "threshold_v": threshold}, pads[code][name]["difference"]["mean"])
+            cases.append((f"{code}_{name}", pads[code][name], first))
     trips = {}
-    for (tag, _), found in zip(cases, codes_found):
+    for (tag, _, _), found in zip(cases, search_run(env, folder, cases)):
         code, name = tag.split("_")
         trips.setdefault(int(code), {})[name] = found
-    differences = {code: pads[code]["nine"]["difference"]["mean"] - pads[code]["seven"]["difference"]["mean"]
-                   for code in codes}
-    drifts = {(code, name): pads[code][name]["difference"]["means"][-1] - pads[code][name]["difference"]["means"][-2]
-              for code in codes for name, _ in PATTERNS}
-    common = {code: (pads[code]["nine"]["p"]["mean"] + pads[code]["nine"]["n"]["mean"]) / 2 for code in codes}
-    return {"trips": trips, "pad_difference_v": differences, "levels": levels, "pad_common_v": common,
-            "drift_v": drifts,
-            "cpu_s": {"pads": pad_cpu, "search": cpu_seconds() - start - pad_cpu}}
+    return trips
 
 
 def stage(env, folder, states, plant, case, scan_result, model_error):
@@ -511,34 +553,46 @@ def stage(env, folder, states, plant, case, scan_result, model_error):
     blocks bench's plant, case the self-test case that the model scan ran, scan_result its result
     and model_error the sweep's selftest_error_lsb."""
     folder = run_folder(folder)
-    found = measure_readings(env, folder, states)
-    transistor = readings(found["trips"])
-    common = {code: common_mode(levels) for code, levels in found["levels"].items()}
     start = cpu_seconds()
+    pads, levels = measure_pads(env, folder, states)
+    cpu = {"pads": cpu_seconds() - start}
+
+    start = cpu_seconds()
+    common = {code: common_mode(levels[code]) for code in levels}
     law = law_run(env, run_folder(folder / "law"), plant, common)
-    law_cpu = cpu_seconds() - start
-    model, plants = model_at_operating_points(folder / "model", plant, case, found["levels"], law)
+    cpu["law"] = cpu_seconds() - start
+
+    start = cpu_seconds()
+    trips = measure_trips(env, folder, pads, {code: shifted_law(plant, law[code]) for code in law})
+    transistor = readings(trips)
+    cpu["search"] = cpu_seconds() - start
+
+    start = cpu_seconds()
+    model, plants = model_at_operating_points(folder / "model", plant, case, levels, law)
+    cpu["model"] = cpu_seconds() - start
     values = figures(transistor, model, model_error)
-    values.update({f"cpu_selftest_{name}_s": value for name, value in found["cpu_s"].items()})
-    values["cpu_selftest_law_s"] = law_cpu
-    values["cpu_selftest_model_s"] = cpu_seconds() - start - law_cpu
+    values.update({f"cpu_selftest_{name}_s": value for name, value in cpu.items()})
 
     step = selftest.threshold_lsb(plant["threshold_v"])
     sweep = model_readings(scan_result, sorted(transistor))
     for code in sorted(transistor):
-        values[f"selftest_transistor_trip_nine_code{code:02d}"] = found["trips"][code]["nine"]
-        values[f"selftest_transistor_trip_seven_code{code:02d}"] = found["trips"][code]["seven"]
-        values[f"selftest_transistor_pads_code{code:02d}_lsb"] = found["pad_difference_v"][code] / step
+        nine, seven = pads[code]["nine"], pads[code]["seven"]
+        values[f"selftest_transistor_trip_nine_code{code:02d}"] = trips[code]["nine"]
+        values[f"selftest_transistor_trip_seven_code{code:02d}"] = trips[code]["seven"]
+        values[f"selftest_transistor_pads_code{code:02d}_lsb"] = \
+            (nine["difference"]["mean"] - seven["difference"]["mean"]) / step
         values[f"selftest_transistor_sweep_model_code{code:02d}_lsb"] = sweep[code][0]
-        values[f"selftest_level_one_code{code:02d}_mv"] = found["levels"][code]["one"][0] * 1e3
-        values[f"selftest_level_zero_code{code:02d}_mv"] = found["levels"][code]["zero"][0] * 1e3
+        values[f"selftest_level_one_code{code:02d}_mv"] = levels[code]["one"][0] * 1e3
+        values[f"selftest_level_zero_code{code:02d}_mv"] = levels[code]["zero"][0] * 1e3
         values[f"selftest_sweep_level_one_code{code:02d}_mv"] = plant["level_one_v"][code] * 1e3
         values[f"selftest_sweep_level_zero_code{code:02d}_mv"] = plant["level_zero_v"][code] * 1e3
         values[f"selftest_pad_drop_code{code:02d}_mv"] = (env["vcc"] - common[code]) * 1e3
-        values[f"selftest_pattern_drop_code{code:02d}_mv"] = (env["vcc"] - found["pad_common_v"][code]) * 1e3
+        values[f"selftest_pattern_drop_code{code:02d}_mv"] = \
+            (env["vcc"] - (nine["p"]["mean"] + nine["n"]["mean"]) / 2) * 1e3
         values[f"selftest_offset_shift_code{code:02d}_mv"] = (plants[code]["offset_v"] - plant["offset_v"]) * 1e3
         for name, _ in PATTERNS:
-            values[f"selftest_{name}_drift_code{code:02d}_mv"] = found["drift_v"][(code, name)] * 1e3
+            means = pads[code][name]["difference"]["means"]
+            values[f"selftest_{name}_drift_code{code:02d}_mv"] = (means[-1] - means[-2]) * 1e3
         for thr in LAW_CODES:
             values[f"selftest_law_shift_code{code:02d}_thr{thr}_mv"] = \
                 (law[code][thr] - plant["offset_v"] - plant["threshold_v"][thr]) * 1e3

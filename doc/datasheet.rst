@@ -713,7 +713,11 @@ reading at that code. The output path of the blocks bench (predriver, extracted 
 and ESD, flex and far-end load, tap 0 and the bias off) starts from the data held at zero and sends
 four periods of nine ones and then three of seven ones at 8.5 Gb/s. The last period of each
 pattern is replayed into rc_avg, which starts from the pattern's mean, and thr_dac and the
-comparator run the six-step search of the logic with one decision a word clock.
+comparator decide one threshold code a word clock. The logic's binary search ends on the highest
+code that decides high, so the bench starts each search at the code that the pads' mean predicts
+on the threshold law at the pads' common mode and steps one code a decision until two adjacent
+codes decide apart. At tt and fast_cold every prediction held, and two decisions a search gave
+the trip codes of the six-step search.
 
 The model that the readings are compared with is the model of the self-test's own operating point.
 Its levels at each code are operating points of the path with the data held at one and at zero,

@@ -11,16 +11,16 @@ UI = transistor.UI
 PERIOD = transistor.PERIOD
 
 
-def search_text(decisions_by_search, codes=None, vdd=1.2):
-    """Results of a search run from the decisions (1 or 0) of each search, the codes from a real search."""
+def walk_text(searches, ends=None, vdd=1.2):
+    """Results of a search run from the (first code, trip code) of each search, walked as the deck walks."""
     lines = []
-    for index, decisions in enumerate(decisions_by_search):
-        code, bit = 0, 32
-        for decided in decisions:
-            lines.append(f"decision {index} {code + bit} {vdd * decided:.4f}")
-            code += bit * decided
-            bit //= 2
-        lines.append(f"search {index} {code if codes is None else codes[index]}")
+    for index, (first, trip) in enumerate(searches):
+        low, high, thr = 0, 64, first
+        while high - low > 1:
+            decided = thr <= trip
+            lines.append(f"decision {index} {thr} {vdd * decided:.4f}")
+            low, high, thr = (thr, high, thr + 1) if decided else (low, thr, thr - 1)
+        lines.append(f"search {index} {low if ends is None else ends[index]} {high}")
     return "\n".join(lines) + "\nsearch_done\n"
 
 
@@ -209,11 +209,19 @@ def pads_case(mean=2.3):
 
 def test_search_deck_holds_the_shared_blocks_first_and_one_source_pair_a_case():
     from benches import monitor
-    deck = transistor.search_deck(ENV, [("0_nine", pads_case()), ("0_seven", pads_case())])
+    deck = transistor.search_deck(ENV, [("0_nine", pads_case(), 37), ("0_seven", pads_case(), 26)])
     assert [name for name, _ in monitor.shared_order(deck)] == ["Xthr"] + [f"Xthrbuf{i}" for i in range(6)] + ["Xcmp", "Xrc"]
     assert deck.count("tran ") == 2
     assert "vw1n w1n 0 PWL(0.000p 2.290000" in deck
     assert "alter vpick1 dc = 1" in deck
+    assert "let thr = 37" in deck and "let previous = 26" in deck
+    assert deck.count(f"while const.count < {transistor.SEARCH_LIMIT}") == 2
+
+
+@pytest.mark.parametrize("first", [0, 64, 12.0, True])
+def test_search_deck_with_a_first_code_off_the_range_fails(first):
+    with pytest.raises(TransistorSelftestError, match="first code"):
+        transistor.search_deck(ENV, [("0_nine", pads_case(), first)])
 
 
 def test_replay_starts_at_the_mean_and_repeats_the_period():
@@ -223,30 +231,73 @@ def test_replay_starts_at_the_mean_and_repeats_the_period():
     assert values[:6] == [9.0, 0.0, 1.0, 2.0, 3.0, 0.0]
 
 
-def test_searches_are_read_and_replayed():
-    text = search_text([[1, 0, 0, 1, 1, 0], [0, 1, 1, 1, 1, 1]])
-    assert transistor.parse_searches(text, 2, 1.2) == [38, 31]
+@pytest.mark.parametrize("first, trip, decisions", [(37, 37, 2), (30, 31, 3), (33, 31, 3), (1, 0, 1), (63, 63, 1),
+                                                    (40, 36, 5)])
+def test_walks_give_the_binary_search_result(first, trip, decisions):
+    text = walk_text([(first, trip)])
+    assert transistor.parse_searches(text, [first], 1.2) == [trip]
+    assert text.count("decision 0 ") == decisions
+
+
+def test_walks_of_several_searches_are_read_in_order():
+    text = walk_text([(37, 38), (27, 26)])
+    assert transistor.parse_searches(text, [37, 27], 1.2) == [38, 26]
 
 
 def test_search_with_a_wrong_reported_code_fails():
     with pytest.raises(TransistorSelftestError, match="reports"):
-        transistor.parse_searches(search_text([[1, 0, 0, 1, 1, 0]], codes=[39]), 1, 1.2)
+        transistor.parse_searches(walk_text([(37, 38)], ends=[37]), [37], 1.2)
 
 
 def test_search_that_tries_the_wrong_code_fails():
-    text = search_text([[1, 0, 0, 1, 1, 0]]).replace("decision 0 48 ", "decision 0 40 ")
+    text = walk_text([(37, 38)]).replace("decision 0 38 ", "decision 0 36 ")
     with pytest.raises(TransistorSelftestError, match="tried"):
-        transistor.parse_searches(text, 1, 1.2)
+        transistor.parse_searches(text, [37], 1.2)
 
 
-@pytest.mark.parametrize("edit", [lambda text: text.replace("search 1 31\n", ""),
+def test_search_read_from_another_first_code_fails():
+    with pytest.raises(TransistorSelftestError, match="tried"):
+        transistor.parse_searches(walk_text([(37, 38)]), [36], 1.2)
+
+
+def test_decision_after_the_walk_closed_fails():
+    text = walk_text([(37, 37)]).replace("search 0", "decision 0 38 0.0000\nsearch 0")
+    with pytest.raises(TransistorSelftestError, match="tried"):
+        transistor.parse_searches(text, [37], 1.2)
+
+
+def test_walk_that_never_closes_fails():
+    text = "\n".join(f"decision 0 {37 + step} 1.2000" for step in range(transistor.SEARCH_LIMIT))
+    text += "\nsearch 0 44 64\nsearch_done\n"
+    with pytest.raises(TransistorSelftestError, match="no two adjacent codes"):
+        transistor.parse_searches(text, [37], 1.2)
+
+
+@pytest.mark.parametrize("edit", [lambda text: text.replace("search 1 26 27\n", ""),
                                   lambda text: "\n".join(text.splitlines()[1:]),
-                                  lambda text: text.replace("decision 1 32 0.0000", "decision 1 32 0.6000"),
-                                  lambda text: text.replace("decision 0 32 1.2000", "decision 0 32 x")])
+                                  lambda text: text.replace("decision 1 27 0.0000", "decision 1 27 0.6000"),
+                                  lambda text: text.replace("decision 0 37 1.2000", "decision 0 37 x"),
+                                  lambda text: text.replace("search 0 38 39", "search 0 38")])
 def test_missing_undecided_or_garbled_search_fails(edit):
-    text = search_text([[1, 0, 0, 1, 1, 0], [0, 1, 1, 1, 1, 1]])
+    text = walk_text([(37, 38), (27, 26)])
     with pytest.raises(TransistorSelftestError):
-        transistor.parse_searches(edit(text), 2, 1.2)
+        transistor.parse_searches(edit(text), [37, 27], 1.2)
+
+
+def test_predicted_trip_is_the_highest_code_below_the_pads():
+    plant = {"offset_v": 1e-3, "threshold_v": [2e-3 * (code - 32) for code in range(64)]}
+    assert transistor.predicted_trip(plant, 1e-3 + 10.5e-3) == 37
+    assert transistor.predicted_trip(plant, 1e-3 - 10.5e-3) == 26
+    assert transistor.predicted_trip(plant, -1.0) == 1
+    assert transistor.predicted_trip(plant, 1.0) == 63
+
+
+@pytest.mark.parametrize("plant, difference", [({"offset_v": 0.0, "threshold_v": [0.0] * 63}, 0.0),
+                                               ({"offset_v": float("nan"), "threshold_v": [0.0] * 64}, 0.0),
+                                               ({"offset_v": 0.0, "threshold_v": [0.0] * 64}, float("nan"))])
+def test_prediction_from_a_garbled_law_fails(plant, difference):
+    with pytest.raises(TransistorSelftestError):
+        transistor.predicted_trip(plant, difference)
 
 
 # READINGS AND FIGURES
@@ -303,6 +354,20 @@ def test_codes_that_differ_from_the_model_fail():
 def test_garbled_model_error_fails(model_error):
     with pytest.raises(TransistorSelftestError):
         transistor.figures({0: (10, False)}, {0: (10, False)}, model_error)
+
+
+def test_one_code_self_test_gives_its_reading():
+    result = {"error": None, "codes": [13], "forced_ok": True, "readings": [35]}
+    assert transistor.model_reading(result, 13) == (35, False)
+    assert transistor.model_reading(dict(result, readings=[0x80 | 0x7E]), 13) == (-2, True)
+
+
+@pytest.mark.parametrize("edit", [{"codes": list(range(16))}, {"codes": [12]}, {"readings": []}, {"readings": [300]},
+                                  {"forced_ok": False}, {"error": "RuntimeError: self-test did not start"}])
+def test_one_code_self_test_of_another_code_or_garbled_fails(edit):
+    result = dict({"error": None, "codes": [13], "forced_ok": True, "readings": [35]}, **edit)
+    with pytest.raises(TransistorSelftestError):
+        transistor.model_reading(result, 13)
 
 
 def test_failed_model_scan_fails():
