@@ -126,8 +126,8 @@ transistors, and the tree's data window. `--part NAME` runs one part and the par
   transient starts with every HBT at its running temperature, taken from a two-period run at the
   first code, and a code still moving is simulated again with its chain of adjacent codes only.
 - The self-test reads codes 0 and 13 on transistors (output path, pads, rc_avg, thr_dac and the
-  comparator, searched as the logic does) and compares the readings with the model's at the same
-  operating point. selftest_error_lsb is the worse of that comparison and the model sweep.
+  comparator, each trip searched from its predicted code to the code on which the logic's binary
+  search ends) and compares the readings with the model's at the same operating point. selftest_error_lsb is the worse of that comparison and the model sweep.
 - The mission code is the modulation code whose switched current lies nearest 12 mA in short
   output-path runs at the lane's tap and bias, simulated at the pad law's code and at each adjacent
   code towards 12 mA (`benches/mission.py`).
