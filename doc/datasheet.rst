@@ -799,9 +799,9 @@ and 48. We have not yet split it further.
 
 The transistor check costs 217 to 262 CPU s a corner in the release's runs (tt 262 s: 177 s in the
 output path runs, 45 s in the search, 26 s in the law search and 14 s in the two logic scans). With
-the search started at the predicted code and the logic reading each code alone, the design runs of
-this branch at tt took 229 s against 237 s for the release's bench beside it on the same host (the
-search 15 s against 44 s, the logic 11 s against 15 s), with the same figures. The difference of
+the search started at the predicted code and the logic reading each code alone, a design run at tt
+took 229 s against 237 s for the earlier search beside it on the same host (the search 15 s
+against 44 s, the logic 11 s against 15 s), with the same figures. The difference of
 the pads still moved by 0.32 mV (0.14 LSB) in the last period of nine ones at code 13 and tt.
 
 The reading is specified for modulation codes 0 to 13. The threshold reaches -64.5 to +64.8 mV at

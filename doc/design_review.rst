@@ -423,8 +423,8 @@ in the pending list.
        seven-ones patterns through the pads, rc_avg and the comparator.
      - minor
      - The blocks bench reads codes 0 and 13 on transistors: the output path at tap 0 with the
-       bias off, its pads replayed into rc_avg from the settled state, and the logic's binary
-       search on thr_dac and the comparator. The model is taken at the same operating point
+       bias off, its pads replayed into rc_avg from the settled state, and a search on thr_dac and
+       the comparator that ends where the logic's binary search does. The model is taken at the same operating point
        (held levels, threshold law at the pads' common mode). selftest_error_lsb is the worse of
        that comparison and the model sweep.
      - ``tests/test_selftest_transistor.py``. Design runs (schematic, extracted output stage):
