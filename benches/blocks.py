@@ -138,6 +138,10 @@ def dac_laws(env, folder, state):
     return dict(dac_figures(laws), imod_pad_law_ma=laws["imod_ma"][mod], mod_code_pad_law=mod, mod_code=mod)
 
 
+def trim_cpu(trim):
+    return {f"dcc_cpu_{stage}_s": seconds for stage, seconds in trim.get("cpu_s", {}).items()}
+
+
 def duty_trim(env, folder, state):
     trim = dcc_trim.sweep(env, folder)
     state["trim"] = trim
@@ -147,13 +151,14 @@ def duty_trim(env, folder, state):
         figures[f"dcc_max_step_{name}_code"], figures[f"dcc_max_step_{name}_ps"] = trim["largest_step"][name]
     figures["dcc_settle_max_ps"] = max(max(trim["residual_ps"][name]) for name in ("i", "q"))
     figures["dcc_trim_runs"] = trim["runs"]
+    figures.update(trim_cpu(trim))
     return figures
 
 
 def lane_trim(env, folder, state):
     trim = dcc_trim.sweep(env, folder, lane=True)
     state["trim"] = trim
-    return {f"dcc_untrimmed_{name}_ps": trim["untrimmed_ps"][name] for name in ("i", "q")}
+    return dict({f"dcc_untrimmed_{name}_ps": trim["untrimmed_ps"][name] for name in ("i", "q")}, **trim_cpu(trim))
 
 
 def monitor_part(env, folder, state):

@@ -36,16 +36,21 @@ CODE_EDGE = 40e-12
 MAX_STEP = 3e-12
 
 # Holds in periods. At tt, three periods after one code left 0.03 to 0.05 ps between the last two
-# pulses. After a jump, a code below the middle settles slower, as its side of the crossing stage
-# carries less current: five periods after the jump from 1 to 7 left 0.08 ps, while four after
-# those to 23 and 29 left 0.013 ps at most (tt and slow_cold). A carry below the middle is held
-# one period more: four periods left 0.04 ps at code 8 (tt) and 0.13 ps at code 2 (mismatch sample 1
-# at slow_hot), five left 0.013 ps at code 2. With the thermal start below, the pulses of the first
-# code agreed within 0.004 ps from the second on, so one pulse of warm-up is enough.
+# pulses. A code below the middle settles slower, as its side of the crossing stage carries less
+# current: five periods after the jump from 1 to 7 left 0.08 ps, so a jump below the middle is held
+# six. Four periods after one code below the middle left up to 0.061 ps at codes 5, 7 and 11 in
+# mismatch samples at slow_hot, and five left at most 0.013 ps, so such a code is held five. The
+# step from the first code keeps four (at most 0.034 ps at tt), as nothing before it is still
+# settling. A jump up from the middle code follows the carry that switches all five bits, and four
+# periods after it left 0.033 to 0.061 ps at codes 19, 20 and 23 (slow_hot, mismatch samples), while
+# four after any other jump above the middle left at most 0.024 ps. With the thermal start below, the
+# pulses of the first code agreed within 0.004 ps from the second on, so one pulse of warm-up is
+# enough.
 WARM_UP = 1
 FIRST_HOLD = WARM_UP + 2
 STEP_HOLD = 4
-CARRY_HOLD = 5
+LOW_STEP_HOLD = 5
+MIDDLE_JUMP_HOLD = 5
 JUMP_HOLD = 6
 
 # A code still moving at the end of its hold is simulated again in a short transient with the rest
@@ -59,7 +64,9 @@ RETRIES = 2
 CODE_LEAD = 30e-12
 
 # KLU took a third less CPU time than the sparse solver at tt with the same figures, but it can
-# fail an HBT operating point, so the sparse solver is kept as the second choice.
+# fail an HBT operating point, so the sparse solver is kept as the second choice. In the DC sweep
+# of the trim currents, KLU needed 1790 Newton iterations against 2549 in a mismatch sample at
+# slow_hot, for currents within 2 pA.
 SOLVERS = ("klu", "sparse")
 
 # THERMAL START
@@ -78,7 +85,9 @@ CELLS = {"xbias": "bias_gen", "xdcci": "dcc", "xdccq": "dcc", "xmuxm": "mux4", "
 # The next stage's latches keep the transient's own operating point from converging at slow_cold,
 # so it starts from a power-up with the clocks held, as in the lane. Every node is set from it by
 # .ic, not .nodeset: the operating point then took 9 s instead of 28 s at tt, and only floating nodes
-# of the switch network came out different (by up to 37 mV). Some mismatch samples stop
+# of the switch network came out different (by up to 37 mV). With every node held, the transients
+# skip the direct Newton attempt (noopiter) and start with gmin stepping: the attempt used up its
+# 100 iterations each time (7 s at tt), and the solution came out the same to the last digit. Some mismatch samples stop
 # the power-up with 'timestep too small' in a mux4 while vcc rises, so smaller steps are tried next.
 POWER_UP = VDD_RAMP + VCC_RAMP + 1e-6
 POWER_UP_STEPS = (10e-9, 4e-9, 1.5e-9)
@@ -113,12 +122,15 @@ def simulated_codes(steps):
 
 def schedule(codes, longer=None):
     """Each simulated code with its hold in periods, the warm-up included in the first."""
+    if not codes or any(not isinstance(code, (int, np.integer)) or not 0 <= code < CODES for code in codes) \
+            or any(after <= before for before, after in zip(codes, codes[1:])):
+        raise TrimError(f"codes {codes} must rise through 0 to {CODES - 1}")
     plan = [(codes[0], FIRST_HOLD + (longer or {}).get(codes[0], 0))]
     for previous, code in zip(codes, codes[1:]):
         if code != previous + 1:
-            hold = JUMP_HOLD if code < MIDDLE else STEP_HOLD
+            hold = JUMP_HOLD if code < MIDDLE else MIDDLE_JUMP_HOLD if previous == MIDDLE else STEP_HOLD
         else:
-            hold = CARRY_HOLD if code < MIDDLE and bin(code ^ previous).count("1") > 1 else STEP_HOLD
+            hold = LOW_STEP_HOLD if code < MIDDLE and previous != codes[0] else STEP_HOLD
         plan.append((code, hold + (longer or {}).get(code, 0)))
     return plan
 
@@ -181,7 +193,7 @@ def cells():
     return lines + [""]
 
 
-def current_deck(env):
+def current_deck(env, solver):
     vcc, vdd = env["vcc"], env["vdd"]
     lines = [f"* dcc trim currents {env['corner']}", includes(env), ""] + supplies()
     lines.append("* CLOCKS HELD AT THE CROSSING")
@@ -198,7 +210,7 @@ def current_deck(env):
                          f"- 2 * floor((v(code) + 0.5) / {2 ** (bit + 1)}))")
     lines += [""] + cells()
     currents = [f"@q.xdcc{clock}.xq{side}.qnpn13g2[ic]" for clock in CLOCKS for side in ("ca", "cb")]
-    lines += [".control", "set num_threads=1", "option sparse", "save code " + " ".join(currents),
+    lines += [".control", "set num_threads=1", f"option {solver}", "save code " + " ".join(currents),
               f"dc vcode 0 {CODES - 1} 1"]
     lines += [f"let {name} = {current}" for name, current in zip(("ia_i", "ib_i", "ia_q", "ib_q"), currents)]
     lines += ["let code = v(code)", "set wr_singlescale", "set wr_vecnames", "wrdata currents.txt code ia_i ib_i ia_q ib_q",
@@ -291,7 +303,7 @@ def thermal_deck(env, start, solver, plan, paths):
     stop = input_rise("q", THERMAL_PERIODS - 1) + PERIOD
     lines = circuit(env, first) + initial_state(start)
     saved = [f"v({path}.t) @q.{path}.qnpn13g2[p]" for path in paths]
-    lines += ["", ".control", "set num_threads=1", f"option {solver}", "save " + " ".join(saved),
+    lines += ["", ".control", "set num_threads=1", f"option {solver}", "option noopiter", "save " + " ".join(saved),
               f"tran 1p {stop * 1e9:.4f}n 0 {MAX_STEP * 1e12:g}p"]
     for number, path in enumerate(paths):
         lines += [f"let rise{number} = v({path}.t)", f"let power{number} = @q.{path}.qnpn13g2[p]"]
@@ -347,7 +359,7 @@ def thermal_start(env, folder, start, plan, paths):
 def deck(env, start, solver, plan, rises=None):
     stop = input_rise("q", periods(plan) - 1) + PERIOD
     lines = circuit(env, plan) + initial_state(start, rises)
-    lines += ["", ".control", "set num_threads=1", f"option {solver}", "save ckip ckin ckqp ckqn",
+    lines += ["", ".control", "set num_threads=1", f"option {solver}", "option noopiter", "save ckip ckin ckqp ckqn",
               f"tran 1p {stop * 1e9:.4f}n 0 {MAX_STEP * 1e12:g}p",
               "let outi = v(ckip) - v(ckin)", "let outq = v(ckqp) - v(ckqn)",
               "set wr_singlescale", "set wr_vecnames", "wrdata trim.txt outi outq",
@@ -588,8 +600,7 @@ def summary(curves, steps):
 def sweep(env, folder, lane=False):
     run_folder(folder)
     cpu = [child_cpu_seconds()]
-    if "currents_done" not in run_ngspice(current_deck(env), folder, "dcc_currents"):
-        raise TrimError(f"dcc current run ended early, see {folder / 'dcc_currents.log'}")
+    with_solvers(lambda solver: current_deck(env, solver), folder, "dcc_currents", "currents_done", "current")
     difference = read_differences(folder / "currents.txt")
     uneven = {} if lane else uneven_steps(difference)
     codes = list(LANE_CODES) if lane else simulated_codes(uneven.values())

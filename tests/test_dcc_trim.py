@@ -97,19 +97,26 @@ def test_fixed_and_uneven_steps_are_simulated():
     codes = dcc_trim.simulated_codes([12, 29])
     assert codes == [0, 1, 7, 8, 12, 13, 15, 16, 23, 24, 29, 30, 31]
     plan = dcc_trim.schedule(codes)
-    assert plan[0] == (0, dcc_trim.FIRST_HOLD)
-    assert dict(plan)[1] == dcc_trim.STEP_HOLD
-    assert dict(plan)[7] == dcc_trim.JUMP_HOLD
-    assert dict(plan)[12] == dcc_trim.JUMP_HOLD
-    assert dict(plan)[23] == dcc_trim.STEP_HOLD
-    assert dict(plan)[29] == dcc_trim.STEP_HOLD
-    assert dict(plan)[30] == dcc_trim.STEP_HOLD
-    assert dict(plan)[8] == dcc_trim.CARRY_HOLD
-    assert dict(plan)[16] == dict(plan)[24] == dcc_trim.STEP_HOLD
-    assert dcc_trim.schedule([0, 1, 2, 3, 4])[2:] == [(2, dcc_trim.CARRY_HOLD), (3, dcc_trim.STEP_HOLD),
-                                                         (4, dcc_trim.CARRY_HOLD)]
+    assert plan == [(0, 3), (1, 4), (7, 6), (8, 5), (12, 6), (13, 5), (15, 6), (16, 4), (23, 5), (24, 4),
+                    (29, 4), (30, 4), (31, 4)]
+    assert dcc_trim.periods(plan) == 60
     longer = dcc_trim.schedule(codes, {8: 4, 0: 2})
-    assert dict(longer)[8] == dcc_trim.CARRY_HOLD + 4 and longer[0] == (0, plan[0][1] + 2)
+    assert dict(longer)[8] == 9 and longer[0] == (0, 5)
+
+
+def test_holds_below_and_above_the_middle():
+    assert dcc_trim.schedule([0, 1, 2, 3, 4]) == [(0, 3), (1, 4), (2, 5), (3, 5), (4, 5)]
+    assert dcc_trim.schedule([0, 4, 5, 16, 20, 21, 24, 27]) == [(0, 3), (4, 6), (5, 5), (16, 4), (20, 5), (21, 4),
+                                                                 (24, 4), (27, 4)]
+    assert dcc_trim.schedule([14, 15, 16, 17, 31]) == [(14, 3), (15, 4), (16, 4), (17, 4), (31, 4)]
+    assert dcc_trim.schedule(list(dcc_trim.LANE_CODES)) == [(0, 3), (15, 6), (16, 4), (17, 4), (31, 4)]
+    assert dcc_trim.periods(dcc_trim.schedule(dcc_trim.simulated_codes([29, 29]))) == 49
+
+
+@pytest.mark.parametrize("codes", [[], [0, 0, 1], [0, 8, 7], [0, 32], [-1, 0], [0, 1.5]])
+def test_garbled_schedule_fails(codes):
+    with pytest.raises(TrimError):
+        dcc_trim.schedule(codes)
 
 
 def law(uneven_code=None, change=0.4):
@@ -164,6 +171,15 @@ def test_code_changes_between_the_pulses_of_two_codes():
             assert change < dcc_trim.input_rise(name, number)
     levels = [level for _, level in points]
     assert levels[-1] == pytest.approx(1.2 * (CODES_RUN[-1] & 1))
+
+
+def test_transients_skip_the_direct_newton_attempt():
+    env = {"corner": "tt", "vcc": 2.5, "vdd": 1.2, "header": "header.spice", "netlist": "netlist.spice"}
+    start = {"vcc": 2.5, "cki_p": 2.3}
+    for text in (dcc_trim.deck(env, start, "klu", PLAN), dcc_trim.thermal_deck(env, start, "klu", PLAN, ["xdcci.xq4"])):
+        lines = text.splitlines()
+        assert "option noopiter" in lines and ".ic v(cki_p)=2.300000" in lines
+        assert lines.index("option klu") < lines.index("option noopiter") < [line[:4] for line in lines].index("tran")
 
 
 # SETTLING
@@ -472,7 +488,7 @@ def test_only_the_moving_chain_is_simulated_again():
     assert run_plans == plans and len(plans) == 2
     assert longer == {8: dcc_trim.RETRY_HOLD}
     assert plans[1] == [(0, dcc_trim.FIRST_HOLD), (7, dcc_trim.JUMP_HOLD),
-                        (8, dcc_trim.CARRY_HOLD + dcc_trim.RETRY_HOLD)]
+                        (8, dcc_trim.LOW_STEP_HOLD + dcc_trim.RETRY_HOLD)]
     # both codes of the step 7 to 8 come from the second transient, the others from the first
     for name in ("i", "q"):
         values, residuals = held[name]
@@ -503,7 +519,7 @@ def test_first_code_moving_in_a_retry_of_another_chain_is_not_judged():
 def test_step_at_the_moving_chain_keeps_its_own_values():
     # the second transient reads 0.3 ps more on code 13 of Q, and the step 12 to 13 takes it whole
     codes = dcc_trim.simulated_codes([12])
-    run, plans = fake_run({("q", 13): dcc_trim.STEP_HOLD + 1})
+    run, plans = fake_run({("q", 13): dcc_trim.LOW_STEP_HOLD + 1})
     offsets = {("q", 13): 0.3}
     held, _, _ = dcc_trim.settled_run(codes, lambda plan: fake_with_offsets(run, plan, offsets, plans))
     steps = dcc_trim.simulated_steps(codes, held["q"][0])
@@ -675,3 +691,4 @@ def test_glitch_at_a_crossing_falls_back_to_the_straight_line():
     time = np.array([0.0, 1.0, 2.0, 3.0, 4.0, 5.0]) * 1e-12
     wave = np.array([-1.0, -0.5, 0.5, 0.2, 1.0, 1.0])
     assert dcc_trim.crossings(time, wave, True) == pytest.approx([1.5e-12])
+
