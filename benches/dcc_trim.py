@@ -64,9 +64,9 @@ RETRIES = 2
 CODE_LEAD = 30e-12
 
 # KLU took a third less CPU time than the sparse solver at tt with the same figures, but it can
-# fail an HBT operating point, so the sparse solver is kept as the second choice. In the DC sweep
-# of the trim currents, KLU needed 1790 Newton iterations against 2549 in a mismatch sample at
-# slow_hot, for currents within 2 pA.
+# fail an HBT operating point, so the sparse solver is kept as the second choice. The DC sweep of
+# the trim currents keeps the sparse solver alone: KLU took a third fewer Newton iterations in one
+# mismatch sample at slow_hot, but stopped at code 16 in another.
 SOLVERS = ("klu", "sparse")
 
 # THERMAL START
@@ -193,7 +193,7 @@ def cells():
     return lines + [""]
 
 
-def current_deck(env, solver):
+def current_deck(env):
     vcc, vdd = env["vcc"], env["vdd"]
     lines = [f"* dcc trim currents {env['corner']}", includes(env), ""] + supplies()
     lines.append("* CLOCKS HELD AT THE CROSSING")
@@ -210,7 +210,7 @@ def current_deck(env, solver):
                          f"- 2 * floor((v(code) + 0.5) / {2 ** (bit + 1)}))")
     lines += [""] + cells()
     currents = [f"@q.xdcc{clock}.xq{side}.qnpn13g2[ic]" for clock in CLOCKS for side in ("ca", "cb")]
-    lines += [".control", "set num_threads=1", f"option {solver}", "save code " + " ".join(currents),
+    lines += [".control", "set num_threads=1", "option sparse", "save code " + " ".join(currents),
               f"dc vcode 0 {CODES - 1} 1"]
     lines += [f"let {name} = {current}" for name, current in zip(("ia_i", "ib_i", "ia_q", "ib_q"), currents)]
     lines += ["let code = v(code)", "set wr_singlescale", "set wr_vecnames", "wrdata currents.txt code ia_i ib_i ia_q ib_q",
@@ -600,7 +600,8 @@ def summary(curves, steps):
 def sweep(env, folder, lane=False):
     run_folder(folder)
     cpu = [child_cpu_seconds()]
-    with_solvers(lambda solver: current_deck(env, solver), folder, "dcc_currents", "currents_done", "current")
+    if "currents_done" not in run_ngspice(current_deck(env), folder, "dcc_currents"):
+        raise TrimError(f"dcc current run ended early, see {folder / 'dcc_currents.log'}")
     difference = read_differences(folder / "currents.txt")
     uneven = {} if lane else uneven_steps(difference)
     codes = list(LANE_CODES) if lane else simulated_codes(uneven.values())
