@@ -234,12 +234,13 @@ def circuit(env, plan):
             lines.append(f"vdcc{clock}{bit} dcc{clock}{bit} 0 {code_source(bit, vdd, plan)}")
     lines += [""] + cells()
 
-    # The lanes are held static: only the clock pairs of the next stage matter to the duty.
+    # The lanes are held static: only the clock pairs of the next stage matter to the duty. The
+    # clocks reach every cell as in tx_slice, so cml_dff takes Q inverted.
     lines += ["* NEXT STAGE WITH STATIC LANES",
               "vlanep lanep 0 {vcc}", f"vlanen lanen 0 {{vcc-{DATA_SWING}}}",
               "Xmuxm lanep lanen lanep lanen lanep lanen lanep lanen ckip ckin ckqp ckqn mainp mainn "
               "ibn_muxm vcc gnd mux4",
-              "Xdff lanep lanen ckip ckin l3dp l3dn ibn_dff vcc gnd cml_dff",
+              "Xdff lanep lanen ckqn ckqp l3dp l3dn ibn_dff vcc gnd cml_dff",
               "Xmuxt lanep lanen lanep lanen lanep lanen lanep lanen ckip ckin ckqp ckqn tapp tapn "
               "ibn_muxt vcc gnd mux4", ""]
     return lines

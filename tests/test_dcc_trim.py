@@ -692,3 +692,23 @@ def test_glitch_at_a_crossing_falls_back_to_the_straight_line():
     wave = np.array([-1.0, -0.5, 0.5, 0.2, 1.0, 1.0])
     assert dcc_trim.crossings(time, wave, True) == pytest.approx([1.5e-12])
 
+
+# NEXT STAGE
+
+def clock_pins(lines, instance, cell):
+    """Nets on the clock pins of one instance, by pin name, from the subcircuit's port list."""
+    ports = (Path(__file__).resolve().parents[1] / "circuits" / f"{cell}.sp").read_text().split("\n")[0].split()[2:]
+    found = [line.split() for line in lines if line.split()[:1] == [instance]]
+    assert len(found) == 1, f"{instance}: {len(found)} lines"
+    nets = found[0][1:-1]
+    assert len(nets) == len(ports)
+    return {port: net for port, net in zip(ports, nets) if port in ("cip", "cin", "cqp", "cqn")}
+
+
+def test_next_stage_takes_the_clocks_as_in_the_slice():
+    slice_lines = (Path(__file__).resolve().parents[1] / "circuits" / "tx_slice.sp").read_text().splitlines()
+    env = {"corner": "tt", "vcc": 2.5, "vdd": 1.2, "header": "header.spice", "netlist": "netlist.spice"}
+    deck_lines = dcc_trim.circuit(env, PLAN)
+    for instance, cell in (("Xmuxm", "mux4"), ("Xdff", "cml_dff"), ("Xmuxt", "mux4")):
+        assert clock_pins(deck_lines, instance, cell) == clock_pins(slice_lines, instance, cell)
+    assert clock_pins(deck_lines, "Xdff", "cml_dff") == {"cip": "ckqn", "cin": "ckqp"}
