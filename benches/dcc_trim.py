@@ -38,12 +38,12 @@ MAX_STEP = 3e-12
 # Holds in periods. At tt, three periods after one code left 0.03 to 0.05 ps between the last two
 # pulses. A code below the middle settles slower, as its side of the crossing stage carries less
 # current: five periods after the jump from 1 to 7 left 0.08 ps, so a jump below the middle is held
-# six. Four periods after one code below the middle left up to 0.061 ps at codes 5, 7 and 11 in
-# mismatch samples at slow_hot, and five left at most 0.013 ps, so such a code is held five. The
+# six. Four periods after one code below the middle left more than 0.05 ps at codes 5, 7 and 11 in
+# mismatch samples at slow_hot, and five left at most 0.023 ps, so such a code is held five. The
 # step from the first code keeps four (at most 0.034 ps at tt), as nothing before it is still
 # settling. A jump up from the middle code follows the carry that switches all five bits, and four
 # periods after it left 0.033 to 0.061 ps at codes 19, 20 and 23 (slow_hot, mismatch samples), while
-# four after any other jump above the middle left at most 0.024 ps. With the thermal start below, the
+# four after any other jump above the middle left at most 0.040 ps. With the thermal start below, the
 # pulses of the first code agreed within 0.004 ps from the second on, so one pulse of warm-up is
 # enough.
 WARM_UP = 1

@@ -424,3 +424,96 @@ Three more design runs of the same kind show the retry and the corners with the 
   1.584 ps (Q, 0 to 1) with the warm-up in the first step. This run had the straight-line
   crossings and was read again with the cubic ones (1.3355 ps before).
 - ff_rwcs_hot gave 1.4678 ps (Q, 15 to 16) in one transient, against 1.573 ps in ``make crossed``.
+
+Trim sweep ran a second transient at slow_hot
+---------------------------------------------
+
+In the four-core CI run of commit 2509855, the blocks bench at slow_hot and six of the eight
+mismatch samples there ran a second transient, and the sweep cost 273 to 521 CPU s a sample. The
+codes still moving after their holds were 23 after the jump from code 16 (six of the nine runs at
+slow_hot) and one code below the middle after its neighbour: 11 after 10 (samples 2 and 3), 7
+after 6 (samples 4 and 5) and 5 after 4 (sample 7). All of them had four periods, a hold set from
+tt and slow_cold. In sample 2, four periods left 0.051 ps at code 11 and 0.061 ps at code 23 (I),
+and the change from one pulse to the next fell by about five times a period.
+
+Fix:
+
+- A code below the middle is held five periods after one code, as after a carry before. The step
+  from the first code keeps four (at most 0.034 ps at tt), as no earlier code is still settling.
+  A jump up from code 16 is held five periods. Jumps from other codes above the middle settled
+  within 0.040 ps in four periods in every run (23 after 20 in sample 7 came closest) and keep
+  four. The locked corners' schedule grows
+  from 48 to 49 periods, and a sample's from 52 to 62 periods to 54 to 64.
+- The thermal run and the trim transient skip the direct Newton attempt of their operating point
+  (noopiter). With every node held by .ic, the attempt used up its 100 iterations each time, 7 to
+  9 CPU s at tt. Gmin stepping then took 34 iterations, and the thermal run's output came out the
+  same to the last digit.
+- The blocks bench prints the sweep's CPU seconds by stage: dcc_cpu_currents_s,
+  dcc_cpu_power_up_s, dcc_cpu_thermal_start_s and dcc_cpu_transients_s.
+
+Every code of the locked corners and the eight samples settled in one transient (tables below).
+At tt and slow_hot, the largest step, the reach and the untrimmed high times agree with the CI run
+within 0.0032 ps, and at tt every code up to 16 to the last digit, as its schedule is unchanged
+there. A step that both runs took from one transient moved by at most 0.012 ps (20 to 21 in sample
+1, where code 20 is now held a period longer). A step that the CI run took from its second
+transient moved by 0.009 to 0.037 ps (10 to 11 in sample 3 the most). The second transient reached
+those codes straight from code 0, the one transient from their neighbours in the schedule. Both
+pass the settle test, and the difference is the HBTs' thermal history, whose drift a period is
+below what the test can see. The largest step of a run moved by at most 0.005 ps.
+
+.. table:: Trim sweep before and after the holds (schematic; CI from the blocks and mismatch
+   benches of the four-core CI run of commit 2509855, the others from ``python3 -m benches.design
+   CORNER dcc_trim`` on this release before the load change below, with ``--seed N`` for the
+   mismatch samples at slow_hot; periods of each transient)
+
+   ===============  ===========  =======  =====================  ====================  ==============  ============  ===========  =======
+   Run              Periods, CI  Periods  Largest step, CI (ps)  Largest step (ps)     Reach, CI (ps)  Reach (ps)    CPU, CI (s)  CPU (s)
+   ===============  ===========  =======  =====================  ====================  ==============  ============  ===========  =======
+   tt               48           49       1.2593 (I, 15 to 16)   1.2593 (I, 15 to 16)  18.82, 17.64    18.82, 17.64  255          274
+   slow_hot         48+15        49       1.2895 (Q, 29 to 30)   1.2886 (Q, 29 to 30)  19.53, 18.45    19.53, 18.46  343          278
+   slow_hot seed 1  57           58       1.3433 (I, 15 to 16)   1.3433 (I, 15 to 16)  20.23, 19.12    20.23, 19.12  355          380
+   slow_hot seed 3  59+34        61       1.4333 (Q, 30 to 31)   1.4322 (Q, 30 to 31)  19.45, 18.15    19.45, 18.15  494          397
+   slow_hot seed 4  52+34        54       1.3071 (I, 23 to 24)   1.3023 (I, 23 to 24)  19.25, 18.25    19.25, 18.25  455          353
+   slow_hot seed 5  61+39        63       1.2944 (I, 15 to 16)   1.2929 (I, 15 to 16)  19.52, 18.53    19.52, 18.53  521          472
+   slow_hot seed 6  53+15        55       1.3103 (Q, 30 to 31)   1.3091 (Q, 30 to 31)  19.66, 18.70    19.67, 18.70  346          356
+   slow_hot seed 7  62+17        64       1.3107 (Q, 30 to 31)   1.3101 (Q, 30 to 31)  19.73, 18.74    19.73, 18.74  400          411
+   slow_hot seed 8  56           57       1.3161 (Q, 15 to 16)   1.3161 (Q, 15 to 16)  19.75, 18.69    19.75, 18.69  273          371
+   ===============  ===========  =======  =====================  ====================  ==============  ============  ===========  =======
+
+Sample 2 ran with an earlier form of the holds (code 1 and every jump above the middle held five)
+and settled in one transient of 62 periods, against 58 and 29. The CPU seconds of this release were
+taken two runs at a time on a shared host with eight to ten simulations on 8 cores, and vary with
+its load by a third: sample 8 ran the CI run's schedule with one period more and took 371 s
+against 273 s. Counted in periods, the eight samples simulate 472 periods against 626, and each
+sweep one operating point fewer where the CI run needed a second transient.
+
+Tried and not kept:
+
+- The clocks from behavioural sources, which set no breakpoints, took 11 % fewer timepoints at tt,
+  but the pulses then fall on a different step grid each period: code 16 of I moved by 0.054 ps
+  between its last two pulses and failed the settle test. Breakpoints at the start of every clock
+  edge alone kept the grid and saved 8 %, but moved the steps by up to 0.022 ps.
+- KLU for the DC sweep of the trim currents took a third fewer Newton iterations in sample 2 and
+  stopped at code 16 in sample 3.
+- A power-up of 1 us instead of 4 us ended with the same node voltages within 0.3 mK and a few
+  microvolts, but the floating nodes of the switch network 13 mV lower, and samples 1 and 5 stopped
+  its 10 ns step as before.
+
+The cost that remains is the transient itself: about 190 timepoints a period, of which 30 follow
+the breakpoints at both ends of every clock edge, at 23 to 29 ms each on this host. The fixed
+stages cost 5 s (tt) to 34 s (sample 3) for the DC sweep, 14 s for the power-up (44 to 58 s where
+its 10 ns step stops, samples 1 and 5) and 19 to 23 s for the thermal run.
+
+Trim deck clocked cml_dff from I
+--------------------------------
+
+The trim deck clocked the next stage's cml_dff from ckip and ckin, where tx_slice clocks it from
+ckqn and ckqp. The I cell therefore drove the clock pairs of both mux4 cells and of cml_dff, and the
+Q cell those of the two mux4 cells alone, the other way round from the slice.
+
+Fix: the deck takes the clocks as tx_slice does, and a test compares the clock pins of its three
+next-stage cells with the slice's. At tt, the largest step moved from 1.2593 to 1.2342 ps, the
+reach below from 18.82 to 18.80 ps and above from 17.64 to 17.65 ps, and the untrimmed high times
+of both clocks by -0.03 ps. Every step moved by 0.03 ps or less. The table gives the runs with the
+new load (schematic, this release, ``python3 -m benches.design CORNER dcc_trim`` with
+``--seed N`` for the mismatch samples at slow_hot).
