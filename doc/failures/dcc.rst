@@ -499,21 +499,43 @@ Tried and not kept:
   microvolts, but the floating nodes of the switch network 13 mV lower, and samples 1 and 5 stopped
   its 10 ns step as before.
 
-The cost that remains is the transient itself: about 190 timepoints a period, of which 30 follow
-the breakpoints at both ends of every clock edge, at 23 to 29 ms each on this host. The fixed
-stages cost 5 s (tt) to 34 s (sample 3) for the DC sweep, 14 s for the power-up (44 to 58 s where
-its 10 ns step stops, samples 1 and 5) and 19 to 23 s for the thermal run.
+The cost that remains is the transient itself: about 190 timepoints a period, of which some 30
+follow the breakpoints at both ends of every clock edge, at 23 to 29 ms each on this host. The
+fixed stages cost 5 to 29 s for the DC sweep (sparse, up to 80 Newton iterations a code at
+slow_hot), 11 to 18 s for the power-up (43 to 58 s where its 10 ns step stops: samples 1 and 5
+with the old load, sample 2 with the new) and 14 to 24 s for the thermal run.
 
 Trim deck clocked cml_dff from I
 --------------------------------
 
 The trim deck clocked the next stage's cml_dff from ckip and ckin, where tx_slice clocks it from
 ckqn and ckqp. The I cell therefore drove the clock pairs of both mux4 cells and of cml_dff, and the
-Q cell those of the two mux4 cells alone, the other way round from the slice.
+Q cell those of the two mux4 cells alone, so the clock pair of cml_dff loaded I instead of Q.
 
 Fix: the deck takes the clocks as tx_slice does, and a test compares the clock pins of its three
 next-stage cells with the slice's. At tt, the largest step moved from 1.2593 to 1.2342 ps, the
 reach below from 18.82 to 18.80 ps and above from 17.64 to 17.65 ps, and the untrimmed high times
-of both clocks by -0.03 ps. Every step moved by 0.03 ps or less. The table gives the runs with the
-new load (schematic, this release, ``python3 -m benches.design CORNER dcc_trim`` with
-``--seed N`` for the mismatch samples at slow_hot).
+of both clocks by -0.03 ps. Every step moved by 0.03 ps or less. Against the CI run, the largest
+change of a row figure is at fast_cold, where the largest step reads 1.2520 ps (Q, 15 to 16)
+against 1.2030 ps. Every run settled in one transient.
+
+.. table:: Trim sweep with the slice's load (schematic, this release, ``python3 -m benches.design
+   CORNER dcc_trim`` with ``--seed N`` for the mismatch samples at slow_hot; CPU seconds taken two
+   runs at a time on the shared host)
+
+   ===============  =======  ====================  =======================  ===================  =====================  =======
+   Run              Periods  Largest step (ps)     Reach below, above (ps)  Untrimmed I, Q (ps)  Largest residual (ps)  CPU (s)
+   ===============  =======  ====================  =======================  ===================  =====================  =======
+   tt               49       1.2342 (I, 23 to 24)  18.80, 17.65             1.001, 0.916         0.0337                 275
+   slow_hot         49       1.2942 (Q, 29 to 30)  19.54, 18.46             1.449, 1.341         0.0371                 289
+   slow_cold        49       1.2057 (I, 23 to 24)  18.73, 17.52             1.097, 0.972         0.0318                 358
+   fast_cold        49       1.2520 (Q, 15 to 16)  17.39, 15.79             0.579, 0.572         0.0292                 326
+   slow_hot seed 1  58       1.3414 (I, 15 to 16)  20.24, 19.16             2.143, -1.364        0.0272                 361
+   slow_hot seed 2  60       1.2786 (Q, 0 to 1)    19.24, 18.02             2.079, -2.002        0.0383                 404
+   slow_hot seed 3  61       1.4458 (Q, 30 to 31)  19.47, 18.14             1.212, 7.394         0.0349                 364
+   slow_hot seed 4  54       1.3033 (I, 23 to 24)  19.26, 18.29             0.114, 1.046         0.0281                 326
+   slow_hot seed 5  63       1.2960 (Q, 30 to 31)  19.54, 18.58             1.253, 1.085         0.0231                 351
+   slow_hot seed 6  55       1.2988 (Q, 30 to 31)  19.69, 18.68             2.114, 1.561         0.0271                 313
+   slow_hot seed 7  64       1.3141 (Q, 30 to 31)  19.76, 18.74             1.568, 2.958         0.0404                 344
+   slow_hot seed 8  57       1.3107 (Q, 15 to 16)  19.73, 18.70             -1.554, -0.533       0.0381                 349
+   ===============  =======  ====================  =======================  ===================  =====================  =======
