@@ -87,8 +87,9 @@ CELLS = {"xbias": "bias_gen", "xdcci": "dcc", "xdccq": "dcc", "xmuxm": "mux4", "
 # .ic, not .nodeset: the operating point then took 9 s instead of 28 s at tt, and only floating nodes
 # of the switch network came out different (by up to 37 mV). With every node held, the transients
 # skip the direct Newton attempt (noopiter) and start with gmin stepping: the attempt used up its
-# 100 iterations each time (7 s at tt), and the solution came out the same to the last digit. Some mismatch samples stop
-# the power-up with 'timestep too small' in a mux4 while vcc rises, so smaller steps are tried next.
+# 100 iterations each time (7 s at tt), and the solution came out the same to the last digit. Some
+# mismatch samples stop the power-up with 'timestep too small' in a mux4 while vcc rises, so
+# smaller steps are tried next.
 POWER_UP = VDD_RAMP + VCC_RAMP + 1e-6
 POWER_UP_STEPS = (10e-9, 4e-9, 1.5e-9)
 
