@@ -15,6 +15,8 @@ from model import assumptions, eye
 # The first sent word reaches the mux4 outputs 2.4 ns after the clocks start (tt and slow_hot, one
 # word cycle less at fast_cold) and the far end about 0.75 ns later. The window opens after at
 # least five sent bits more, so every compared bit carries sent bits in its channel memory.
+# Windows opened 4 to 7 bits earlier, read from the same waves, moved the eye height by 2 to 6 mV
+# and its width by one sampling phase at the locked corners, so the window stays where it is.
 SETTLE = 4.3e-9
 COMPARED_BITS = 128
 
@@ -168,7 +170,11 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="transistor lane of the transmit slice")
     parser.add_argument("--from", dest="earlier", metavar="FOLDER",
                         help="make only the eye run, from the codes, pulses and power-up of an earlier lane run")
+    parser.add_argument("--power-up", dest="new_power_up", action="store_true",
+                        help="with --from, make a new power-up in place of the earlier run's")
     args = parser.parse_args(argv)
+    if args.new_power_up and not args.earlier:
+        parser.error("--power-up needs --from")
 
     env = environment()
     folder = env["dir"]
@@ -178,6 +184,8 @@ def main(argv=None):
     # CODES AND STIMULUS
     if args.earlier:
         codes, pulses, start, listing = earlier_state(args.earlier)
+        if args.new_power_up:
+            listing = folder / "lane_listing.txt"
         stage_figures = None
     else:
         codes, pulses, stage_figures = codes_for(env, folder)
@@ -189,7 +197,7 @@ def main(argv=None):
     # POWER-UP, OPERATING POINT AND EYE RUN
     cpu_codes = child_cpu_seconds()
     attempts = None
-    if not args.earlier:
+    if not args.earlier or args.new_power_up:
         start, attempts = power_up(env, folder, circuit)
     devices = op_report.inside(op_report.read_devices(listing), "xslice")
     stress = evaluate.stress_devices(devices)

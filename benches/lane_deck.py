@@ -35,16 +35,23 @@ CKI_RISE = Q_FALL - 3 * UI
 EDGE_0_100 = 50e-12
 CML_SWING = 0.4
 
+# DATA DRIVE
+# The tree samples d about 1 ns from its change, well inside its data window, so the drive's
+# edge and delay do not reach the far end, and the data are driven by the bench's sources.
+DATA_BUFFERS = False
+
 # STATIC CODES
 BIAS_CODE = 15
 THRESHOLD_CODE = 32
 
 # POWER-UP
 # The power-up's step must follow the currents: while vcc passes 0.9 V the bias DAC's cascode
-# current grows about 25 % in 10 ns, and a 300 ns step lost it at three corners. The tail DAC's
-# bias line carries some hundred pF and settles in about 5 us. Only the last few points are
-# written, because a row holds every node of the lane.
-POWER_UP = 12e-6
+# current grows about 25 % in 10 ns, and a 300 ns step lost it at three corners. The power-up
+# ends POWER_UP_HOLD after bias_en is up. The tail DAC's bias line, with some hundred pF, needs
+# about 5 us more to settle, but the eye run's operating point settles it and every thermal node
+# again: from a 5 us power-up at tt it came within 0.2 mV of the one from 12 us. Only the last few
+# points are written, because a row holds every node of the lane.
+POWER_UP_HOLD = 1.8e-6
 POWER_UP_STEP = 10e-9
 POWER_UP_SAVED = 3 * POWER_UP_STEP
 POWER_UP_SHUNTS = (1e9, 1e7)
@@ -80,6 +87,10 @@ TIME_STEP = 1e-12
 MAX_STEP = 1.5e-12
 INITIAL = "nodeset"
 
+# The direct Newton solve from the nodesets never converged at any corner and cost some 40 s
+# before gmin stepping, so the operating point starts with gmin stepping.
+OPERATING_POINT_OPTIONS = ".options noopiter"
+
 
 def data_source(bits, start, period, high, edge):
     times = [0.0]
@@ -109,9 +120,10 @@ def slice_ports():
             + [f"thr{index}" for index in range(6)] + ["outp", "outn", "cmp"])
 
 
-def lane_circuit(env, sent, codes, solver=None):
+def lane_circuit(env, sent, codes, solver=None, buffers=None):
     vdd, vcc = env["vdd"], env["vcc"]
     solver = SOLVER if solver is None else solver
+    buffers = DATA_BUFFERS if buffers is None else buffers
     lines = [f"* lane {env['corner']}", includes(env),
              f".include {CIRCUITS}/ser_tree.sp",
              f".include {CIRCUITS}/tx_slice.sp",
@@ -120,8 +132,10 @@ def lane_circuit(env, sent, codes, solver=None):
              f".options {solver}",
              f".options rshunt={SHUNT:g}", "",
              "* SUPPLIES",
-             "vvcc vcc 0 {vcc}", "vvdd vdd 0 {vdd}", "vbench bench 0 {vdd}",
-             "iiref vdd iref 100u", ""]
+             "vvcc vcc 0 {vcc}", "vvdd vdd 0 {vdd}"]
+    if buffers:
+        lines.append("vbench bench 0 {vdd}")
+    lines += ["iiref vdd iref 100u", ""]
 
     lines.append("* STATIC CODES")
     buses = {"mod": bits_of(codes["mod"], 4), "tap": bits_of(codes["tap"], 3),
@@ -132,12 +146,16 @@ def lane_circuit(env, sent, codes, solver=None):
             lines.append(f"v{bus}{index} {bus}{index} 0 {vdd * bit}")
     lines += [f"vbias_en bias_en 0 {vdd}", ""]
 
-    lines.append("* DATA WORDS THROUGH KIT BUFFERS")
+    lines.append("* DATA WORDS THROUGH KIT BUFFERS" if buffers else "* DATA WORDS")
     words = len(sent) // 32
     for index in range(32):
         stream = [int(sent[32 * word + index]) for word in range(words)]
-        lines.append(f"vdr{index} dr{index} 0 {data_source(stream, DATA_CHANGE, PERIOD_CK265, vdd, EDGE_0_100)}")
-        lines.append(f"Xdbuf{index} d{index} dr{index} bench gnd sg13g2_buf_2")
+        source = data_source(stream, DATA_CHANGE, PERIOD_CK265, vdd, EDGE_0_100)
+        if buffers:
+            lines.append(f"vdr{index} dr{index} 0 {source}")
+            lines.append(f"Xdbuf{index} d{index} dr{index} bench gnd sg13g2_buf_2")
+        else:
+            lines.append(f"vdr{index} d{index} 0 {source}")
     lines.append("")
 
     lines.append("* CLOCKS THROUGH 50 OHM")
@@ -170,6 +188,10 @@ def late_enable(lines, vdd, start):
             if line.startswith("vbias_en ") else line for line in lines]
 
 
+def power_up_stop(vdd_ramp, vcc_ramp):
+    return vdd_ramp + vcc_ramp + BIAS_ENABLE_RAMP + POWER_UP_HOLD
+
+
 def power_up_deck(env, circuit, vdd_ramp, vcc_ramp, shunt):
     # The power-up keeps Gear, whose damping suits its 10 ns steps over the supply ramps.
     options = {".options rshunt=": f".options rshunt={shunt:g}", ".options method=": ".options method=gear"}
@@ -177,10 +199,11 @@ def power_up_deck(env, circuit, vdd_ramp, vcc_ramp, shunt):
              for line in powered_up(circuit, vdd_ramp, vcc_ramp)]
     if LATE_BIAS_ENABLE:
         lines = late_enable(lines, env["vdd"], vdd_ramp + vcc_ramp)
-    saved_from = POWER_UP - POWER_UP_SAVED
+    stop = power_up_stop(vdd_ramp, vcc_ramp)
+    saved_from = stop - POWER_UP_SAVED
     lines += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
               "listing e > lane_listing.txt",
-              f"tran {POWER_UP_STEP * 1e9:g}n {POWER_UP * 1e6:g}u {saved_from * 1e6:g}u "
+              f"tran {POWER_UP_STEP * 1e9:g}n {stop * 1e6:g}u {saved_from * 1e6:g}u "
               f"{POWER_UP_STEP * 1e9:g}n uic",
               "wrdata lane_power_up.txt all", "rusage all", "echo \"lane_power_up_done\"",
               ".endc", ".end", ""]
@@ -217,7 +240,7 @@ def eye_deck(circuit, start, stop, saved, stress_nodes, max_step=None, initial=N
         seeds += latch_pins(start)
         options = ""
     extra = [name for name in (stress, " ".join(currents)) if name]
-    lines = circuit + seeds + [
+    lines = circuit + [OPERATING_POINT_OPTIONS] + seeds + [
         ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
         "save " + " ".join(saved + extra),
         f"tran {TIME_STEP * 1e12:g}p {stop * 1e9:.4f}n 0 {max_step * 1e12:g}p{options}",

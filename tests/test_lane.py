@@ -72,7 +72,9 @@ def test_power_up_deck_step_follows_the_currents(monkeypatch):
     monkeypatch.setattr(lane_deck, "LATE_BIAS_ENABLE", False)
     deck = lane_deck.power_up_deck(ENV, circuit(), 1e-6, 2e-6, 1e7)
     tran = [line for line in deck.splitlines() if line.startswith("tran ")]
-    assert tran == ["tran 10n 12u 11.97u 10n uic"]
+    assert tran == ["tran 10n 5u 4.97u 10n uic"]
+    slow = lane_deck.power_up_deck(ENV, circuit(), 2e-6, 4e-6, 1e7)
+    assert [line for line in slow.splitlines() if line.startswith("tran ")] == ["tran 10n 8u 7.97u 10n uic"]
     assert ".options rshunt=1e+07" in deck.splitlines()
     assert "vbias_en bias_en 0 PWL(0 0 1000n 1.2)" in deck.splitlines()
 
@@ -219,3 +221,32 @@ def test_an_incomplete_earlier_run_fails(tmp_path):
 def test_eye_deck_caps_the_step_at_the_bench_cap():
     deck = lane_deck.eye_deck(circuit(), start_state(), 19.4765e-9, ["v(farp)"], [])
     assert "tran 1p 19.4765n 0 1.5p" in deck.splitlines()
+
+
+def test_eye_deck_starts_its_operating_point_with_gmin_stepping():
+    lines = lane_deck.eye_deck(circuit(), start_state(), 20e-9, ["v(farp)"], []).splitlines()
+    assert lines.count(".options noopiter") == 1
+    assert lines.index(".options noopiter") < lines.index(".control")
+    assert sum("PULSE(" in line for line in lines) == 8
+
+
+def test_power_up_keeps_the_clocks_at_their_first_level():
+    deck = lane_deck.power_up_deck(ENV, circuit(), 1e-6, 2e-6, 1e9).splitlines()
+    assert not any(" v = " in line for line in deck)
+    assert "vcki_p cki_p_src 0 PWL(0 0 1000n 0 3000n 2.1)" in deck
+
+
+def test_data_drive_with_and_without_buffers():
+    lines = circuit()
+    assert not any(line.lower().startswith("xdbuf") or line.startswith("vbench") for line in lines)
+    assert sum(line.startswith("vdr") and line.split()[1].startswith("d") for line in lines) == 32
+    assert any(line.startswith("vdr0 d0 0 PWL(") for line in lines)
+    buffered = lane_deck.lane_circuit(ENV, [1, 0] * 64, CODES, buffers=True)
+    assert "Xdbuf0 d0 dr0 bench gnd sg13g2_buf_2" in buffered and "vbench bench 0 {vdd}" in buffered
+    assert any(line.startswith("vdr0 dr0 0 PWL(") for line in buffered)
+
+
+def test_a_new_power_up_needs_an_earlier_run(monkeypatch, tmp_path):
+    monkeypatch.setenv("SIGNOFF_HEADER", "h")
+    with pytest.raises(SystemExit):
+        lane.main(["--power-up"])

@@ -1,3 +1,4 @@
+import numpy as np
 import pytest
 
 from benches import lane_compare
@@ -73,3 +74,67 @@ def test_missing_or_garbled_figures_fail(tmp_path):
     (tmp_path / "candidate.txt").write_text(REFERENCE.replace("edge_jitter_ps = 3.150", "edge_jitter_ps = 4.0"))
     assert lane_compare.main([str(tmp_path / "reference.txt"), str(tmp_path / "reference.txt")]) == 0
     assert lane_compare.main([str(tmp_path / "reference.txt"), str(tmp_path / "candidate.txt")]) == 1
+
+
+def square_wave(shift=0.0, offset=0.0, points=20):
+    """A far-end wave with 20 ps edges on the bit grid, over the whole eye run."""
+    from benches.lane import COMPARED_BITS, SETTLE
+    stop = SETTLE + (COMPARED_BITS + 1) * UI
+    time = np.linspace(0.0, stop, int(stop / 1.5e-12))
+    bits = np.array([(index * 7 + index // 3) % 2 for index in range(int(stop / UI) + 2)])
+    grid = (time - shift) / UI
+    index = np.floor(grid).astype(int)
+    fraction = grid - index
+    edge = 20e-12 / UI
+    level = np.where(fraction < edge, bits[index - 1] + (bits[index] - bits[index - 1]) * fraction / edge,
+                     bits[index])
+    return time, 0.4 * level - 0.2 + offset
+
+
+def write_wave(path, wave):
+    np.savetxt(path, np.column_stack(wave), header="time far_differential")
+    return path
+
+
+def test_far_wave_agreement_finds_a_shift_and_an_offset_in_both_orders(tmp_path):
+    reference = square_wave()
+    same = lane_compare.wave_agreement(reference, square_wave())
+    assert same["difference"] == pytest.approx(0.0, abs=1e-12) and same["shift"] == pytest.approx(0.0, abs=1e-16)
+    late = lane_compare.wave_agreement(reference, square_wave(shift=0.1e-12))
+    assert late["shift"] == pytest.approx(0.1e-12, rel=0.05)
+    early = lane_compare.wave_agreement(square_wave(shift=0.1e-12), reference)
+    assert early["shift"] == pytest.approx(-0.1e-12, rel=0.05)
+    high = lane_compare.wave_agreement(reference, square_wave(offset=0.5e-3))
+    assert high["difference"] == pytest.approx(0.5e-3, rel=1e-6)
+    for name, wave, verdict in (("same", square_wave(), False), ("late", square_wave(shift=0.3e-12), True),
+                                ("high", square_wave(offset=1.5e-3), True),
+                                ("close", square_wave(shift=0.02e-12, offset=0.5e-3), False)):
+        _, failing = lane_compare.wave_lines(write_wave(tmp_path / "reference.txt", reference),
+                                             write_wave(tmp_path / f"{name}.txt", wave))
+        assert failing == verdict, name
+
+
+def test_a_garbled_or_short_far_wave_fails(tmp_path):
+    good = write_wave(tmp_path / "good.txt", square_wave())
+    text = good.read_text().splitlines()
+    (tmp_path / "nan.txt").write_text("\n".join(text[:50] + [text[50].split()[0] + " nan"] + text[51:]) + "\n")
+    (tmp_path / "words.txt").write_text("\n".join(text[:50] + ["1e-9 high"] + text[51:]) + "\n")
+    (tmp_path / "three.txt").write_text("0 1 2\n1e-12 1 2\n")
+    (tmp_path / "back.txt").write_text("0 0.1\n2e-12 0.1\n1e-12 0.1\n")
+    for name in ("nan.txt", "words.txt", "three.txt", "back.txt", "missing.txt"):
+        with pytest.raises((ValueError, OSError)):
+            lane_compare.far_wave(tmp_path / name)
+    short = square_wave()
+    with pytest.raises(ValueError):
+        lane_compare.wave_agreement(square_wave(), (short[0][: len(short[0]) // 2], short[1][: len(short[0]) // 2]))
+
+
+def test_start_difference_names_the_largest_in_both_orders():
+    reference = {"vcc": 2.5, "xslice.tmain": 0.7842, "xslice.mainp": 2.1844, "d0": 1.14}
+    candidate = {"vcc": 2.5, "xslice.tmain": 0.7839, "xslice.mainp": 2.1850, "xdbuf0.net1": 0.0}
+    difference, node, alone = lane_compare.start_difference(reference, candidate)
+    assert difference == pytest.approx(0.6e-3) and node == "xslice.mainp" and alone == ["d0", "xdbuf0.net1"]
+    difference, node, _ = lane_compare.start_difference(candidate, reference)
+    assert difference == pytest.approx(0.6e-3) and node == "xslice.mainp"
+    with pytest.raises(ValueError):
+        lane_compare.start_difference({"a": 1.0}, {"b": 1.0})
