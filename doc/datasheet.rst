@@ -821,8 +821,8 @@ the first at 0.25 ns. The values are the constants of ``benches/lane_deck.py``.
    * - ck1g
      - rises 0.99 ns after every edge of ck265
    * - d0 to d31
-     - change 0.89 ns after every falling edge of ck265 (0.99 ns before r), through kit
-       buffers (sg13g2_buf_2)
+     - change 0.89 ns after every falling edge of ck265 (0.99 ns before r), driven by the
+       bench's sources with 50 ps edges
    * - cki_p
      - rises 0.309 ns after every edge of ck1g
    * - ckq_p

@@ -138,3 +138,14 @@ def test_start_difference_names_the_largest_in_both_orders():
     assert difference == pytest.approx(0.6e-3) and node == "xslice.mainp"
     with pytest.raises(ValueError):
         lane_compare.start_difference({"a": 1.0}, {"b": 1.0})
+
+
+def test_main_fails_a_far_wave_outside_the_limits(tmp_path):
+    (tmp_path / "reference.txt").write_text(REFERENCE)
+    reference = write_wave(tmp_path / "reference_far.txt", square_wave())
+    same = write_wave(tmp_path / "same_far.txt", square_wave())
+    late = write_wave(tmp_path / "late_far.txt", square_wave(shift=0.4e-12))
+    figures = [str(tmp_path / "reference.txt")] * 2
+    assert lane_compare.main(figures + ["--far", str(reference), str(same)]) == 0
+    assert lane_compare.main(figures + ["--far", str(reference), str(late)]) == 1
+    assert lane_compare.main(figures + ["--far", str(late), str(reference)]) == 1
