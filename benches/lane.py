@@ -26,6 +26,14 @@ TAIL_BITS = 1
 
 CODE_NAMES = ("mod", "tap", "dcci", "dccq")
 
+# DATA DRIVE
+# In the eye run the tree samples d about 1 ns from its change, well inside its data window, so
+# the drive's edge and delay do not reach the far end, and the bench's sources drive d directly.
+# The power-up keeps the kit buffers: with the clocks held, the tree's cells settle in whatever
+# state the rise of vdd and d leaves them, and without the buffers seven of them, and two lvl_cml
+# outputs after them, came up the other way at slow_cold.
+EYE_RUN_BUFFERS = False
+
 # POWER-UP
 # A power-up that stops is tried again with the next shunt, then with ramps twice as slow.
 POWER_UP_RAMPS = ((VDD_RAMP, VCC_RAMP), (2 * VDD_RAMP, 2 * VCC_RAMP))
@@ -192,20 +200,21 @@ def main(argv=None):
         listing = folder / "lane_listing.txt"
     (folder / "lane_codes.json").write_text(json.dumps({name: int(codes[name]) for name in CODE_NAMES}) + "\n")
     stop = run_stop()
-    circuit = lane_deck.lane_circuit(env, sent_stream(), codes)
+    circuit = lane_deck.lane_circuit(env, sent_stream(), codes, buffers=EYE_RUN_BUFFERS)
 
     # POWER-UP, OPERATING POINT AND EYE RUN
     cpu_codes = child_cpu_seconds()
     attempts = None
     if not args.earlier or args.new_power_up:
-        start, attempts = power_up(env, folder, circuit)
+        start, attempts = power_up(env, folder, lane_deck.lane_circuit(env, sent_stream(), codes, buffers=True))
     devices = op_report.inside(op_report.read_devices(listing), "xslice")
     stress = evaluate.stress_devices(devices)
     cascodes = evaluate.output_cascodes(devices)
     currents = [evaluate.collector_vector(device)
                 for device in cascodes["outp"] + cascodes["outn"] + stress.cascodes]
     cpu_power_up = child_cpu_seconds()
-    text, wave, columns, flows = eye_run(folder, circuit, start, stop, stress.nodes(), currents)
+    text, wave, columns, flows = eye_run(folder, circuit, lane_deck.without_buffers(start), stop, stress.nodes(),
+                                         currents)
     cpu_eye = child_cpu_seconds()
     statistics = run_statistics(text)
 

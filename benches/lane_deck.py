@@ -35,10 +35,8 @@ CKI_RISE = Q_FALL - 3 * UI
 EDGE_0_100 = 50e-12
 CML_SWING = 0.4
 
-# DATA DRIVE
-# The tree samples d about 1 ns from its change, well inside its data window, so the drive's
-# edge and delay do not reach the far end, and the data are driven by the bench's sources.
-DATA_BUFFERS = False
+# Nodes of the kit buffers that drive d, and of their sources
+BUFFER_NODES = re.compile(r"^(v\()?(bench|dr\d+|xdbuf\d+\..+?)\)?$")
 
 # STATIC CODES
 BIAS_CODE = 15
@@ -120,10 +118,9 @@ def slice_ports():
             + [f"thr{index}" for index in range(6)] + ["outp", "outn", "cmp"])
 
 
-def lane_circuit(env, sent, codes, solver=None, buffers=None):
+def lane_circuit(env, sent, codes, solver=None, buffers=True):
     vdd, vcc = env["vdd"], env["vcc"]
     solver = SOLVER if solver is None else solver
-    buffers = DATA_BUFFERS if buffers is None else buffers
     lines = [f"* lane {env['corner']}", includes(env),
              f".include {CIRCUITS}/ser_tree.sp",
              f".include {CIRCUITS}/tx_slice.sp",
@@ -186,6 +183,11 @@ def late_enable(lines, vdd, start):
     end = start + BIAS_ENABLE_RAMP
     return [f"vbias_en bias_en 0 PWL(0 0 {start * 1e9:g}n 0 {end * 1e9:g}n {vdd})"
             if line.startswith("vbias_en ") else line for line in lines]
+
+
+def without_buffers(state):
+    """A node state without the nodes of the kit buffers and their sources."""
+    return {name: value for name, value in state.items() if not BUFFER_NODES.match(name)}
 
 
 def power_up_stop(vdd_ramp, vcc_ramp):

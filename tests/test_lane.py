@@ -237,11 +237,12 @@ def test_power_up_keeps_the_clocks_at_their_first_level():
 
 
 def test_data_drive_with_and_without_buffers():
-    lines = circuit()
+    lines = lane_deck.lane_circuit(ENV, [1, 0] * 64, CODES, buffers=False)
     assert not any(line.lower().startswith("xdbuf") or line.startswith("vbench") for line in lines)
     assert sum(line.startswith("vdr") and line.split()[1].startswith("d") for line in lines) == 32
     assert any(line.startswith("vdr0 d0 0 PWL(") for line in lines)
-    buffered = lane_deck.lane_circuit(ENV, [1, 0] * 64, CODES, buffers=True)
+    assert not lane.EYE_RUN_BUFFERS
+    buffered = circuit()
     assert "Xdbuf0 d0 dr0 bench gnd sg13g2_buf_2" in buffered and "vbench bench 0 {vdd}" in buffered
     assert any(line.startswith("vdr0 dr0 0 PWL(") for line in buffered)
 
@@ -250,3 +251,10 @@ def test_a_new_power_up_needs_an_earlier_run(monkeypatch, tmp_path):
     monkeypatch.setenv("SIGNOFF_HEADER", "h")
     with pytest.raises(SystemExit):
         lane.main(["--power-up"])
+
+
+def test_the_eye_run_starts_without_the_buffer_nodes():
+    state = {"vcc": 2.5, "bench": 1.2, "dr0": 1.2, "dr31": 0.0, "xdbuf7.net1": 0.0, "d0": 1.2,
+             "xslice.xtree.slow9": 1.14, "xslice.xtree.dr0": 0.3, "v(dr5)": 1.2}
+    assert lane_deck.without_buffers(state) == {"vcc": 2.5, "d0": 1.2, "xslice.xtree.slow9": 1.14,
+                                                "xslice.xtree.dr0": 0.3}
