@@ -47,8 +47,8 @@ THRESHOLD_CODE = 32
 # current grows about 25 % in 10 ns, and a 300 ns step lost it at three corners. The power-up
 # ends POWER_UP_HOLD after bias_en is up. The tail DAC's bias line, with some hundred pF, needs
 # about 5 us more to settle, but the eye run's operating point settles it and every thermal node
-# again: from a 5 us power-up at tt it came within 0.2 mV of the one from 12 us. Only the last few
-# points are written, because a row holds every node of the lane.
+# again: from a 5 us power-up it came within 0.01 mV of the one from 12 us at the four locked
+# corners. Only the last few points are written, because a row holds every node of the lane.
 POWER_UP_HOLD = 1.8e-6
 POWER_UP_STEP = 10e-9
 POWER_UP_SAVED = 3 * POWER_UP_STEP
