@@ -15,6 +15,8 @@ from model import assumptions, eye
 # The first sent word reaches the mux4 outputs 2.4 ns after the clocks start (tt and slow_hot, one
 # word cycle less at fast_cold) and the far end about 0.75 ns later. The window opens after at
 # least five sent bits more, so every compared bit carries sent bits in its channel memory.
+# Windows opened 4 to 7 bits earlier, read from the same waves, moved the eye height by 2 to 6 mV
+# and its width by one sampling phase at the locked corners, so the window stays where it is.
 SETTLE = 4.3e-9
 COMPARED_BITS = 128
 
@@ -23,6 +25,14 @@ COMPARED_BITS = 128
 TAIL_BITS = 1
 
 CODE_NAMES = ("mod", "tap", "dcci", "dccq")
+
+# DATA DRIVE
+# In the eye run the tree samples d about 1 ns from its change, well inside its data window, so
+# the drive's edge and delay do not reach the far end, and the bench's sources drive d directly.
+# The power-up keeps the kit buffers: with the clocks held, the tree's cells settle in whatever
+# state the rise of vdd and d leaves them, and without the buffers seven of them, and two lvl_cml
+# outputs after them, came up the other way at slow_cold.
+EYE_RUN_BUFFERS = False
 
 # POWER-UP
 # A power-up that stops is tried again with the next shunt, then with ramps twice as slow.
@@ -168,7 +178,11 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="transistor lane of the transmit slice")
     parser.add_argument("--from", dest="earlier", metavar="FOLDER",
                         help="make only the eye run, from the codes, pulses and power-up of an earlier lane run")
+    parser.add_argument("--power-up", dest="new_power_up", action="store_true",
+                        help="with --from, make a new power-up in place of the earlier run's")
     args = parser.parse_args(argv)
+    if args.new_power_up and not args.earlier:
+        parser.error("--power-up needs --from")
 
     env = environment()
     folder = env["dir"]
@@ -178,26 +192,29 @@ def main(argv=None):
     # CODES AND STIMULUS
     if args.earlier:
         codes, pulses, start, listing = earlier_state(args.earlier)
+        if args.new_power_up:
+            listing = folder / "lane_listing.txt"
         stage_figures = None
     else:
         codes, pulses, stage_figures = codes_for(env, folder)
         listing = folder / "lane_listing.txt"
     (folder / "lane_codes.json").write_text(json.dumps({name: int(codes[name]) for name in CODE_NAMES}) + "\n")
     stop = run_stop()
-    circuit = lane_deck.lane_circuit(env, sent_stream(), codes)
+    circuit = lane_deck.lane_circuit(env, sent_stream(), codes, buffers=EYE_RUN_BUFFERS)
 
     # POWER-UP, OPERATING POINT AND EYE RUN
     cpu_codes = child_cpu_seconds()
     attempts = None
-    if not args.earlier:
-        start, attempts = power_up(env, folder, circuit)
+    if not args.earlier or args.new_power_up:
+        start, attempts = power_up(env, folder, lane_deck.lane_circuit(env, sent_stream(), codes, buffers=True))
     devices = op_report.inside(op_report.read_devices(listing), "xslice")
     stress = evaluate.stress_devices(devices)
     cascodes = evaluate.output_cascodes(devices)
     currents = [evaluate.collector_vector(device)
                 for device in cascodes["outp"] + cascodes["outn"] + stress.cascodes]
     cpu_power_up = child_cpu_seconds()
-    text, wave, columns, flows = eye_run(folder, circuit, start, stop, stress.nodes(), currents)
+    text, wave, columns, flows = eye_run(folder, circuit, lane_deck.without_buffers(start), stop, stress.nodes(),
+                                         currents)
     cpu_eye = child_cpu_seconds()
     statistics = run_statistics(text)
 
