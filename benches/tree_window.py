@@ -24,10 +24,10 @@ EDGE_0_100 = lane_deck.EDGE_0_100
 MAX_STEP = 20e-12
 
 # WORDS
-# Word B is the complement of word A, so every input toggles once, about the ck265 edge FIRST_RISE +
-# PERIOD. A change too early spoils bits 16 to 31 of word A, which the first stage latches at the
-# ck265 fall before that edge, and a change too late spoils bits 0 to 15 of word B. The run decides
-# all of word A and the first half of word B.
+# Word B is the complement of word A, so every input toggles once, at the ck265 edge FIRST_RISE +
+# PERIOD plus the offset of its lane. A change too early spoils bits 16 to 31 of word A, which the
+# first stage latches at the ck265 fall before that edge, and a change too late spoils bits 0 to 15
+# of word B. The run decides all of word A and the first half of word B.
 WORD_A = 0x70BE5734
 WORD_B = ~WORD_A & 0xFFFFFFFF
 LANES = 4
@@ -37,16 +37,16 @@ LANE_DELAY_MAX = 0.6e-9
 
 # SEARCH
 # Lane k carries d[k], d[k+4] ... d[k+28] through cells of its own at every stage, and the four
-# lanes share only the clock buffers. In each lane d16 to d31 change at an offset of the early
-# bracket and d0 to d15 at one of the late bracket, so each run tries four offsets on each side of
-# the window at once and cuts both brackets to a fifth. Each lane still carries every bit position
-# of both halves, and the first bit of the new word, which sets the late edge, passes all three
-# stages in each lane. The brackets are source offsets against the ck265 rise. They hold the
-# edges of the four locked corners (-1.74 to -1.82 ns and +1.08 to +1.15 ns at the pins) with
-# 0.2 ns or more to spare, and a run whose inner end errs or whose outer end passes fails.
-SIDES = ("early", "late")
-EARLY_BRACKET = (-1.5e-9, -2.1e-9)
-LATE_BRACKET = (0.8e-9, 1.4e-9)
+# lanes share only the clock buffers. Each run therefore tries two offsets on each side of the
+# window at once, lanes 0 and 1 for the early edge and lanes 2 and 3 for the late one, and cuts
+# both brackets to a third. The brackets are source offsets against the ck265 rise, 0.4 ns wide,
+# so that two runs give 44 ps steps. They hold the edges of the four locked corners (sources at
+# -1.80 to -1.88 ns and +1.02 to +1.09 ns) with 0.16 ns to spare on either side, and a run whose
+# inner end errs or whose outer end passes fails.
+EARLY_LANES = (0, 1)
+LATE_LANES = (2, 3)
+EARLY_BRACKET = (-1.64e-9, -2.04e-9)
+LATE_BRACKET = (0.85e-9, 1.25e-9)
 RUNS = 2
 
 
@@ -58,10 +58,6 @@ class WindowError(SimError):
 
 def lane_of(bit):
     return bit % LANES
-
-
-def side_of(bit):
-    return "early" if bit >= 16 else "late"
 
 
 def data_source(bit, offset, vdd):
@@ -79,9 +75,8 @@ def saved():
 
 
 def deck(env, offsets, start=None):
-    """offsets holds each side's source offset for every lane, {side: {lane: offset}}."""
-    if sorted(offsets) != sorted(SIDES) or any(sorted(offsets[side]) != list(range(LANES)) for side in SIDES):
-        raise WindowError(f"offsets {offsets}, expected one for every lane on each side")
+    if sorted(offsets) != list(range(LANES)):
+        raise WindowError(f"offsets for lanes {sorted(offsets)}, expected 0 to {LANES - 1}")
     vdd = env["vdd"]
     lines = [f"* tree data window {env['corner']}", includes(env), f".include {ROOT}/circuits/ser_tree.sp", "",
              "* SUPPLIES", "vvdd vdd 0 {vdd}", "vvcc vcc 0 {vcc}", "vbench bench 0 {vdd}", ""]
@@ -94,7 +89,7 @@ def deck(env, offsets, start=None):
 
     lines.append("* DATA THROUGH KIT BUFFERS")
     for bit in range(32):
-        lines.append(f"vdr{bit} dr{bit} 0 {data_source(bit, offsets[side_of(bit)][lane_of(bit)], vdd)}")
+        lines.append(f"vdr{bit} dr{bit} 0 {data_source(bit, offsets[lane_of(bit)], vdd)}")
         lines.append(f"Xdbuf{bit} d{bit} dr{bit} bench gnd sg13g2_buf_2")
     lines.append("")
 
@@ -105,7 +100,7 @@ def deck(env, offsets, start=None):
     lines.append("")
 
     # A later run starts from every node of the first run's operating point, the same state, and
-    # skips its own: seeded by nodesets it still took 15 CPU s of gmin stepping at tt.
+    # solves none of its own: seeded by nodesets it still took 15 CPU s of gmin stepping at tt.
     if start is not None:
         lines += [line.replace(".nodeset ", ".ic ", 1) for line in nodesets(start)]
     lines += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "save " + " ".join(saved()),
@@ -131,10 +126,7 @@ def only_crossing(time, wave, level, start, stop, what):
 
 
 def decide(wave, vdd):
-    """Bit errors and pin time of each (side, lane) probe, against the ck265 rise at the tree's pin.
-
-    An early probe's errors are its lane's bits 16 to 31 of word A and its time the latest change of
-    them; a late probe's are its bits 0 to 15 of word B and its time the earliest change of them."""
+    """Bit errors and the pin times of the data change of each lane, against the ck265 rise at the tree's pin."""
     time = wave["time"]
     level = vdd / 2
     boundary = FIRST_RISE + PERIOD
@@ -161,20 +153,14 @@ def decide(wave, vdd):
     if samples[-1] > time[-1]:
         raise WindowError(f"the last bit is decided at {samples[-1] * 1e9:.3f} ns, after the run's end")
 
-    probes = {}
+    lanes = {}
     for lane in range(LANES):
         got = sample(time, wave[f"v(l{lane})"], samples) > level
-        wrong = [slot for slot in range(SLOTS_A + SLOTS_B) if int(got[slot]) != expected_bit(lane, slot)]
-        if any(slot < SLOTS_A // 2 for slot in wrong):
-            raise WindowError(f"lane {lane}: bits 0 to 15 of word A are wrong, which no change of d spoils")
-        changes = {side: [] for side in SIDES}
-        for bit in range(lane, 32, LANES):
-            before, after = (PERIOD * 0.75, 0.0) if side_of(bit) == "early" else (0.0, PERIOD / 2)
-            changes[side_of(bit)].append(only_crossing(time, wave[f"v(d{bit})"], level, boundary - before,
-                                                       boundary + after, f"d{bit}") - edge)
-        probes[("early", lane)] = {"errors": sum(slot < SLOTS_A for slot in wrong), "pin_s": max(changes["early"])}
-        probes[("late", lane)] = {"errors": sum(slot >= SLOTS_A for slot in wrong), "pin_s": min(changes["late"])}
-    return probes
+        errors = sum(int(got[slot]) != expected_bit(lane, slot) for slot in range(SLOTS_A + SLOTS_B))
+        changes = [only_crossing(time, wave[f"v(d{bit})"], level, boundary - PERIOD * 0.75, boundary + PERIOD / 2,
+                                 f"d{bit}") - edge for bit in range(lane, 32, LANES)]
+        lanes[lane] = {"errors": errors, "first_s": min(changes), "last_s": max(changes)}
+    return lanes
 
 
 def probe(env, folder, offsets, number, start):
@@ -210,18 +196,20 @@ def narrow(side, bracket, tried, results):
 
 
 def search(run, runs=RUNS):
-    """Earliest and latest source offset with no bit error, with the pin times of those probes.
+    """Earliest and latest source offset with no bit error, with the pin times of those runs.
 
-    run takes {side: {lane: offset}} and returns {(side, lane): {"errors", "pin_s"}}.
+    run takes {lane: offset} and returns {lane: {"errors", "first_s", "last_s"}}.
     """
     brackets = {"early": EARLY_BRACKET, "late": LATE_BRACKET}
+    lanes = {"early": EARLY_LANES, "late": LATE_LANES}
     best = {"early": None, "late": None}
     failed = {"early": False, "late": False}
     for _ in range(runs):
-        tried = {side: points(brackets[side], LANES) for side in SIDES}
-        results = run({side: dict(enumerate(tried[side])) for side in SIDES})
-        for side in SIDES:
-            outcome = [results[(side, lane)] for lane in range(LANES)]
+        tried = {side: points(brackets[side], len(lanes[side])) for side in brackets}
+        offsets = {lane: offset for side in brackets for lane, offset in zip(lanes[side], tried[side])}
+        results = run(offsets)
+        for side in brackets:
+            outcome = [results[lane] for lane in lanes[side]]
             good, bad = narrow(side, brackets[side], tried[side], outcome)
             if good != brackets[side][0]:
                 best[side] = outcome[tried[side].index(good)]
@@ -234,7 +222,10 @@ def search(run, runs=RUNS):
             raise WindowError(f"{side} edge: every change from {inner * 1e9:.3f} ns outward gave bit errors")
         if not failed[side]:
             raise WindowError(f"{side} edge: no bit error out to {outer * 1e9:.3f} ns, so the window is not closed")
-    return {"tree_window_early_ns": best["early"]["pin_s"] * 1e9, "tree_window_late_ns": best["late"]["pin_s"] * 1e9,
+
+    # A probe changes its bits over the kit buffers' spread, so the early edge is its latest bit and
+    # the late edge its earliest.
+    return {"tree_window_early_ns": best["early"]["last_s"] * 1e9, "tree_window_late_ns": best["late"]["first_s"] * 1e9,
             "tree_window_step_ns": max(abs(bracket[1] - bracket[0]) for bracket in brackets.values()) * 1e9}
 
 

@@ -4,8 +4,8 @@ import numpy as np
 import pytest
 
 from benches import tree_window
-from benches.tree_window import (CK1G_PHASE, FIRST_RISE, HALF_BIT, LANES, PERIOD, SIDES, SLOTS_A, SLOTS_B,
-                                 WindowError, decide, expected_bit, search)
+from benches.tree_window import (CK1G_PHASE, FIRST_RISE, HALF_BIT, LANES, PERIOD, SLOTS_A, SLOTS_B, WindowError,
+                                 decide, expected_bit, search)
 
 CASES = Path(__file__).resolve().parent / "cases"
 VDD = 1.2
@@ -16,63 +16,58 @@ SPREAD = 10e-12
 # SEARCH ON A KNOWN WINDOW
 
 def window_run(early, late, calls=None):
-    """A tree that decides every bit for source offsets from early to late; the pins follow the sources
-    by BUFFER, the latest of an early probe's bits SPREAD later."""
+    """A tree that decides every bit for source offsets from early to late; each lane's pins follow its
+    source by BUFFER, with SPREAD between its first and last bit."""
     def run(offsets):
         if calls is not None:
-            calls.append({side: dict(values) for side, values in offsets.items()})
-        results = {}
-        for lane in range(LANES):
-            early_offset, late_offset = offsets["early"][lane], offsets["late"][lane]
-            results[("early", lane)] = {"errors": 0 if early <= early_offset else 3,
-                                        "pin_s": early_offset + BUFFER + SPREAD}
-            results[("late", lane)] = {"errors": 0 if late_offset <= late else 3, "pin_s": late_offset + BUFFER}
-        return results
+            calls.append(dict(offsets))
+        return {lane: {"errors": 0 if early <= offset <= late else 3, "first_s": offset + BUFFER,
+                       "last_s": offset + BUFFER + SPREAD} for lane, offset in offsets.items()}
     return run
 
 
-@pytest.mark.parametrize("early, late", [(-1.8e-9, 1.1e-9), (-1.55e-9, 1.25e-9), (-2.05e-9, 0.85e-9)])
+@pytest.mark.parametrize("early, late", [(-1.8e-9, 1.1e-9), (-1.98e-9, 0.9e-9), (-1.7e-9, 1.2e-9)])
 def test_known_window_gives_its_edges_at_the_pins(early, late):
     calls = []
     result = search(window_run(early, late, calls))
     step = result["tree_window_step_ns"]
-    assert len(calls) == tree_window.RUNS == 2
-    assert step == pytest.approx(0.6 / 25, rel=1e-9)
+    assert len(calls) == tree_window.RUNS
+    assert step == pytest.approx(0.4 / 9, rel=1e-9)
     # the early edge is the last bit of a passing change, the late edge the first bit of one
     assert early + BUFFER + SPREAD <= result["tree_window_early_ns"] * 1e-9 <= early + BUFFER + SPREAD + step * 1e-9
     assert late + BUFFER - step * 1e-9 <= result["tree_window_late_ns"] * 1e-9 <= late + BUFFER
 
 
-def test_every_run_tries_both_sides_on_every_lane_inside_the_brackets():
+def test_every_run_tries_both_sides_inside_the_brackets():
     calls = []
     search(window_run(-1.8e-9, 1.1e-9, calls))
     for offsets in calls:
-        assert sorted(offsets) == sorted(SIDES)
-        assert sorted(offsets["early"]) == sorted(offsets["late"]) == list(range(LANES))
-        assert all(-2.1e-9 < value < -1.5e-9 for value in offsets["early"].values())
-        assert all(0.8e-9 < value < 1.4e-9 for value in offsets["late"].values())
-    assert np.allclose(np.diff(sorted(calls[0]["late"].values())), 0.6e-9 / 5)
+        assert sorted(offsets) == list(range(LANES))
+        for lane in tree_window.EARLY_LANES:
+            assert -2.04e-9 < offsets[lane] < -1.64e-9
+        for lane in tree_window.LATE_LANES:
+            assert 0.85e-9 < offsets[lane] < 1.25e-9
 
 
-@pytest.mark.parametrize("early, late", [(-3e-9, 1.1e-9), (-1.8e-9, 2e-9)])
+@pytest.mark.parametrize("early, late", [(-2.1e-9, 1.1e-9), (-1.8e-9, 1.3e-9)])
 def test_window_open_on_one_side_fails(early, late):
     with pytest.raises(WindowError, match="not closed"):
         search(window_run(early, late))
 
 
-@pytest.mark.parametrize("early, late", [(-1.4e-9, 1.1e-9), (-1.8e-9, 0.7e-9)])
+@pytest.mark.parametrize("early, late", [(-1.6e-9, 1.1e-9), (-1.8e-9, 0.8e-9)])
 def test_window_closed_inside_the_inner_bound_fails(early, late):
     with pytest.raises(WindowError, match="every change"):
         search(window_run(early, late))
 
 
-@pytest.mark.parametrize("side", SIDES)
-def test_errors_nearer_the_centre_than_a_clean_change_fail(side):
+def test_errors_nearer_the_centre_than_a_clean_change_fail():
     def run(offsets):
         results = window_run(-1.8e-9, 1.1e-9)(offsets)
-        results[(side, 0)] = dict(results[(side, 0)], errors=1)
+        inner = tree_window.EARLY_LANES[0]
+        results[inner] = dict(results[inner], errors=1)
         return results
-    with pytest.raises(WindowError, match=f"{side} edge: errors at .* but none further out"):
+    with pytest.raises(WindowError, match="none further out"):
         search(run)
 
 
@@ -100,7 +95,7 @@ def known_wave(offsets, flips=(), lane_delay=0.3e-9):
     ck1g = [FIRST_RISE + CK1G_PHASE + k * HALF_BIT for k in range(SLOTS_A + SLOTS_B + 2)]
     wave["v(ck1g)"] = square(time, ck1g, 0.0)
     for bit in range(32):
-        change = boundary + offsets[tree_window.side_of(bit)][bit % LANES] + BUFFER + (SPREAD if bit >= 28 else 0.0)
+        change = boundary + offsets[bit % LANES] + BUFFER + (SPREAD if bit >= 16 else 0.0)
         wave[f"v(d{bit})"] = square(time, [change], VDD * ((tree_window.WORD_A >> bit) & 1))
     for lane in range(LANES):
         bits = [expected_bit(lane, slot) ^ ((lane, slot) in flips) for slot in range(SLOTS_A + SLOTS_B + 1)]
@@ -109,38 +104,28 @@ def known_wave(offsets, flips=(), lane_delay=0.3e-9):
     return wave
 
 
-OFFSETS = {"early": {0: -1.6e-9, 1: -1.3e-9, 2: -2.0e-9, 3: -1.45e-9},
-           "late": {0: 0.4e-9, 1: 0.9e-9, 2: 0.65e-9, 3: 1.1e-9}}
+OFFSETS = {0: -1.6e-9, 1: -1.3e-9, 2: 0.4e-9, 3: 0.9e-9}
 
 
 def test_clean_wave_has_no_error_and_its_pin_times():
-    probes = decide(known_wave(OFFSETS), VDD)
-    assert sorted(probes) == sorted((side, lane) for side in SIDES for lane in range(LANES))
-    for lane in range(LANES):
-        assert probes[("early", lane)]["errors"] == probes[("late", lane)]["errors"] == 0
-        # the latest of d16 to d31 for the early edge, the earliest of d0 to d15 for the late one
-        assert probes[("early", lane)]["pin_s"] == pytest.approx(OFFSETS["early"][lane] + BUFFER + SPREAD, abs=2e-12)
-        assert probes[("late", lane)]["pin_s"] == pytest.approx(OFFSETS["late"][lane] + BUFFER, abs=2e-12)
+    lanes = decide(known_wave(OFFSETS), VDD)
+    for lane, offset in OFFSETS.items():
+        assert lanes[lane]["errors"] == 0
+        assert lanes[lane]["first_s"] == pytest.approx(offset + BUFFER, abs=2e-12)
+        assert lanes[lane]["last_s"] == pytest.approx(offset + BUFFER + SPREAD, abs=2e-12)
 
 
-def test_flipped_bits_are_counted_on_their_probes():
-    # slots 4 to 7 hold bits 16 to 31 of word A, slots 8 to 11 bits 0 to 15 of word B
-    flips = {(1, 5), (1, 6), (3, 9), (2, 7)}
-    probes = decide(known_wave(OFFSETS, flips, lane_delay=0.42e-9), VDD)
-    assert [probes[("early", lane)]["errors"] for lane in range(LANES)] == [0, 2, 1, 0]
-    assert [probes[("late", lane)]["errors"] for lane in range(LANES)] == [0, 0, 0, 1]
+def test_flipped_bits_are_counted_on_their_lanes():
+    flips = {(1, 5), (1, 6), (3, 9)}
+    lanes = decide(known_wave(OFFSETS, flips, lane_delay=0.42e-9), VDD)
+    assert [lanes[lane]["errors"] for lane in range(LANES)] == [0, 2, 0, 1]
 
 
 def test_word_b_late_on_a_lane_is_counted():
     # lane 2 shows word A through the first half of word B
     wave = known_wave(OFFSETS, {(2, slot) for slot in range(SLOTS_A, SLOTS_A + SLOTS_B)})
-    assert decide(wave, VDD)[("late", 2)]["errors"] == SLOTS_B
-    assert decide(wave, VDD)[("early", 2)]["errors"] == 0
-
-
-def test_error_in_the_first_half_of_word_a_fails():
-    with pytest.raises(WindowError, match="lane 3: bits 0 to 15 of word A"):
-        decide(known_wave(OFFSETS, {(3, 1)}), VDD)
+    assert decide(wave, VDD)[2]["errors"] == sum(expected_bit(2, slot) != expected_bit(2, slot - SLOTS_A)
+                                                 for slot in range(SLOTS_A, SLOTS_A + SLOTS_B))
 
 
 def test_wave_without_a_ck265_rise_fails():
@@ -192,20 +177,9 @@ def test_measure_gives_both_edges_from_one_starting_state(tmp_path, monkeypatch)
     assert all(start == {"vdd": 1.2, "l0": 0.0, "0": 0.0, "gnd": 0.0} for start in starts[1:])
 
 
-def test_deck_needs_an_offset_for_every_lane_on_each_side():
+def test_deck_needs_an_offset_for_every_lane():
     with pytest.raises(WindowError):
-        tree_window.deck(ENV, {"early": OFFSETS["early"], "late": {0: 0.0, 1: 0.0, 2: 0.0}}, None)
-    with pytest.raises(WindowError):
-        tree_window.deck(ENV, {"early": OFFSETS["early"]}, None)
-
-
-def test_deck_changes_each_half_of_a_lane_at_its_side_offset():
-    deck = tree_window.deck(ENV, OFFSETS, None)
-    boundary = FIRST_RISE + PERIOD
-    for bit, side in ((2, "late"), (18, "early"), (31, "early")):
-        change = boundary + OFFSETS[side][bit % LANES] - tree_window.EDGE_0_100 / 2
-        assert f"vdr{bit} dr{bit} 0 PWL(0.000p " in deck
-        assert f" {change * 1e12:.3f}p " in next(line for line in deck.splitlines() if line.startswith(f"vdr{bit} "))
+        tree_window.deck(ENV, {0: 0.0, 1: 0.0, 2: 0.0}, None)
 
 
 def test_later_run_starts_from_the_first_operating_point_without_its_own():
