@@ -39,10 +39,12 @@ LANE_DELAY_MAX = 0.6e-9
 # Lane k carries d[k], d[k+4] ... d[k+28] through cells of its own at every stage, and the four
 # lanes share only the clock buffers. Each run therefore tries two offsets on each side of the
 # window at once, lanes 0 and 1 for the early edge and lanes 2 and 3 for the late one, and cuts
-# both brackets to a third. The brackets are source offsets against the ck265 rise, 0.4 ns wide,
-# so that two runs give 44 ps steps. They hold the edges of the four locked corners (sources at
-# -1.80 to -1.88 ns and +1.02 to +1.09 ns) with 0.16 ns to spare on either side, and a run whose
-# inner end errs or whose outer end passes fails.
+# both brackets to a third. A lane changes all its bits at its offset, as the logic changes d:
+# with d16 to d31 changed early and only d0 to d15 late, the late edge came 45 to 68 ps later at
+# slow_hot and slow_cold. The brackets are source offsets against the ck265 rise, 0.4 ns wide,
+# so that two runs give 44 ps steps. They hold the edges of the four locked corners (at the
+# sources, -1.80 to -1.88 ns and +1.00 to +1.10 ns) with 0.15 ns to spare on either side, and a
+# run whose inner end errs or whose outer end passes fails.
 EARLY_LANES = (0, 1)
 LATE_LANES = (2, 3)
 EARLY_BRACKET = (-1.64e-9, -2.04e-9)
