@@ -871,33 +871,32 @@ the schematic of this release by ``python3 -m benches.design CORNER tree_window`
      - Latest change (ns)
      - CPU (s)
    * - tt
-     - -1.801
-     - +1.146
-     - 170
+     - -1.797
+     - +1.131
+     - 49
    * - slow_hot
-     - -1.736
-     - +1.076
-     - 138
+     - -1.775
+     - +1.060
+     - 76
    * - slow_cold
-     - -1.780
-     - +1.075
-     - 138
+     - -1.776
+     - +1.102
+     - 81
    * - fast_cold
-     - -1.816
-     - +1.134
-     - 143
+     - -1.812
+     - +1.163
+     - 75
 
 The early edge is the set-up of the first stage's latches, which take bits 16 to 31 on the falling
 edge of ck265, 1.88 ns before the rise. The late edge is set by the first bit of the new word, which
 must pass all three stages before the lane holds it, from ck1g's rise 0.99 ns after ck265. The
-window common to the four corners runs from -1.74 ns (slow_hot) to +1.08 ns (slow_cold), 2.81 ns
-wide.
+window common to the four corners runs from -1.77 ns to +1.06 ns, both at slow_hot, 2.83 ns wide.
 
 The tolerance of the clock relation is that window less the launch spread of d. With clk rising a
 time p after ck265, d changes p + D - 1.88 ns about the ck265 rise, where D is the delay from the
 falling clk edge to the change at the port. D runs from 0.46 ns (fast corner) to 1.32 ns (slow
-corner) in the flow, so p may lie from -0.32 to +1.64 ns. ``flow/constraint.sdc`` holds the
-output delays of d to the window rounded inward (-1.73 to +1.07 ns) and to p from -0.2 to +1.0 ns,
+corner) in the flow, so p may lie from -0.35 to +1.62 ns. ``flow/constraint.sdc`` holds the
+output delays of d to the window rounded inward (-1.73 to +1.06 ns) and to p from -0.2 to +1.0 ns,
 with the clock uncertainty (0.1 ns at set-up, 0.05 ns at hold) on top. The flow's set-up slack at
 the slow Liberty corner and its hold slack at the fast one therefore cover this interface. In the
 flow run of this release on four cores (``make flow``) the paths to d kept 0.583 ns of set-up slack

@@ -400,9 +400,9 @@ in the pending list.
      - serious
      - d leaves serial_2to1 from a register on the falling clk edge. clk is stated in phase with
        ck265, from 0.2 ns before to 1.0 ns after its rise. The flow's constraints bound d's
-       output delays from the window common to the four corners (-1.73 to +1.07 ns).
+       output delays from the window common to the four corners (-1.73 to +1.06 ns).
      - The blocks bench prints the tree's window at every corner (``benches/tree_window.py``;
-       design runs: -1.801/+1.146, -1.736/+1.076, -1.780/+1.075 and -1.816/+1.134 ns at tt,
+       design runs: -1.797/+1.131, -1.775/+1.060, -1.776/+1.102 and -1.812/+1.163 ns at tt,
        slow_hot, slow_cold and fast_cold). The flow bench's slack rows cover the paths to d
        (design run, four cores: setup 0.583 ns slow, hold 0.059 ns fast). The first flow run
        with d on the falling edge missed setup at the slow corner by 0.106 ns in the PRBS

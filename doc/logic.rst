@@ -508,8 +508,8 @@ Constraints
      - output delay 0 to 1.5 ns, 10 fF
      - 40 % of the period outside, ckw included
    * - d[31:0]
-     - output delay -0.353 to 1.812 ns from the falling clk edge, 10 fF
-     - the tree's data window common to the four locked corners (-1.73 to +1.07 ns about the ck265
+     - output delay -0.353 to 1.822 ns from the falling clk edge, 10 fF
+     - the tree's data window common to the four locked corners (-1.73 to +1.06 ns about the ck265
        rise) with clk from 0.2 ns before to 1.0 ns after ck265
    * - word_in, loop_word, cmp
      - input delay 0.2 to 3.0 ns, multicycle 2

@@ -34,7 +34,7 @@ set_output_delay -clock clk -min 0.0 $code_outputs
 # rise. Both delays refer to the falling clk edge, so d must change between -min and
 # period - max ns after it.
 set window_early -1.73
-set window_late 1.07
+set window_late 1.06
 set clock_lead 0.2
 set clock_lag 1.0
 set slice_data [get_ports {d[*]}]
