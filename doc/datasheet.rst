@@ -859,9 +859,8 @@ The logic's clock and the data window
 clk of tx_logic and ck265 of tx_slice must come from one source. The rising edge of clk at tx_logic
 may lie from 0.2 ns before to 1.0 ns after the rising edge of ck265 at tx_slice. d then changes
 inside the tree's data window at every locked corner. The window is the earliest and the latest
-change of d at the tree's pins, against the ck265 rise there, with no bit error. It was measured on
-the schematic of this release by ``python3 -m benches.design CORNER tree_window``, in steps of
-44 ps.
+change of d at the tree's pins, against the ck265 rise there, with no bit error. The figures below
+are the blocks bench's of the four-core CI run of commit 12f8c29 (schematic), in steps of 44 ps.
 
 .. list-table::
    :header-rows: 1
@@ -873,19 +872,19 @@ the schematic of this release by ``python3 -m benches.design CORNER tree_window`
    * - tt
      - -1.797
      - +1.131
-     - 49
+     - 63
    * - slow_hot
      - -1.775
      - +1.060
-     - 76
+     - 53
    * - slow_cold
      - -1.776
      - +1.102
-     - 81
+     - 75
    * - fast_cold
      - -1.812
      - +1.163
-     - 75
+     - 63
 
 The early edge is the set-up of the first stage's latches, which take bits 16 to 31 on the falling
 edge of ck265, 1.88 ns before the rise. The late edge is set by the first bit of the new word, which
@@ -899,8 +898,8 @@ corner) in the flow, so p may lie from -0.35 to +1.62 ns. ``flow/constraint.sdc`
 output delays of d to the window rounded inward (-1.73 to +1.06 ns) and to p from -0.2 to +1.0 ns,
 with the clock uncertainty (0.1 ns at set-up, 0.05 ns at hold) on top. The flow's set-up slack at
 the slow Liberty corner and its hold slack at the fast one therefore cover this interface. In the
-flow run of this release on four cores (``make flow``) the paths to d kept 0.583 ns of set-up slack
-(slow) and 0.059 ns of hold slack (fast).
+flow bench of the same CI run the paths to d kept 0.545 ns of set-up slack (slow) and 0.020 ns of
+hold slack (fast).
 
 Estimated wire loads
 --------------------

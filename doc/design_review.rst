@@ -402,10 +402,10 @@ in the pending list.
        ck265, from 0.2 ns before to 1.0 ns after its rise. The flow's constraints bound d's
        output delays from the window common to the four corners (-1.73 to +1.06 ns).
      - The blocks bench prints the tree's window at every corner (``benches/tree_window.py``;
-       design runs: -1.797/+1.131, -1.775/+1.060, -1.776/+1.102 and -1.812/+1.163 ns at tt,
-       slow_hot, slow_cold and fast_cold). The flow bench's slack rows cover the paths to d
-       (design run, four cores: setup 0.583 ns slow, hold 0.059 ns fast). The first flow run
-       with d on the falling edge missed setup at the slow corner by 0.106 ns in the PRBS
+       four-core CI run of commit 12f8c29: -1.797/+1.131, -1.775/+1.060, -1.776/+1.102 and
+       -1.812/+1.163 ns at tt, slow_hot, slow_cold and fast_cold). The flow bench's slack rows
+       cover the paths to d (same run: setup 0.545 ns slow, hold 0.020 ns fast). The first flow
+       run with d on the falling edge missed setup at the slow corner by 0.106 ns in the PRBS
        checker's error count. The count now adds a registered word count at ticks only, under
        the two-cycle exception, and that run met every slack row (logic failure note).
        ``make lane-timing CORNER=tt`` decides 28 of 28 tree bits.
@@ -468,13 +468,22 @@ in the pending list.
        (thermal start, retries of the moving chains only), the flow keeps Metal2 for pin access
        and finds one access point a pin, and the tree window runs at a 20 ps step. The eye run's
        cap stays at 1.5 ps, because caps of 2 to 3 ps missed the 2 mV point agreement with the
-       0.5 ps reference at fast_cold.
+       0.5 ps reference at fast_cold. Since then the eye run's operating point goes straight to
+       gmin stepping and the run leaves out the bench's data buffers (the power-up keeps them),
+       the power-up ends 1.8 us after bias_en, the trim holds settle every code of the eight
+       samples in one transient, the bias DAC's code source steps between codes, the output
+       path's seed-only holds are shorter, the self-test's trips are searched from their
+       predicted codes, and the tree window brackets each edge before stepping through it. The
+       trim deck's cml_dff is now clocked by Q inverted, as in the slice (dcc failure note).
      - The four-core CI run of commit 2509855 recorded in the README: about 86 minutes and about
        290 CPU minutes (410 for commit 9cad014), against the 50 minutes aimed at. The CI run of
        commit a7e5810 failed because the duty_trim part bench, then the trim with the training,
        ran past its 15-minute limit, so its row gave no figure and the dcc fault could catch
        nothing. That bench now runs the trim sweep alone, and the dcc fault is caught by the trim
-       part's reach (7.2 ps at tt). The cost stays open in the pending list.
+       part's reach (7.2 ps at tt). The four-core CI run of commit 12f8c29 took 77 minutes and
+       about 280 CPU minutes with every figure unchanged but the trim steps (the corrected load)
+       and the tree window (the bracketed search); the cost stays open in the pending list with
+       its three rounds of attempts.
    * - V15
      - The datasheet table held the absolute paths of the run folder it came from, and the model
        note quoted 140 compared bits where the lane compares 128.

@@ -535,9 +535,10 @@ modules loads only under ``tick``. Neither the flow nor the sign-off checks them
 Results
 ~~~~~~~
 
-``make flow`` with the flow settings above (this release, d launched on the falling clk edge, the
-checker's count in two stages) gave these figures on four cores (``NUM_CORES=4``). The run on two
-cores gave the same slack report path for path, in 336 s wall and 437 s CPU.
+The flow bench of the four-core CI run of commit 12f8c29 (the flow settings above, d launched on
+the falling clk edge, the checker's count in two stages, the window's late edge at 1.06 ns) gave
+these figures on four cores (``NUM_CORES=4``). With the late edge at 1.07 ns, an earlier run on two
+cores had given the same slack report path for path as one on four, in 336 s wall and 437 s CPU.
 
 .. list-table::
    :header-rows: 1
@@ -549,13 +550,13 @@ cores gave the same slack report path for path, in 336 s wall and 437 s CPU.
    * - hold slack, slow
      - 0.236 ns
    * - setup slack, fast
-     - 1.300 ns
+     - 1.290 ns
    * - hold slack, fast
      - 0.020 ns
    * - setup and hold slack of the paths to d, slow
-     - 0.555 and 0.591 ns
+     - 0.545 and 0.591 ns
    * - setup and hold slack of the paths to d, fast
-     - 1.300 and 0.020 ns
+     - 1.290 and 0.020 ns
    * - derate
      - 5 %
    * - detailed-route violations
@@ -565,7 +566,7 @@ cores gave the same slack report path for path, in 336 s wall and 437 s CPU.
    * - cells (fill excluded)
      - 3,537
    * - run time
-     - 259 s wall, 470 s CPU
+     - 370 s wall, 593 s CPU
 
 The worst setup path at the slow corner runs from the sequencer's state to the busy port, the
 worst hold path at the slow corner inside the reset synchroniser, and the worst hold path at the

@@ -19,20 +19,17 @@ outp, outn --> rc_avg --> comparator (thr_dac 6 b, ckw) --> cmp --> tx_logic (du
 
 ## Results
 
-Every figure below comes from the four-core CI run of commit 2509855 (`taskset -c 0-3 bash
+Every figure below comes from the four-core CI run of commit 12f8c29 (`taskset -c 0-3 bash
 .ci/run` on a clean clone with an empty HOME, `signoff run signoff/lane.toml` with the benches lane,
-blocks, mismatch, dac_laws, duty_trim, logic and flow). The output stage is extracted from its
-layout (capacitance only) and every other block is simulated from its schematic. Corners: tt (27 C,
-vdd 1.2 V, vcc 2.5 V), slow_hot (ss, 85 C, 1.14 V, 2.375 V, passives and HBT wcs), slow_cold (the
-same at -40 C), fast_cold (ff, -40 C, 1.26 V, 2.625 V, passives and HBT bcs). The residual duty
-error, the error rate and the model's side of the self-test come from the model, everything else
-from transistors. Every row met. That run's lane configuration still ended in SIGNOFF FAIL,
-because three pending rows stood for rows that it met; they are removed. The output stage's
-configuration, which CI runs after it, was then run on the same clone and gave SIGNOFF PASS. The
-table of every row, [doc/datasheet_table.rst](doc/datasheet_table.rst), is generated from both. A
-later clean-clone `.ci/run` of commit f5d5bc2 (the pending rows mended, the benches unchanged in
-what they simulate), unpinned on this 8-core host, gave SIGNOFF PASS on both configurations and
-exited 0 in 43 minutes.
+blocks, mismatch, dac_laws, duty_trim, logic and flow, then `signoff run
+signoff/output_stage.toml`). The output stage is extracted from its layout (capacitance only) and
+every other block is simulated from its schematic. Corners: tt (27 C, vdd 1.2 V, vcc 2.5 V),
+slow_hot (ss, 85 C, 1.14 V, 2.375 V, passives and HBT wcs), slow_cold (the same at -40 C),
+fast_cold (ff, -40 C, 1.26 V, 2.625 V, passives and HBT bcs). The residual duty error, the error
+rate and the model's side of the self-test come from the model, everything else from transistors.
+Every row met, all six planted faults were caught, and both configurations ended in SIGNOFF PASS;
+the run exited 0 after 77 minutes. The table of every row,
+[doc/datasheet_table.rst](doc/datasheet_table.rst), is generated from both configurations.
 
 | Figure | Limit | tt | slow_hot | slow_cold | fast_cold |
 |---|---|---|---|---|---|
@@ -51,13 +48,13 @@ exited 0 in 43 minutes.
 | Bias at code 15 (mA) | 10 or more | 10.81 | 10.53 | 10.79 | 10.93 |
 | Rising steps: modulation, bias, de-emphasis | 15, 15, 7 | 15, 15, 7 | 15, 15, 7 | 15, 15, 7 | 15, 15, 7 |
 | De-emphasis at tap 0, tap 7 (dB) | 0.1 or less, 6 or more | 0.000, 6.33 | 0.000, 6.30 | -0.000, 6.34 | 0.000, 6.34 |
-| Duty reach below, above (ps) | 15 or more | 18.8, 17.6 | 19.5, 18.5 | 18.7, 17.5 | 17.4, 15.8 |
-| Largest simulated trim step (ps) | 1.5 or less | 1.26 | 1.29 | 1.22 | 1.20 |
-| Residual duty error, model (ps) | 3 or less | 0.33 | 0.37 | 0.23 | 0.59 |
+| Duty reach below, above (ps) | 15 or more | 18.8, 17.7 | 19.5, 18.5 | 18.7, 17.5 | 17.4, 15.8 |
+| Largest simulated trim step (ps) | 1.5 or less | 1.23 | 1.29 | 1.21 | 1.25 |
+| Residual duty error, model (ps) | 3 or less | 0.32 | 0.36 | 0.25 | 0.61 |
 | Self-test, worse of transistors and model sweep (LSB) | 2 or less | 0.94 | 1.05 | 2.00 | 2.00 |
 | Error rate, model, log10, stretch | -12 or less | -40 | -40 | -40 | -40 |
 | Random jitter, noise to 1e-12 (ps rms, mV rms) | | 8.28, 26.5 | 8.27, 26.7 | 8.22, 26.7 | 8.22, 24.9 |
-| Tree's data window about the ck265 rise (ns) | | -1.80 to +1.15 | -1.74 to +1.08 | -1.78 to +1.08 | -1.82 to +1.13 |
+| Tree's data window about the ck265 rise (ns) | | -1.80 to +1.13 | -1.78 to +1.06 | -1.78 to +1.10 | -1.81 to +1.16 |
 
 The energy row is judged at tt only, as the specification states it. The stretch rows are printed
 and gate nothing. The eye run now starts with the mux4 and cml_dff latches held at a zero, so its
@@ -66,13 +63,13 @@ the lane's, where a start with balanced latches had hidden that gap with extra t
 ([doc/failures/lane.rst](doc/failures/lane.rst)).
 
 The mismatch bench of the same run (eight fixed-seed samples at slow_hot) gave a largest
-simulated trim step of 1.29 to 1.43 ps, a residual duty error of 0.38 to 0.88 ps (model, with each
+simulated trim step of 1.28 to 1.45 ps, a residual duty error of 0.41 to 0.86 ps (model, with each
 sample's comparator offset of -14.5 to +8.6 mV), and 15, 15 and 7 rising steps of modulation, bias
 and de-emphasis in every sample. The logic bench ran 40 cases with no failure and no unknown output
 after reset (Icarus, model). The flow bench took the logic through the kit's OpenROAD flow with a
-5 % derate: setup slack 0.210 ns at the slow Liberty corner and 1.300 ns at the fast one, hold
-slack 0.236 and 0.020 ns, no detailed-route violation, 108918 µm² of core, in 360 s of wall time
-and 564 CPU s on four cores ([doc/logic.rst](doc/logic.rst)). The five planted faults of the lane
+5 % derate: setup slack 0.210 ns at the slow Liberty corner and 1.290 ns at the fast one, hold
+slack 0.236 and 0.020 ns, no detailed-route violation, 108918 µm² of core, in 370 s of wall time
+and 593 CPU s on four cores ([doc/logic.rst](doc/logic.rst)). The five planted faults of the lane
 configuration and the output stage's layout fault were all caught.
 
 Recorded figures of the same lane runs (output stage extracted):
@@ -90,7 +87,7 @@ Recorded figures of the same lane runs (output stage extracted):
 | npn13G2 Vbe highest at the operating point (V) | 0.879 | 0.841 | 0.946 | 0.921 |
 | npn13G2v Vce highest at the operating point (V) | 1.408 | 1.367 | 1.548 | 1.653 |
 | Power-up attempts | 1 | 2 | 1 | 1 |
-| CPU seconds of the lane bench | 1760 | 1577 | 1744 | 1771 |
+| CPU seconds of the lane bench | 1712 | 1650 | 1789 | 1846 |
 
 ![far-end eye at tt, tap code 3](doc/lane_eye_tt.png)
 
@@ -230,20 +227,22 @@ What is still open stands in [signoff/pending](signoff/pending), which CI prints
 - The netlist column of signoff's table (spec/values.csv) reads 'schematic' for the lane
   configuration's rows, because 13 of the 14 blocks are schematics. The output stage in every one
   of those runs is the extraction (the run folders' cells.spice).
-- CI does not fit its budget. The four-core run of commit 2509855 (`taskset -c 0-3 bash .ci/run`
-  on a clean clone with an empty HOME, on this 8-core host with other runs pinned to the other four
-  cores) took 83 minutes for the tests and the lane configuration (its spec stage 71 minutes, its
-  faults 5), and the output stage's configuration took 2.4 minutes more on the same clone: about
-  86 minutes against the 50 aimed at. By the benches' own counts the lane benches took 1577 to
-  1771 CPU s a corner (the eye run 1017 to 1222 s), the blocks runs 945 to 1026 s (the trim sweep
-  255 to 343 s in one or two transients, the transistor self-test 183 to 241 s, the tree window
-  about 95 s), the mismatch samples 454 to 709 s (the trim sweep 273 to 521 s, two transients in
-  six samples), and the flow 564 s. That is about 290 CPU minutes with the faults, so a machine
-  with 2 cores would need about 150 minutes, past CI's 120-minute limit. Against the run of commit
-  9cad014 (about 410 CPU minutes) the trim sweep now starts at the HBTs' running temperature and
-  settles in one transient at the locked corners, a retry simulates only the chains that still
-  move, and the flow routes in a third of the passes. The eye run's step was not raised, because
-  only the 1.5 ps cap keeps its far-end wave within 2 mV of the reference.
+- CI does not fit its budget. The four-core run of commit 12f8c29 (`taskset -c 0-3 bash .ci/run`
+  on a clean clone with an empty HOME, on this 8-core host with the other four cores idle) took 77
+  minutes: the lane configuration's spec stage 68.6 minutes, its faults 4.8, and the output
+  stage's configuration about 2.5. By the benches' own counts the lane benches took 1650 to 1846
+  CPU s a corner (the eye run 1054 to 1185 s, the lane's own block parts 505 to 598 s), the blocks
+  runs 851 to 1007 s (the trim sweep 278 to 378 s, the transistor self-test 174 to 210 s, the
+  tree window 53 to 75 s), the mismatch samples 516 to 656 s (the trim sweep 326 to 391 s, one
+  transient in every sample), and the flow 593 s. That is about 280 CPU minutes, so a machine with
+  2 cores would need about 140 minutes, past CI's 120-minute limit. The same benches' CPU seconds
+  vary by up to a third with the shared host's load, so the cuts of this release (the eye run's
+  operating point in about half the time, one trim transient in every sample, shorter output-path
+  and self-test runs) show as a 9-minute gain against the run of commit 2509855 rather than the
+  larger one counted in time points and iterations. Four eye runs of 128 bits at the 1.5 ps cap,
+  eight trim sweeps held to 0.05 ps and four blocks runs already need about 67 minutes on four
+  cores, so the 50 minutes stay out of reach without fewer simulated bits, codes or samples than
+  the rows define (pending row ci_four_core_time).
 
 ## Tools
 
