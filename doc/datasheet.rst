@@ -421,7 +421,7 @@ The modulation current is the sum of the main and tap tails, so the tap code doe
 The mission code is the code whose switched current, tap included, lies nearest 12 mA at the corner
 with the lane's tap code and bias. The blocks bench reads it from short runs of the output path,
 starting at the code of the pad-level sweep (13 at tt, 12.08 mA at tap code 3, mission part of the
-blocks bench in the four-core CI run of commit 2509855, schematic with the output stage extracted). The law is 2.4 %
+blocks bench in the four-core CI run of commit 12f8c29, schematic with the output stage extracted). The law is 2.4 %
 above the plan's 3.5 + 0.633 × code, so that code 15 still gives 12 mA at the pads at the crossed
 corner ss_rbcs_hot (doc/crossed_corners.rst). MOD resets to 0, and training runs at code 15
 whatever the register holds.
@@ -1012,7 +1012,7 @@ Plots
 -----
 
 Each plot is committed with the command that draws it. The three lane eyes come from the
-four-core CI run of commit 2509855, and the bathtub and self-test plots from the CI run of commit
+four-core CI run of commit 12f8c29, and the bathtub and self-test plots from the CI run of commit
 7712915. Their folders are build/signoff/lane/spec/lane/CORNER and
 build/signoff/lane/spec/blocks/CORNER of those runs.
 

@@ -350,7 +350,9 @@ in the pending list.
        1.2593 ps at tt and 1.2154 ps at slow_cold, 1.3433 ps in mismatch sample 1, one transient
        each (1.5385 and 1.5729 ps before the thermal start). The blocks bench at every corner and
        the mismatch bench in its eight samples (rows duty_step, duty_step_mismatch,
-       duty_reach_low, duty_reach_high).
+       duty_reach_low, duty_reach_high): in the four-core CI run of commit 12f8c29, with the
+       trim deck's cml_dff on Q inverted, 1.21 to 1.29 ps at the corners and 1.28 to 1.45 ps in
+       the samples, one transient in every run.
    * - V2
      - imod_monotonic counted any positive difference over holds that ended before the tail
        current settled. With the tail DAC's LSB switch held off, 7 of 8 flat pairs read as
@@ -490,7 +492,7 @@ in the pending list.
      - minor
      - The model note says 128. The table's generator writes the run folder as it is given, and
        the table in doc/ is generated from the relative path ``build/signoff`` of the four-core CI
-       run of commit 2509855, with its output stage configuration run on the same clone.
+       run of commit 12f8c29.
      - The model note; ``doc/datasheet_table.rst`` and its first line.
    * - V16
      - agauss draws in instance order, so the monitor's DAC deck and search deck of one mismatch
