@@ -221,6 +221,6 @@ and those went through dynamic gmin stepping: 6043 Newton iterations and 7.6 s o
 
 Fix: the code source moves in five even parts between codes, and each bit follows a straight line
 from its level at one code to its level at the next, so it is exact at whole codes. The sweeps read
-every fifth point and need no gmin stepping (1224 iterations, 1.3 s). On this branch the bias law at
+every fifth point and need no gmin stepping (1224 iterations, 1.3 s). After the change the bias law at
 tt and slow_hot is unchanged to the printed digit, and the sweeps down and up still agree within
 3e-8 mA.
