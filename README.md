@@ -239,10 +239,12 @@ What is still open stands in [signoff/pending](signoff/pending), which CI prints
   vary by up to a third with the shared host's load, so the cuts of this release (the eye run's
   operating point in about half the time, one trim transient in every sample, shorter output-path
   and self-test runs) show as a 9-minute gain against the run of commit 2509855 rather than the
-  larger one counted in time points and iterations. Four eye runs of 128 bits at the 1.5 ps cap,
-  eight trim sweeps held to 0.05 ps and four blocks runs already need about 67 minutes on four
-  cores, so the 50 minutes stay out of reach without fewer simulated bits, codes or samples than
-  the rows define (pending row ci_four_core_time).
+  larger one counted in time points and iterations. The eye runs (128 bits at the 1.5 ps cap),
+  the trim sweeps (held to 0.05 ps) and the blocks runs alone fill about 46 minutes of four cores,
+  and the lanes' own block parts, the rest of the mismatch samples, the flow and the faults bring
+  that to about 67. The 50 minutes therefore stay out of reach unless the lane stops training on
+  block parts of its own, or the rows are simulated with fewer bits, codes or samples than they
+  define (pending row ci_four_core_time).
 
 ## Tools
 
