@@ -70,7 +70,9 @@ The table below comes from one pass of ``make crossed`` on commit 2509855 with f
 (``CROSSED_WORKERS=4``), whose circuits and benches are those of this release. It ran every bench
 at all six corners in 10324 CPU seconds, of which the dcc trim sweep took 269 to 324 s a corner
 and mux4_tt 357 to 460 s. The table was written from the logs of that pass, by the command on its
-first line.
+first line. The trim sweep's rows were then rerun alone on commit d45cb23 (``python3 -m
+benches.crossed --refresh dcc_trim``, 1866 CPU seconds), after its deck's cml_dff was given the
+slice's clock, Q inverted; they moved by at most 0.043 ps.
 
 .. include:: crossed_corners_table.rst
 
@@ -79,11 +81,11 @@ Misses and their causes
 
 The table has 1 miss, printed as a pending row and copied into the pending list:
 
-- The dcc trim's reach above the middle code is 14.96 ps at ss_rbcs_cold, against 15 ps. Low
+- The dcc trim's reach above the middle code is 14.98 ps at ss_rbcs_cold, against 15 ps. Low
   rppd with slow devices gives the least trim range, because the unit sinks now copy iref from
   the reference's own finger (1.04 to 1 over the corners) and what is left is rppd's spread
   between the resistor corners, against the 1.5 to 1 that the reach and step rows allow together.
-  The largest step at the other end of that spread is 1.468 ps at ff_rwcs_hot, so the
+  The largest step at the other end of that spread is 1.436 ps at ff_rwcs_hot, so the
   degeneration cannot be moved towards the reach without the step passing 1.5 ps. The two step
   misses of the earlier pass (1.584 ps at ff_rwcs_cold and 1.573 ps at ff_rwcs_hot) came from the
   HBTs' warm-up in the sweep's first steps, which the sweep's thermal start now takes out (dcc

@@ -215,8 +215,8 @@ upper code) and one in the layout.
 
 What is still open stands in [signoff/pending](signoff/pending), which CI prints:
 
-- One miss at the crossed corners in one pass of `make crossed` on commit 2509855: the dcc trim's
-  reach above the middle code, 14.96 ps at ss_rbcs_cold ([doc/crossed_corners.rst](doc/crossed_corners.rst)).
+- One miss at the crossed corners (`make crossed` on commit 2509855, its trim sweep rerun on commit
+  d45cb23): the dcc trim's reach above the middle code, 14.98 ps at ss_rbcs_cold ([doc/crossed_corners.rst](doc/crossed_corners.rst)).
 - The dcc trim holds only at the stated clock edge (no limiting stage), and its returned unit
   sinks sit under saturation at the slow corners.
 - The laser side of the output path is not built yet: cascodes inside their model card, the tail
