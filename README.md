@@ -29,7 +29,9 @@ fast_cold (ff, -40 C, 1.26 V, 2.625 V, passives and HBT bcs). The residual duty 
 rate and the model's side of the self-test come from the model, everything else from transistors.
 Every row met, all six planted faults were caught, and both configurations ended in SIGNOFF PASS;
 the run exited 0 after 77 minutes. The table of every row,
-[doc/datasheet_table.rst](doc/datasheet_table.rst), is generated from both configurations.
+[doc/datasheet_table.rst](doc/datasheet_table.rst), is generated from both configurations. A later
+clean-clone `.ci/run` of commit 405b7d8 (only documents and the pending list changed since),
+unpinned on this 8-core host, gave SIGNOFF PASS on both configurations and exited 0 in 42 minutes.
 
 | Figure | Limit | tt | slow_hot | slow_cold | fast_cold |
 |---|---|---|---|---|---|
