@@ -300,12 +300,17 @@ def initial_state(start, rises=None):
     return [line.replace(".nodeset", ".ic", 1) for line in nodesets(values)]
 
 
+def held_control(solver):
+    """Start of the control block of a transient whose nodes are all held by .ic."""
+    return ["", ".control", "set num_threads=1", f"option {solver}", "option noopiter"]
+
+
 def thermal_deck(env, start, solver, plan, paths):
     first = [(plan[0][0], THERMAL_PERIODS)]
     stop = input_rise("q", THERMAL_PERIODS - 1) + PERIOD
     lines = circuit(env, first) + initial_state(start)
     saved = [f"v({path}.t) @q.{path}.qnpn13g2[p]" for path in paths]
-    lines += ["", ".control", "set num_threads=1", f"option {solver}", "option noopiter", "save " + " ".join(saved),
+    lines += held_control(solver) + ["save " + " ".join(saved),
               f"tran 1p {stop * 1e9:.4f}n 0 {MAX_STEP * 1e12:g}p"]
     for number, path in enumerate(paths):
         lines += [f"let rise{number} = v({path}.t)", f"let power{number} = @q.{path}.qnpn13g2[p]"]
@@ -361,7 +366,7 @@ def thermal_start(env, folder, start, plan, paths):
 def deck(env, start, solver, plan, rises=None):
     stop = input_rise("q", periods(plan) - 1) + PERIOD
     lines = circuit(env, plan) + initial_state(start, rises)
-    lines += ["", ".control", "set num_threads=1", f"option {solver}", "option noopiter", "save ckip ckin ckqp ckqn",
+    lines += held_control(solver) + ["save ckip ckin ckqp ckqn",
               f"tran 1p {stop * 1e9:.4f}n 0 {MAX_STEP * 1e12:g}p",
               "let outi = v(ckip) - v(ckin)", "let outq = v(ckqp) - v(ckqn)",
               "set wr_singlescale", "set wr_vecnames", "wrdata trim.txt outi outq",
