@@ -28,7 +28,10 @@ Ports of tx_slice
    * - iref
      - input
      - vdd
-     - 100 µA reference current into the pin, from the chip's bias generator
+     - 100 µA reference current into the pin, from the chip's bias generator. The modulation, tap
+       and bias DAC currents and the dcc trim step are mirrors of iref and scale with it. The rows
+       hold at 100 µA, where the bias current at code 15 keeps 5.3 % of margin at slow_hot
+       (10.53 mA against 10 mA, four-core CI run of commit 12f8c29).
    * - d0 to d31
      - input
      - vdd
@@ -607,9 +610,9 @@ For one clock the loop does the following:
 
 #. The trim starts at code 15, and the bounds of its search at codes 0 and 31, neither of them
    measured.
-#. The loop sends the pattern and waits 128 word clocks for rc_avg and the tail DAC to settle. It
-   then finds the pattern's trip point by a 6-step binary search of thr from code 32, in which
-   cmp = 1 keeps the bit under test set. Each step takes two word clocks.
+#. The loop sends the pattern and waits 128 word clocks for rc_avg to settle. It then finds the
+   pattern's trip point by a 6-step binary search of thr from code 32, in which cmp = 1 keeps the
+   bit under test set. Each step takes two word clocks.
 #. It does the same with the inverse. The difference D of the two trip codes (pattern less inverse)
    cancels the comparator's offset, and it is positive when the high time is long.
 #. D ≥ 0 makes the present trim the upper bound, and D < 0 the lower bound. The next trim is the
@@ -649,6 +652,13 @@ be requested in one write (0x21), and the self-test then follows the training wi
 coming on between them. The sequencer forces tap 0 and bias_en low and keeps the register's
 modulation code. MOD, TAP and BIAS are unchanged afterwards.
 
+The tail DAC follows a change of MOD more slowly than the search's wait, with time constants of
+0.37 to 0.67 µs at tt (tail DAC failure note). The reading is therefore specified for a MOD
+written at least 5 µs before the request, which is more than seven of those time constants. A
+self-test requested just after a change of MOD, or together with a training (0x21), starts while
+the tail current is still leaving the earlier code and can read outside the bound. After a
+training that code is 15, so the reading comes out high at low codes.
+
 The logic sends a pattern with nine ones and one with seven ones, each 16 bits long and repeated in
 the word:
 
@@ -670,10 +680,10 @@ one fall in the slots that start at the rising and the falling edge of I. The re
 of two codes, because both trip points move together about the offset. A whole self-test takes 287
 word clocks (2.2 µs).
 
-The blocks bench reads all 16 codes on the model of every corner and compares each reading with
-(one - zero)/8 over the mean threshold step, both from the transistor laws of that corner (row
-selftest_error, at most 2 LSB, schematic except the extracted output stage, CI run of commit
-7712915):
+The blocks bench reads all 16 codes on the model of every corner, each from its settled operating
+point, and compares each reading with (one - zero)/8 over the mean threshold step, both from the
+transistor laws of that corner (row selftest_error, at most 2 LSB with MOD settled, schematic
+except the extracted output stage, CI run of commit 7712915):
 
 .. list-table::
    :header-rows: 1

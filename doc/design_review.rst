@@ -502,3 +502,22 @@ in the pending list.
        deck that breaks it, and the search deck checks thr_dac against the sweep within 10 µV.
      - ``tests/test_monitor.py``; design runs of two samples at slow_hot (decks agree within
        0.01 µV); the mismatch bench's comparator offsets.
+
+Review of the documents
+-----------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 26 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - D1
+     - The documents had the search's wait settle the tail DAC, whose 0.37 to 0.67 µs outlast
+       it. iref's scaling was unstated.
+     - minor
+     - Self-test specified for MOD written 5 µs ahead, iref's scaling stated.
+     - Datasheet, Self-test and Ports.

@@ -177,9 +177,9 @@ Trip search
 -----------
 
 Training and the self-test find trip points with one search block (``rtl/trip_search.sv``), which
-owns thr. While its caller holds ``run`` high it waits 128 word clocks for rc_avg and the tail DAC,
-then finds the trip point of the pattern on the slice by a 6-step binary search of thr from code 32,
-and starts again. The comparator decides at the tick after thr changes and the logic reads the
+owns thr. While its caller holds ``run`` high it waits 128 word clocks for rc_avg to settle, then
+finds the trip point of the pattern on the slice by a 6-step binary search of thr from code 32, and
+starts again. The comparator decides at the tick after thr changes and the logic reads the
 result at the tick after that, so each step takes two word clocks. The search registers found and
 the result at its last decision (rail is decoded from the registered result), and the caller acts on
 them one tick later. The wait is held for that tick, so it always follows the caller's change of
@@ -239,7 +239,8 @@ period, so the reading does not depend on the duty cycle of either clock or on t
 SELFTEST takes the difference and the rail flag when the second search ends. The flag is set when
 either search ended at code 0 or 63, and the difference is then no reading. A self-test takes 287
 word clocks (2.2 µs) from the request to READY. A self-test requested together with a training
-(CTRL = 0x21) follows it at once, so the bias stays off between the two. A supply loss aborts a
+(CTRL = 0x21) follows it at once, so the bias stays off between the two. Its tail current is then
+still leaving code 15, which the wait does not cover (datasheet, Self-test). A supply loss aborts a
 self-test and leaves SELFTEST as it was.
 
 Both trip points lie about the comparator's offset, nearly mirrored, so their codes move together
@@ -248,8 +249,8 @@ about one LSB of (one - zero)/8 when the threshold law is straight.
 
 We run the self-test for the register's code instead of sweeping the 16 codes in the logic. A sweep
 would hold 16 readings (112 flip-flops) behind an indirect read, since only three bus addresses are
-free, while the host sweeps the codes with 16 requests of 2.2 µs. The logic keeps one 8-bit
-register.
+free, while the host sweeps the codes with 16 requests of 2.2 µs, each once MOD has settled. The
+logic keeps one 8-bit register.
 
 The threshold must reach each pattern's average plus the comparator offset. The threshold range is
 narrowest at slow_cold, where a search can resolve -64.5 mV (code 1) to +64.8 mV (code 63). There

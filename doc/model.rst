@@ -278,6 +278,6 @@ Limits of the model
   agreement with the lane checks this assumption.
 - The pulses span only what the blocks stage records, and ISI beyond the record is lost. The channel's
   skin-effect tail decays slowly, so the record must reach well past the main cursor.
-- The plant's word mean holds the input of rc_avg constant through the word and ignores the settling of
-  the tail DAC after a code change. The logic waits 128 word clocks after every pattern change, which
-  covers both.
+- The plant's word mean holds the input of rc_avg constant through the word. The logic waits 128 word
+  clocks after every pattern change, which covers rc_avg. The tail DAC's lag after a change of MOD is
+  not modelled, so the plant's self-test readings hold for a settled MOD only.

@@ -53,7 +53,7 @@ unpinned on this 8-core host, gave SIGNOFF PASS on both configurations and exite
 | Duty reach below, above (ps) | 15 or more | 18.8, 17.7 | 19.5, 18.5 | 18.7, 17.5 | 17.4, 15.8 |
 | Largest simulated trim step (ps) | 1.5 or less | 1.23 | 1.29 | 1.21 | 1.25 |
 | Residual duty error, model (ps) | 3 or less | 0.32 | 0.36 | 0.25 | 0.61 |
-| Self-test, worse of transistors and model sweep (LSB) | 2 or less | 0.94 | 1.05 | 2.00 | 2.00 |
+| Self-test with MOD settled, worse of transistors and model sweep (LSB) | 2 or less | 0.94 | 1.05 | 2.00 | 2.00 |
 | Error rate, model, log10, stretch | -12 or less | -40 | -40 | -40 | -40 |
 | Random jitter, noise to 1e-12 (ps rms, mV rms) | | 8.28, 26.5 | 8.27, 26.7 | 8.22, 26.7 | 8.22, 24.9 |
 | Tree's data window about the ck265 rise (ns) | | -1.80 to +1.13 | -1.78 to +1.06 | -1.78 to +1.10 | -1.81 to +1.16 |
