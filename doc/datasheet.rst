@@ -652,13 +652,6 @@ be requested in one write (0x21), and the self-test then follows the training wi
 coming on between them. The sequencer forces tap 0 and bias_en low and keeps the register's
 modulation code. MOD, TAP and BIAS are unchanged afterwards.
 
-The tail DAC follows a change of MOD more slowly than the search's wait, with time constants of
-0.37 to 0.67 µs at tt (tail DAC failure note). The reading is therefore specified for a MOD
-written at least 5 µs before the request, which is more than seven of those time constants. A
-self-test requested just after a change of MOD, or together with a training (0x21), starts while
-the tail current is still leaving the earlier code and can read outside the bound. After a
-training that code is 15, so the reading comes out high at low codes.
-
 The logic sends a pattern with nine ones and one with seven ones, each 16 bits long and repeated in
 the word:
 
@@ -680,10 +673,17 @@ one fall in the slots that start at the rising and the falling edge of I. The re
 of two codes, because both trip points move together about the offset. A whole self-test takes 287
 word clocks (2.2 µs).
 
-The blocks bench reads all 16 codes on the model of every corner, each from its settled operating
-point, and compares each reading with (one - zero)/8 over the mean threshold step, both from the
-transistor laws of that corner (row selftest_error, at most 2 LSB with MOD settled, schematic
-except the extracted output stage, CI run of commit 7712915):
+The tail DAC follows a change of MOD more slowly than the search's wait, with time constants of
+0.37 to 0.67 µs at tt (tail DAC failure note). The reading is therefore specified for a MOD
+written at least 5 µs before the request, which is more than seven of those time constants. A
+self-test requested just after a change of MOD, or together with a training (0x21), starts while
+the tail current is still leaving the earlier code and can read outside the bound. After a
+training that code is 15, so the reading comes out high at low codes.
+
+The blocks bench reads all 16 codes on the model of every corner and compares each reading with
+(one - zero)/8 over the mean threshold step, both from the transistor laws of that corner (row
+selftest_error, at most 2 LSB with MOD settled, schematic except the extracted output stage, CI
+run of commit 7712915):
 
 .. list-table::
    :header-rows: 1
