@@ -674,8 +674,9 @@ of two codes, because both trip points move together about the offset. A whole s
 word clocks (2.2 µs).
 
 The tail DAC follows a change of MOD more slowly than the search's wait, with time constants of
-0.37 to 0.67 µs at tt (tail DAC failure note). The reading is therefore specified for a MOD
-written at least 5 µs before the request, which is more than seven of those time constants. A
+0.37 to 0.67 µs at tt (the exponential fit of ``python3 -m benches.design tt dacs`` on commit
+8a66ddc, schematic output stage, tail DAC failure note). The reading is therefore specified for a
+MOD written at least 5 µs before the request, which is more than seven of those time constants. A
 self-test requested just after a change of MOD, or together with a training (0x21), starts while
 the tail current is still leaving the earlier code and can read outside the bound. After a
 training that code is 15, so the reading comes out high at low codes.
